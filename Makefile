@@ -1,0 +1,38 @@
+SIGNOFF ?= signoff
+CONFIG := signoff/lodex.toml
+PYTHON ?= python3
+
+.PHONY: all sim test pytest signoff pending clean
+
+all: encoder
+
+include rtl/encoder.mk
+
+# main job: the whole converter at typical, sine and ramp
+sim: all
+	$(SIGNOFF) sim $(CONFIG) sine --corner tt
+	$(SIGNOFF) sim $(CONFIG) ramp --corner tt
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	$(SIGNOFF) run $(CONFIG)
+
+pending:
+	@echo "open items (signoff/pending):"
+	@grep -vE '^\s*(#|$$)' signoff/pending || true
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+# every configuration whole; only PASS and OPEN (all failures pending) let CI through
+test: all pytest pending
+	@mkdir -p build
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  $(SIGNOFF) run $$config | tee build/signoff-$$name.log; \
+	  tail -n 1 build/signoff-$$name.log | grep -qE '^SIGNOFF (PASS|OPEN)' || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,23 @@
+Lodex slow full-scale ramp, whole converter, encoder in cosimulation
+.param tper=5n tclk=1n first=6 samples=300
+.param tstart={tclk+first*tper} tend={tstart+samples*tper} tstop={tend+4*tper}
+
+.include ../spice/lodex.spice
+.include $ROOT/build/encoder/lodex_encoder_cosim.spice
+.include system.spice
+
+* -0.45 V to +0.45 V differential, 3 mV a period, about 4 samples per LSB
+vsrcp srcp 0 pwl(0 0.175 {tstart} 0.175 {tend} 0.625)
+vsrcn srcn 0 pwl(0 0.625 {tstart} 0.625 {tend} 0.175)
+vpd pd 0 0
+
+.save v(clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(ovr)
+.tran 20p {tstop}
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata codes.txt v(clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(ovr)
+.endc
+.end

@@ -1,0 +1,41 @@
+* the converter in its system: supplies, clock buffer, reference current, input source impedance, output loads
+* a deck that includes this file defines tper, tclk, the sources vsrcp and vsrcn on srcp and srcn, and vpd on pd
+
+* supplies of the IP
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+
+* clock buffer on its own supply
+vclk vclk 0 {vdd}
+vclock clkraw 0 pulse(0 {vdd} {tclk} 100p 100p {tper/2-100p} {tper})
+xclkbuf clkraw 0 0 vclk vclk clk sky130_fd_sc_hd__clkbuf_4
+cclk clk 0 20f
+
+* reference current, V/R on a res_high_po resistor, on its own supply
+* the amplifier stands for the system's reference loop and lies outside the IP
+vref vref 0 {vdd}
+vbandgap bandgap 0 0.5
+eloop refgate 0 bandgap refsense 1000
+xrefn refdrain refgate refsense 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrefr refsense 0 0 sky130_fd_pr__res_high_po W=0.69 L=52
+xrefp1 refdrain refdrain vref vref sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrefp2 irefsource refdrain vref vref sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* ammeter on the IREF pin
+viref irefsource iref 0
+
+* input through 50 ohm per side
+rinp srcp inp 50
+rinn srcn inn 50
+
+* converter
+xdut inp inn clk pd iref d0 d1 d2 d3 d4 d5 ovr vdda vddd 0 lodex
+
+* output loads
+cd0 d0 0 20f
+cd1 d1 0 20f
+cd2 d2 0 20f
+cd3 d3 0 20f
+cd4 d4 0 20f
+cd5 d5 0 20f
+covr ovr 0 20f

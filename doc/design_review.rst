@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it at the worst corner, recomputed its budgets and reported only faults that they could show. A second reading of the plan added the cases S1 and S2. Each fault is listed with its failing case, its severity, the fix taken and the test or run that would fail if it came back. Where that test or run is not built yet, the row says which part is missing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 27 25
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The fine MSB on F15 switched 1 LSB from the coarse thresholds, so 15 of 64 codes decoded to the wrong period, and the rail clamp depended on offset.
+     - High
+     - Comparators numbered in threshold order, C(i) on F((i+8) mod 16), so the MSB comparator C15 reads F07 and every coarse threshold lies 7 to 9 LSB from an MSB edge.
+     - ramp (missing_codes); latency, whose levels include 0.45 V and 0.6 V beyond full scale and each input at a rail; encoder_tb, both sides of each coarse threshold.
+   * - R2
+     - A plain cyclic majority filter ignored the polarity flip between F15 and F00, so eight codes read as their neighbours.
+     - High
+     - C08 to C14 read F00 to F06 with P and N crossed, and the majority filter takes C00 inverted beside C15 and C15 inverted beside C00.
+     - ramp (missing_codes); encoder_tb, all 32 fine states with single bubbles against a decoder that works from threshold positions.
+   * - R3
+     - With its body at VSS the sfth follower lost about 0.13 V to body effect at ss and -20 C, which left the preamp tail near 0 V.
+     - High
+     - Followers in deep n-well with body tied to source, lvt followers and preamps with L of at least 0.5 um, follower gate pulled just below cut-off in hold.
+     - ramp (tail_margin_mv at ss_cold, not built yet); sine at ss_cold (row convert).
+   * - R4
+     - A pfet_01v8 front follower left the 1 mA ladder source 0.185 V at ss and -20 C, and the ladder bottom neared the sink's Vdsat at ff and 85 C.
+     - High
+     - pfet_01v8_lvt follower, input common mode 0.40 V +/-25 mV, both ends in the level table.
+     - ramp (tail_margin_mv at ss_cold and ff_hot, not built yet); sine at common mode +/-25 mV as a make target (not built yet).
+   * - R5
+     - Fine bits registered on the falling edge left half a period for decoding, about 3.0 ns needed against 2.25 to 2.5 ns.
+     - High
+     - Fine latch outputs decoded combinationally into the register at rising edge n+2, with maximum and minimum input delays from CKG.
+     - encoder_flow (setup and hold slack, not built yet); latency at ss_hot.
+   * - R6
+     - The wake budget left out the 1.5 ns to valid D and the phase of PD, and settled a gate voltage to 1%, which is 1.1 to 1.6 LSB at +3/4 of full scale.
+     - High
+     - Ladder current within 2% by 23 ns at ss and -20 C from a bias that starts at zero, line diodes sized from line capacitance.
+     - wake at pd_phase 0, 0.25, 0.5 and 0.75 at every corner, input at +3/4 of full scale.
+   * - R7
+     - In power-down one latch clock sat in evaluate, where ngspice leaves a StrongARM with equal inputs metastable at tens of uA.
+     - High
+     - Both latch clocks held at their reset level in power-down.
+     - pd, which runs four active periods before PD and prints the latch outputs.
+   * - R8
+     - The bench's clock buffer on the IP's supply added about 4.8 uA, and the open IREF path drew 20 uA in power-down.
+     - Medium
+     - Clock buffer and IREF reference on their own supplies, a series switch that opens IREF in power-down, iref_ua printed.
+     - pd (idd_ua, iref_ua).
+   * - R9
+     - A DC sweep can't put both track-and-holds in track, and @m[vdsat] is lost on the extracted array.
+     - Medium
+     - Headroom read in the ramp's transient at the end of each device's active phase against a replica's Vdsat in the same deck.
+     - ramp (tail_margin_mv, not built yet).
+   * - R10
+     - The SNDR budget came to about 33 dB once the tail term, the sfth pair and the folder loads were counted.
+     - High
+     - One 2.4 mV per-crossing budget, systematic error at most 0.1 LSB rms, mismatch decks of a whole folder and a clocked sfth pair, the row judged on the worst of 100 model converters.
+     - model (sndr at every corner, not built yet); offset decks with 30 samples (not built yet).
+   * - R11
+     - At 0.5 mA a string the far ladder tap had a 2 to 2.5 ns time constant, 3 to 4 LSB off when the sfth holds.
+     - High
+     - 1.0 mA a string, 12.5 ohm segments, 1.5 mA followers, far-tap time constant at most 1.0 ns at ss and 85 C, level-dependent ladder settling in the model.
+     - latency, full-scale steps at every corner; sine at ss_hot (row convert).
+   * - R12
+     - The run-time shares came to 450 to 550 CPU minutes, and a ramp with a transistor-level encoder would exceed the command's 30-minute default.
+     - Medium
+     - Ramp and sine run the encoder's gate-level netlist in cosimulation, ramp minutes = 40.
+     - CI wall time, printed by the CI script at every run.
+   * - S1
+     - An input that steps across full scale 0.5 ns before the sampling edge leaves the far tap 3 ns to settle at ss and 85 C, 3.2 LSB short with a 1.0 ns time constant, and a latency bench whose levels change just after the edge hides it.
+     - High
+     - The front end is sized to settle a full-scale step to 0.3 LSB within 3 ns at ss and 85 C, and the latency levels change 0.5 ns before each sampling edge.
+     - latency at every corner; ladder_block.
+   * - S2
+     - Four PD phases can miss the worst phase by up to 1.25 ns, more than the 0.5 ns margin of the wake budget.
+     - High
+     - The wake figure adds the 1.25 ns phase step to each measured time, and the ladder-current settling budget is 22 ns.
+     - wake (wake_ns includes the phase step); bias_block.

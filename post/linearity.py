@@ -1,0 +1,24 @@
+"""Missing codes, DNL and INL from a slow ramp that overdrives both ends of the range."""
+import numpy as np
+
+
+def code_density(codes, levels=64):
+    """Hits of each code in the record."""
+    codes = np.asarray(codes)
+    if codes.size == 0:
+        raise ValueError("no codes in the record")
+    if codes.min() < 0 or codes.max() >= levels:
+        raise ValueError(f"a code lies outside 0 to {levels - 1}")
+    return np.bincount(codes, minlength=levels)
+
+
+def figures(codes, levels=64):
+    """missing_codes over every code; DNL and end-point INL (LSB) over the inner codes 1 to levels-2, whose widths the ramp measures."""
+    hits = code_density(codes, levels)
+    inner = hits[1:-1].astype(float)
+    if inner.sum() == 0:
+        raise ValueError("the ramp never crosses the inner codes")
+    dnl = inner / inner.mean() - 1
+    inl = np.concatenate(([0.0], np.cumsum(dnl)))
+    return {"missing_codes": int(np.count_nonzero(hits == 0)), "dnl_max_lsb": float(np.abs(dnl).max()),
+            "inl_max_lsb": float(np.abs(inl).max())}

@@ -1,0 +1,85 @@
+"""Ramp bench: runs the ramp deck on the cells that the sign-off command hands over, then reads missing codes, DNL and INL."""
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).parent))
+import linearity  # noqa: E402
+import waves  # noqa: E402
+
+READ_AFTER_EDGE = 2.5e-9
+FATAL = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|unable to open|no such command", re.I | re.M)
+
+
+def expand(deck, root, folder):
+    """The deck's body with its includes given whole paths. A cosimulation's compiled model is linked into the run
+    folder, because ngspice lowers the case of the path in sim_args."""
+    lines = []
+    for line in deck.read_text().replace("$ROOT", str(root)).splitlines()[1:]:
+        match = re.match(r"""\.include\s+['"]?([^'"\s]+)""", line, re.I)
+        if match:
+            included = Path(match[1]) if Path(match[1]).is_absolute() else deck.parent / match[1]
+            if not included.is_file():
+                raise ValueError(f"{deck}: included file {included} is missing")
+            text = included.read_text().replace("$ROOT", str(root))
+            lines.extend(link_models(text, folder).splitlines())
+        else:
+            lines.append(link_models(line, folder))
+    return "\n".join(lines)
+
+
+def link_models(text, folder):
+    def link(match):
+        target = Path(match[2])
+        if not target.is_file():
+            raise ValueError(f"the cosimulation model {target} is missing")
+        place = folder / f"cosim_{target.name}"
+        place.unlink(missing_ok=True)
+        place.symlink_to(target)
+        return f"{match[1]}./{place.name}"
+
+    return re.sub(r'(sim_args\s*=\s*\[\s*")(/[^"]+)', link, text)
+
+
+def simulate(deck, folder, root):
+    """Run ngspice on the header, the cells and the deck; any error of the run raises."""
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    text = f"* {deck.name} at {os.environ.get('SIGNOFF_CORNER', '')}\n.include \"{header}\"\n.include \"{netlist}\"\n{expand(deck, root, folder)}\n"
+    run = folder / "ramp_run.sp"
+    run.write_text(text)
+    done = subprocess.run(["ngspice", "-b", run.name], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / "ramp_run.log").write_text(log)
+    if done.returncode != 0 or FATAL.search(log):
+        problem = FATAL.search(log)
+        raise RuntimeError(f"ngspice failed ({problem[0] if problem else f'exit code {done.returncode}'}); see {folder / 'ramp_run.log'}")
+
+
+def ramp_codes(columns, first, count, threshold):
+    edges = waves.rising_edges(columns["time"], columns["clk"], threshold)
+    if len(edges) < first + count + 2:
+        raise ValueError(f"the record holds {len(edges)} clock edges, fewer than the {first + count + 2} needed")
+    return waves.codes(columns, edges[first + 2:first + count + 2] + READ_AFTER_EDGE, threshold)
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("deck", type=Path)
+    parser.add_argument("--first", type=int, required=True)
+    parser.add_argument("--count", type=int, required=True)
+    options = parser.parse_args(arguments)
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    root = Path.cwd()
+    simulate(options.deck.resolve(), folder, root)
+    columns = waves.load(folder / "codes.txt")
+    threshold = float(os.environ["SIGNOFF_VDD"]) / 2
+    codes = ramp_codes(columns, options.first, options.count, threshold)
+    for name, value in linearity.figures(codes).items():
+        print(f"{name} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    main()
