@@ -1,0 +1,176 @@
+lodex_tha block bench
+
+* supplies, the reference and the clock source have their own
+VDDA vdda 0 {vdd}
+VAUX vaux 0 1.8
+
+* IREF as V/R on a res_high_po, mirrored by PMOS into the pin
+VSET vset 0 0.4
+ESET rg 0 vset rs 200
+XRN rd rg rs 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRR rs 0 0 sky130_fd_pr__res_high_po W=1.41 L=84
+XRP1 rd rd vaux vaux sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRP2 iref rd vaux vaux sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* clock with 100 ps edges through inverters on the auxiliary supply, rising edges at 1 ns + 5k ns
+VCK ck0 0 pulse(0 1.8 1n 0.1n 0.1n 2.4n 5n)
+XCK1P ck1 ck0 vaux vaux sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCK1N ck1 ck0 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCK2P clk ck1 vaux vaux sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCK2N clk ck1 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+VPD pd 0 0
+
+XBIAS clk pd iref ckg ckgb vbp vbnlad vbnfold vbnsfth vbnpre vdda 0 lodex_bias
+CCKG ckg 0 0.55p
+CCKGB ckgb 0 0.3p
+* sfth and preamp lines loaded by wire only here
+CWSFTH vbnsfth 0 3p
+CWPRE vbnpre 0 1p
+
+* input through 50 ohm a side
+RSP sp inp 50
+RSN sn inn 50
+XTHA inp inn ckg ckgb vbp op on vdda 0 lodex_tha
+XLAD op on vbnlad P0 P1 P2 P3 P4 P5 P6 P7 P8 P9 P10 P11 P12 P13 P14 P15 P16 P17 P18 P19 P20 P21 P22 P23 P24 P25 P26 P27 P28 P29 P30 P31 P32 P33 P34 P35 P36 P37 P38 P39 N0 N1 N2 N3 N4 N5 N6 N7 N8 N9 N10 N11 N12 N13 N14 N15 N16 N17 N18 N19 N20 N21 N22 N23 N24 N25 N26 N27 N28 N29 N30 N31 N32 N33 N34 N35 N36 N37 N38 N39 0 lodex_ladder
+
+VSP sp 0 pwl(0 0.175 19.5n 0.175 19.6n 0.625 29.5n 0.625 29.6n 0.625 39.5n 0.625 39.6n 0.175 49.5n 0.175 49.6n 0.4)
+VSN sn 0 pwl(0 0.625 19.5n 0.625 19.6n 0.175 29.5n 0.175 29.6n 0.225 39.5n 0.225 39.6n 0.575 49.5n 0.575 49.6n 0.4)
+
+* folder gate load, lumped, for the +FS state (P bottom and N top heavy)
+CLP0 P0 0 25f
+CLN0 N0 0 130f
+CLP1 P1 0 25f
+CLN1 N1 0 130f
+CLP2 P2 0 25f
+CLN2 N2 0 130f
+CLP3 P3 0 25f
+CLN3 N3 0 130f
+CLP4 P4 0 25f
+CLN4 N4 0 130f
+CLP5 P5 0 25f
+CLN5 N5 0 130f
+CLP6 P6 0 25f
+CLN6 N6 0 130f
+CLP7 P7 0 25f
+CLN7 N7 0 130f
+CLP8 P8 0 25f
+CLN8 N8 0 130f
+CLP9 P9 0 25f
+CLN9 N9 0 130f
+CLP10 P10 0 25f
+CLN10 N10 0 130f
+CLP11 P11 0 25f
+CLN11 N11 0 25f
+CLP12 P12 0 25f
+CLN12 N12 0 25f
+CLP13 P13 0 25f
+CLN13 N13 0 25f
+CLP14 P14 0 25f
+CLN14 N14 0 25f
+CLP15 P15 0 25f
+CLN15 N15 0 25f
+CLP16 P16 0 25f
+CLN16 N16 0 25f
+CLP17 P17 0 25f
+CLN17 N17 0 25f
+CLP18 P18 0 25f
+CLN18 N18 0 25f
+CLP19 P19 0 25f
+CLN19 N19 0 25f
+CLP20 P20 0 25f
+CLN20 N20 0 25f
+CLP21 P21 0 25f
+CLN21 N21 0 25f
+CLP22 P22 0 25f
+CLN22 N22 0 25f
+CLP23 P23 0 25f
+CLN23 N23 0 25f
+CLP24 P24 0 25f
+CLN24 N24 0 25f
+CLP25 P25 0 25f
+CLN25 N25 0 25f
+CLP26 P26 0 25f
+CLN26 N26 0 25f
+CLP27 P27 0 25f
+CLN27 N27 0 25f
+CLP28 P28 0 25f
+CLN28 N28 0 25f
+CLP29 P29 0 130f
+CLN29 N29 0 25f
+CLP30 P30 0 130f
+CLN30 N30 0 25f
+CLP31 P31 0 130f
+CLN31 N31 0 25f
+CLP32 P32 0 130f
+CLN32 N32 0 25f
+CLP33 P33 0 130f
+CLN33 N33 0 25f
+CLP34 P34 0 130f
+CLN34 N34 0 25f
+CLP35 P35 0 130f
+CLN35 N35 0 25f
+CLP36 P36 0 130f
+CLN36 N36 0 25f
+CLP37 P37 0 130f
+CLN37 N37 0 25f
+CLP38 P38 0 130f
+CLN38 N38 0 25f
+CLP39 P39 0 130f
+CLN39 N39 0 25f
+CWFOLD vbnfold 0 5p
+
+.control
+set num_threads=1
+save inp inn ckg vdda xtha.hp xtha.hn xtha.trk op on @m.xtha.xip.msky130_fd_pr__pfet_01v8[vdsat]
+tran 10p 60n
+
+* edges of sample 11 (55 ns) and the track return before it
+meas tran tck_rise when v(ckg)=0.9 rise=11
+meas tran trk_fall when v(xtha.trk)=0.9 fall=11
+meas tran tck_fall when v(ckg)=0.9 fall=10
+meas tran trk_rise when v(xtha.trk)=0.9 rise=1 td=48.5n
+let sample_delay_ps = (trk_fall-tck_rise)*1e12
+let track_return_ns = (trk_rise-tck_fall)*1e9
+print sample_delay_ps track_return_ns
+
+* held levels over the input range, end of each hold
+meas tran hp_a find v(xtha.hp) at=18.4n
+meas tran hn_a find v(xtha.hn) at=18.4n
+meas tran op_a find v(op) at=18.4n
+meas tran on_a find v(on) at=18.4n
+meas tran hp_b find v(xtha.hp) at=28.4n
+meas tran op_b find v(op) at=28.4n
+meas tran on_b find v(on) at=28.4n
+meas tran hp_c find v(xtha.hp) at=38.4n
+meas tran op_c find v(op) at=38.4n
+meas tran hp_d find v(xtha.hp) at=48.4n
+meas tran op_d find v(op) at=48.4n
+print hp_a hn_a op_a on_a hp_b op_b on_b hp_c op_c hp_d op_d
+let op_max = op_c
+let op_min = op_d
+
+* source headroom where OP is highest
+meas tran vdsat_src find @m.xtha.xip.msky130_fd_pr__pfet_01v8[vdsat] at=38.4n
+meas tran vdda_c find v(vdda) at=38.4n
+let src_margin_mv = (vdda_c-op_c-abs(vdsat_src))*1e3
+print op_max op_min src_margin_mv
+
+* pedestal and droop at mid-scale
+meas tran hp_m find v(xtha.hp) at=58.4n
+meas tran hn_m find v(xtha.hn) at=58.4n
+meas tran hp_m0 find v(xtha.hp) at=56.6n
+meas tran hn_m0 find v(xtha.hn) at=56.6n
+let pedestal_mv = (hp_m-0.4)*1e3
+let pedestal_diff_mv = (hp_m-hn_m)*1e3
+let droop_mv = (hp_m-hp_m0)*1e3
+let droop_diff_mv = (hp_m-hn_m-hp_m0+hn_m0)*1e3
+print pedestal_mv pedestal_diff_mv droop_mv droop_diff_mv
+
+* tracking, 10 to 90 % of the 0.225 V step at 49.5 ns
+meas tran t10 when v(xtha.hp)=0.1975 rise=1 from=49.4n
+meas tran t90 when v(xtha.hp)=0.3775 rise=1 from=49.4n
+let track_tau_ps = (t90-t10)/2.197*1e12
+print track_tau_ps
+.endc
+.end
+
