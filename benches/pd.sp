@@ -11,7 +11,7 @@ vsrcn srcn 0 0.35
 vpd pd 0 pwl(0 0 {tpd} 0 {tpd+100p} {vdd})
 
 .save i(vdda) i(vddd) i(viref) v(xdut.c00) v(xdut.c00b) v(xdut.k0) v(xdut.k0b)
-.tran 20p {tto}
+.tran 100p {tto}
 
 .control
 run

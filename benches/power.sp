@@ -11,7 +11,7 @@ vsrcn srcn 0 sin(0.4 {-amplitude/2} {fin})
 vpd pd 0 0
 
 .save i(vdda) i(vddd)
-.tran 20p {tto}
+.tran 100p {tto}
 
 .control
 run

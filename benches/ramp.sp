@@ -12,7 +12,7 @@ vsrcn srcn 0 pwl(0 0.625 {tstart} 0.625 {tend} 0.175)
 vpd pd 0 0
 
 .save v(clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(ovr)
-.tran 20p {tstop}
+.tran 100p {tstop}
 
 .control
 run

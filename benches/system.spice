@@ -12,14 +12,15 @@ xclkbuf clkraw 0 0 vclk vclk clk sky130_fd_sc_hd__clkbuf_4
 cclk clk 0 20f
 
 * reference current, V/R on a res_high_po resistor, on its own supply
-* the amplifier stands for the system's reference loop and lies outside the IP
+* the amplifier stands for the system's reference loop and lies outside the IP; its output is clamped
+* to the rails, because an unbounded gain lets the operating point settle on a false solution
 vref vref 0 {vdd}
 vbandgap bandgap 0 0.5
-eloop refgate 0 bandgap refsense 1000
+bloop refgate 0 v=min(max(200*(v(bandgap)-v(refsense)), 0), vdd)
 xrefn refdrain refgate refsense 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrefr refsense 0 0 sky130_fd_pr__res_high_po W=0.69 L=52
-xrefp1 refdrain refdrain vref vref sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrefp2 irefsource refdrain vref vref sky130_fd_pr__pfet_01v8 W=8 L=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrefp1 refdrain refdrain vref vref sky130_fd_pr__pfet_01v8 W=40 L=1 nf=4 ad=5.8 as=8.7 pd=43 ps=64.5
+xrefp2 irefsource refdrain vref vref sky130_fd_pr__pfet_01v8 W=40 L=1 nf=4 ad=5.8 as=8.7 pd=43 ps=64.5
 
 * ammeter on the IREF pin
 viref irefsource iref 0

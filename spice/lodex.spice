@@ -37,7 +37,7 @@ xsfth14 F14P F14N CKG CKGB VBN_SFTH H14P H14N VDDA VSS lodex_sfth
 xsfth15 F15P F15N CKG CKGB VBN_SFTH H15P H15N VDDA VSS lodex_sfth
 
 * fine comparators in threshold order, C(i) on F((i+8) mod 16)
-* C08 to C14 read F00 to F06 crossed, so that C00 to C15 form a plain Johnson code
+* C08 to C15 read F00 to F07 crossed, so that C00 to C15 form a plain Johnson code
 xfine00 H08P H08N CKG VBN_PRE C00 C00B VDDA VSS lodex_cmp
 xfine01 H09P H09N CKG VBN_PRE C01 C01B VDDA VSS lodex_cmp
 xfine02 H10P H10N CKG VBN_PRE C02 C02B VDDA VSS lodex_cmp
@@ -53,7 +53,7 @@ xfine11 H03N H03P CKG VBN_PRE C11 C11B VDDA VSS lodex_cmp
 xfine12 H04N H04P CKG VBN_PRE C12 C12B VDDA VSS lodex_cmp
 xfine13 H05N H05P CKG VBN_PRE C13 C13B VDDA VSS lodex_cmp
 xfine14 H06N H06P CKG VBN_PRE C14 C14B VDDA VSS lodex_cmp
-xfine15 H07P H07N CKG VBN_PRE C15 C15B VDDA VSS lodex_cmp
+xfine15 H07N H07P CKG VBN_PRE C15 C15B VDDA VSS lodex_cmp
 
 * coarse comparators on the ladder, -287.5, -87.5, +87.5 and +287.5 mV
 xcoarse0 P8 N31 CKGB VBN_PRE K0 K0B VDDA VSS lodex_cmp

@@ -35,7 +35,8 @@ XB4P CKGB BD VDDA VDDA sky130_fd_pr__pfet_01v8 W=24 L=0.15 nf=4 ad=6.96 as=6.96 
 XB4N CKGB BD VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
 
 * reference input, opened in power-down
-XSW IREF PDB NM VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* lvt so that the switch still conducts IREF at ss, -20 C; a regular device cut off there and left the pin near 1.65 V
+XSW IREF PDB NM VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM0 NM NM VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA, small to wake fast
 XM1 PM NM VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 60 uA
 XM2 VBP_THA NM VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 100 uA
@@ -44,7 +45,7 @@ XPM0 PM PM VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=0.35 nf=1 ad=3.48 as=3.48 pd
 * line currents
 XPLAD VBN_LAD PM VDDA VDDA sky130_fd_pr__pfet_01v8 W=27.5 L=0.35 nf=2 ad=7.98 as=7.98 pd=56.16 ps=56.16 $ 150 uA
 XPFLD VBN_FOLD PM VDDA VDDA sky130_fd_pr__pfet_01v8 W=41 L=0.35 nf=3 ad=11.89 as=11.89 pd=83.74 ps=83.74 $ 225 uA
-XPSFT VBN_SFTH PM VDDA VDDA sky130_fd_pr__pfet_01v8 W=22 L=0.35 nf=2 ad=6.38 as=6.38 pd=45.16 ps=45.16 $ 120 uA
+XPSFT VBN_SFTH PM VDDA VDDA sky130_fd_pr__pfet_01v8 W=33 L=0.35 nf=3 ad=9.57 as=9.57 pd=67.74 ps=67.74 $ 180 uA
 XPPRE VBN_PRE PM VDDA VDDA sky130_fd_pr__pfet_01v8 W=11.6 L=0.35 nf=1 ad=3.36 as=3.36 pd=23.78 ps=23.78 $ 60 uA
 
 * line diodes
@@ -57,10 +58,12 @@ XRF1 SF1 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.2 $ 1.0 kohm
 XRF2 SF2 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.2
 XRF3 SF3 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.2
 
-XDS1 VBN_SFTH VBN_SFTH SS1 VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ two sfth source units
+XDS1 VBN_SFTH VBN_SFTH SS1 VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ three sfth source units, the third for the settling time after a boost
 XDS2 VBN_SFTH VBN_SFTH SS2 VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XRS1 SS1 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=4.1 $ 1.25 kohm
 XRS2 SS2 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=4.1
+XDS3 VBN_SFTH VBN_SFTH SS3 VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XRS3 SS3 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=4.1
 
 XDP1 VBN_PRE VBN_PRE VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 6 uA/um
 
@@ -75,6 +78,136 @@ XKFLD VBN_FOLD PDI VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.
 XKSFT VBN_SFTH PDI VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XKPRE VBN_PRE PDI VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* wake boost timer
+* The ramp capacitor is a gate, because its oxide corner partly offsets the resistor corner.
+* BOOST is high for about 7 ns after PD falls (8 ns at ss, -20 C, 9.5 ns at ss, 85 C).
+XTP RAMP_FEED PDI VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTR RAMP_FEED RAMP VSS sky130_fd_pr__res_high_po W=0.69 L=33 $ 15 kohm
+XTC VSS RAMP VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.8 pF once inverted
+XTN RAMP PDI VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT1P RAMP_B RAMP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT1N RAMP_B RAMP VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XT2P RAMP_D RAMP_B VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT2N RAMP_D RAMP_B VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* boost = not (PD or RAMP_D)
+XW1P WAKE_1 PDI VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XW2P WAKE RAMP_D WAKE_1 VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XW1N WAKE PDI VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XW2N WAKE RAMP_D VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XW3P WAKE_B WAKE VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XW3N WAKE_B WAKE VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XW4P BOOST WAKE_B VDDA VDDA sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+XW4N BOOST WAKE_B VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XW5P BOOSTB BOOST VDDA VDDA sky130_fd_pr__pfet_01v8 W=32 L=0.15 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
+XW5N BOOSTB BOOST VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+
+* boost cells
+* Each cell is a scaled copy of its line's diode, fed from VDDA through a resistor and joined to the line by a pass switch while BOOST is high.
+* The cell node settles near the line value, so the switch carries almost no current when it opens, and the half-size dummy takes back its channel charge.
+* The resistor currents run 10 to 15% low at 1.71 V and up to 2% high at 1.89 V, and the line's own diode removes that error after the boost.
+* Top switches are hvt to keep power-down leakage down.
+
+* VBN_FOLD
+XBFS FEED_FOLD BOOSTB VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=80 L=0.15 nf=4 ad=23.2 as=23.2 pd=162.3 ps=162.3
+XBFR FEED_FOLD CELL_FOLD VSS sky130_fd_pr__res_high_po W=5.73 L=12.23 $ 0.7 kohm, 1.35 mA at the line value
+XBFD0 CELL_FOLD CELL_FOLD DEG_FOLD0 VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ six times the line diode
+XBFG0 DEG_FOLD0 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.2
+XBFD1 CELL_FOLD CELL_FOLD DEG_FOLD1 VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XBFG1 DEG_FOLD1 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.2
+XBFD2 CELL_FOLD CELL_FOLD DEG_FOLD2 VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XBFG2 DEG_FOLD2 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.2
+XBFD3 CELL_FOLD CELL_FOLD DEG_FOLD3 VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XBFG3 DEG_FOLD3 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.2
+XBFD4 CELL_FOLD CELL_FOLD DEG_FOLD4 VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XBFG4 DEG_FOLD4 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.2
+XBFD5 CELL_FOLD CELL_FOLD DEG_FOLD5 VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XBFG5 DEG_FOLD5 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.2
+XBFD6 CELL_FOLD CELL_FOLD DEG_FOLD6 VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XBFG6 DEG_FOLD6 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.2
+XBFD7 CELL_FOLD CELL_FOLD DEG_FOLD7 VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XBFG7 DEG_FOLD7 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.2
+XBFD8 CELL_FOLD CELL_FOLD DEG_FOLD8 VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XBFG8 DEG_FOLD8 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.2
+XBFD9 CELL_FOLD CELL_FOLD DEG_FOLD9 VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XBFG9 DEG_FOLD9 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.2
+XBFD10 CELL_FOLD CELL_FOLD DEG_FOLD10 VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XBFG10 DEG_FOLD10 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.2
+XBFD11 CELL_FOLD CELL_FOLD DEG_FOLD11 VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XBFG11 DEG_FOLD11 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.2
+XBFD12 CELL_FOLD CELL_FOLD DEG_FOLD12 VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XBFG12 DEG_FOLD12 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.2
+XBFD13 CELL_FOLD CELL_FOLD DEG_FOLD13 VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XBFG13 DEG_FOLD13 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.2
+XBFD14 CELL_FOLD CELL_FOLD DEG_FOLD14 VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XBFG14 DEG_FOLD14 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.2
+XBFD15 CELL_FOLD CELL_FOLD DEG_FOLD15 VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XBFG15 DEG_FOLD15 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.2
+XBFD16 CELL_FOLD CELL_FOLD DEG_FOLD16 VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XBFG16 DEG_FOLD16 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.2
+XBFD17 CELL_FOLD CELL_FOLD DEG_FOLD17 VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XBFG17 DEG_FOLD17 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.2
+XBFP VBN_FOLD BOOST CELL_FOLD VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.15 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XBFM VBN_FOLD BOOSTB VBN_FOLD VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XBFK CELL_FOLD PDI VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* VBN_SFTH
+XBSS FEED_SFTH BOOSTB VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=40 L=0.15 nf=2 ad=11.6 as=11.6 pd=81.16 ps=81.16
+XBSR FEED_SFTH CELL_SFTH VSS sky130_fd_pr__res_high_po W=2.85 L=11.01 $ 1.3 kohm, 0.74 mA
+XBSD0 CELL_SFTH CELL_SFTH DEG_SFTH0 VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ four times the line diode
+XBSG0 DEG_SFTH0 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=4.1
+XBSD1 CELL_SFTH CELL_SFTH DEG_SFTH1 VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XBSG1 DEG_SFTH1 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=4.1
+XBSD2 CELL_SFTH CELL_SFTH DEG_SFTH2 VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XBSG2 DEG_SFTH2 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=4.1
+XBSD3 CELL_SFTH CELL_SFTH DEG_SFTH3 VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XBSG3 DEG_SFTH3 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=4.1
+XBSD4 CELL_SFTH CELL_SFTH DEG_SFTH4 VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XBSG4 DEG_SFTH4 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=4.1
+XBSD5 CELL_SFTH CELL_SFTH DEG_SFTH5 VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XBSG5 DEG_SFTH5 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=4.1
+XBSD6 CELL_SFTH CELL_SFTH DEG_SFTH6 VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XBSG6 DEG_SFTH6 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=4.1
+XBSD7 CELL_SFTH CELL_SFTH DEG_SFTH7 VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XBSG7 DEG_SFTH7 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=4.1
+XBSD8 CELL_SFTH CELL_SFTH DEG_SFTH8 VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XBSG8 DEG_SFTH8 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=4.1
+XBSD9 CELL_SFTH CELL_SFTH DEG_SFTH9 VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XBSG9 DEG_SFTH9 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=4.1
+XBSD10 CELL_SFTH CELL_SFTH DEG_SFTH10 VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XBSG10 DEG_SFTH10 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=4.1
+XBSD11 CELL_SFTH CELL_SFTH DEG_SFTH11 VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XBSG11 DEG_SFTH11 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=4.1
+XBSP VBN_SFTH BOOST CELL_SFTH VSS sky130_fd_pr__nfet_01v8_lvt W=30 L=0.15 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XBSM VBN_SFTH BOOSTB VBN_SFTH VSS sky130_fd_pr__nfet_01v8_lvt W=15 L=0.15 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+XBSK CELL_SFTH PDI VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* VBN_PRE
+XBPS FEED_PRE BOOSTB VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=20 L=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XBPR FEED_PRE CELL_PRE VSS sky130_fd_pr__res_high_po W=1.41 L=10.77 $ 2.6 kohm, 0.39 mA
+XBPD CELL_PRE CELL_PRE VSS VSS sky130_fd_pr__nfet_01v8 W=60 L=0.5 nf=6 ad=17.4 as=17.4 pd=123.5 ps=123.5 $ six times the line diode
+XBPP VBN_PRE BOOST CELL_PRE VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XBPM VBN_PRE BOOSTB VBN_PRE VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XBPK CELL_PRE PDI VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* VBN_LAD
+XBLS FEED_LAD BOOSTB VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=40 L=0.15 nf=2 ad=11.6 as=11.6 pd=81.16 ps=81.16
+XBLR FEED_LAD CELL_LAD VSS sky130_fd_pr__res_high_po W=1.41 L=6.54 $ 1.7 kohm, 0.62 mA
+XBLD CELL_LAD CELL_LAD VSS VSS sky130_fd_pr__nfet_01v8 W=120 L=0.5 nf=8 ad=34.8 as=34.8 pd=244.6 ps=244.6 $ four times the line diode
+XBLP VBN_LAD BOOST CELL_LAD VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XBLM VBN_LAD BOOSTB VBN_LAD VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XBLK CELL_LAD PDI VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* VBP_THA, sunk by a mirror of a resistor-fed diode
+XBTS FEED_THA BOOSTB VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=20 L=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XBTR FEED_THA REF_THA VSS sky130_fd_pr__res_high_po W=1.41 L=7.54 $ 1.9 kohm, 0.5 mA
+XBTN REF_THA REF_THA VSS VSS sky130_fd_pr__nfet_01v8 W=100 L=0.5 nf=4 ad=29 as=29 pd=202.3 ps=202.3 $ low fan-out, so the mirror starts within about 1 ns
+XBTJ REF_THA BOOSTB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XBTI CELL_THA REF_THA VSS VSS sky130_fd_pr__nfet_01v8 W=200 L=0.5 nf=8 ad=58 as=58 pd=404.6 ps=404.6 $ 1.0 mA
+XBTD CELL_THA CELL_THA VDDA VDDA sky130_fd_pr__pfet_01v8 W=240 L=0.35 nf=20 ad=69.6 as=69.6 pd=491.6 ps=491.6 $ ten times the line diode
+XBTP VBP_THA BOOST CELL_THA VSS sky130_fd_pr__nfet_01v8_lvt W=30 L=0.15 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+XBTM VBP_THA BOOSTB VBP_THA VSS sky130_fd_pr__nfet_01v8_lvt W=15 L=0.15 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
+
 * wire, estimated
 CWCKG CKG VSS 30f
 CWCKGB CKGB VSS 20f
@@ -85,5 +218,8 @@ CWLAD VBN_LAD VSS 50f
 CWFLD VBN_FOLD VSS 200f
 CWSFT VBN_SFTH VSS 200f
 CWPRE VBN_PRE VSS 100f
+CWRAMP RAMP VSS 5f
+CWBST BOOST VSS 60f
+CWBSTB BOOSTB VSS 60f
 
 .ends

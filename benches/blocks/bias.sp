@@ -38,6 +38,11 @@ XLAD op on vbnlad P0 P1 P2 P3 P4 P5 P6 P7 P8 P9 P10 P11 P12 P13 P14 P15 P16 P17 
 CLOADP P39 0 1.5p
 CLOADN N39 0 1.5p
 
+* follower source replica at 1/25 scale on its own supply, for the VBP_THA current
+VDDR vddr 0 {vdd}
+VDTHA dtha 0 1.0
+XTHAM dtha vbp vddr vddr sky130_fd_pr__pfet_01v8 W=24 L=0.35 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16
+
 * ladder sink replica at 1/10 scale, for the current
 VDLAD dlad 0 0.65
 XLADM dlad vbnlad 0 0 sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -217,7 +222,7 @@ CWPRE vbnpre 0 0.3p
 
 .control
 set num_threads=1
-save vdda vbp vbnlad vbnfold vbnsfth vbnpre i(vdda) i(viref) i(vdlad) i(vdfold) i(vdsfth) i(vdpre)
+save vdda vbp vbnlad vbnfold vbnsfth vbnpre xdut.boost i(vdda) i(viref) i(vdlad) i(vdfold) i(vdsfth) i(vdpre) i(vdtha)
 tran 20p 300n
 
 * active levels
@@ -253,18 +258,24 @@ meas tran ilad_fin avg i(vdlad) from=290n to=300n
 meas tran ifold_fin avg i(vdfold) from=290n to=300n
 meas tran isfth_fin avg i(vdsfth) from=290n to=300n
 meas tran ipre_fin avg i(vdpre) from=290n to=300n
+meas tran itha_fin avg i(vdtha) from=290n to=300n
 let elad = abs(i(vdlad)/ilad_fin - 1)
 let efold = abs(i(vdfold)/ifold_fin - 1)
 let esfth = abs(i(vdsfth)/isfth_fin - 1)
 let epre = abs(i(vdpre)/ipre_fin - 1)
+let etha = abs(i(vdtha)/itha_fin - 1)
 meas tran tlad when elad=0.02 cross=last
 meas tran tfold when efold=0.02 cross=last
 meas tran tsfth when esfth=0.02 cross=last
 meas tran tpre when epre=0.02 cross=last
+meas tran ttha when etha=0.02 cross=last
+meas tran tboost when v(xdut.boost)=0.9 fall=last
 let wake_lad_ns = (tlad-160.05e-9)*1e9
 let wake_fold_ns = (tfold-160.05e-9)*1e9
 let wake_sfth_ns = (tsfth-160.05e-9)*1e9
 let wake_pre_ns = (tpre-160.05e-9)*1e9
-print wake_lad_ns wake_fold_ns wake_sfth_ns wake_pre_ns
+let wake_tha_ns = (ttha-160.05e-9)*1e9
+let boost_ns = (tboost-160.05e-9)*1e9
+print wake_tha_ns wake_lad_ns wake_fold_ns wake_sfth_ns wake_pre_ns boost_ns
 .endc
 .end

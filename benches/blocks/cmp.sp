@@ -1,0 +1,76 @@
+lodex_cmp block testbench
+.param hcm = {vdd < 1.75 ? 0.86 : (vdd > 1.85 ? 1.23 : 1.04)}
+.param vd = 0
+
+vdda vdda 0 {vdd}
+
+* preamp bias, one contract unit
+ipre vdda vbn_pre 100u
+xmpre vbn_pre vbn_pre 0 0 sky130_fd_pr__nfet_01v8 W=16.7 L=0.5 nf=1 ad=4.84 as=4.84 pd=33.98 ps=33.98
+
+* held inputs at the lowest hold level met in the sfth bench, through the follower resistance onto the hold capacitor
+vip sp 0 dc {hcm + vd / 2} ac 0.5 pwl(0n {hcm + 0.5m} 3.5n {hcm + 0.5m} 3.6n {hcm - 0.5m} 8.5n {hcm - 0.5m} 8.6n {hcm + 0.5m} 13.5n {hcm + 0.5m} 13.6n {hcm - 0.5m} 18.5n {hcm - 0.5m} 18.6n {hcm + 0.5m})
+vin sn 0 dc {hcm - vd / 2} ac -0.5 pwl(0n {hcm - 0.5m} 3.5n {hcm - 0.5m} 3.6n {hcm + 0.5m} 8.5n {hcm + 0.5m} 8.6n {hcm - 0.5m} 13.5n {hcm - 0.5m} 13.6n {hcm + 0.5m} 18.5n {hcm + 0.5m} 18.6n {hcm - 0.5m})
+rsp sp ip 1k
+rsn sn in 1k
+xchp ip 0 sky130_fd_pr__cap_mim_m3_1 W=5.1 L=5.1
+xchn in 0 sky130_fd_pr__cap_mim_m3_1 W=5.1 L=5.1
+
+vck ck 0 pulse(0 {vdd} 1n 100p 100p 2.4n 5n)
+
+xdut ip in ck vbn_pre q qb vdda 0 lodex_cmp
+
+* encoder input stand-in
+xlqn z1 q 0 0 sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xlqp z1 q vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlbn z2 qb 0 0 sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xlbp z2 qb vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+cq q 0 5f
+cqb qb 0 5f
+
+.control
+* preamp levels and tail headroom, inputs balanced and 0.25 V apart
+op
+let pre_tail_v = v(xdut.tail)
+let pre_out_bal_v = v(xdut.an)
+print pre_tail_v pre_out_bal_v
+alterparam vd = 0.25
+reset
+op
+let pre_out_min_v = min(v(xdut.an), v(xdut.ap))
+let pre_tail_far_v = v(xdut.tail)
+print pre_out_min_v pre_tail_far_v
+alterparam vd = 0
+reset
+
+* preamp time constant
+ac dec 40 1e6 1e11
+let gain = mag(v(xdut.ap) - v(xdut.an))
+let gain0 = gain[0]
+let norm = gain / gain0
+meas ac f3db when norm = 0.7071 fall=1
+let pre_tau_ns = 1e9 / (2 * pi * f3db)
+let pre_gain = gain0
+print pre_tau_ns pre_gain
+
+* decision time, 1 mV at the preamp input alternating in sign
+tran 2p 22n
+let half = v(vdda)[0] / 2
+let split = abs(v(xdut.s) - v(xdut.r))
+meas tran tck1 when v(ck)=$&half rise=1 td=5.5n
+meas tran tck2 when v(ck)=$&half rise=1 td=10.5n
+meas tran tck3 when v(ck)=$&half rise=1 td=15.5n
+meas tran ts1 when split=$&half rise=1 td=5.5n
+meas tran ts2 when split=$&half rise=1 td=10.5n
+meas tran ts3 when split=$&half rise=1 td=15.5n
+meas tran tq1 when v(q)=$&half fall=1 td=5.5n
+meas tran tq2 when v(q)=$&half rise=1 td=10.5n
+meas tran tq3 when v(q)=$&half fall=1 td=15.5n
+let decide_ns = max(max(ts1 - tck1, ts2 - tck2), ts3 - tck3) * 1e9
+let q_delay_ns = max(max(tq1 - tck1, tq2 - tck2), tq3 - tck3) * 1e9
+meas tran s_reset find v(xdut.s) at=5n
+meas tran r_reset find v(xdut.r) at=5n
+let reset_low_v = min(s_reset, r_reset)
+print decide_ns q_delay_ns reset_low_v
+.endc
+.end
