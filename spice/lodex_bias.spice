@@ -105,7 +105,7 @@ XW5N BOOSTB BOOST VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=2 ad=4.64 as=4.
 * boost cells
 * Each cell is a scaled copy of its line's diode, fed from VDDA through a resistor and joined to the line by a pass switch while BOOST is high.
 * The cell node settles near the line value, so the switch carries almost no current when it opens, and the half-size dummy takes back its channel charge.
-* The resistor currents run 10 to 15% low at 1.71 V and up to 2% high at 1.89 V, and the line's own diode removes that error after the boost.
+* The resistor currents run 10 to 25% low at 1.71 V and up to 2% high at 1.89 V, and the line's own diode removes that error after the boost.
 * Top switches are hvt to keep power-down leakage down.
 
 * VBN_FOLD
