@@ -13,10 +13,8 @@ vpd pd 0 0
 .save i(vdda) i(vddd)
 .tran 100p {tto}
 
-.control
-run
-meas tran analog_mw avg par('-i(vdda)*vdd*1000') from={tfrom} to={tto}
-meas tran digital_mw avg par('-i(vddd)*vdd*1000') from={tfrom} to={tto}
-meas tran active_mw avg par('-(i(vdda)+i(vddd))*vdd*1000') from={tfrom} to={tto}
-.endc
+.meas tran analog_mw avg par('-i(vdda)*vdd*1000') from={tfrom} to={tto}
+.meas tran digital_mw avg par('-i(vddd)*vdd*1000') from={tfrom} to={tto}
+.meas tran active_mw avg par('-(i(vdda)+i(vddd))*vdd*1000') from={tfrom} to={tto}
+
 .end

@@ -7,6 +7,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).parent))
+import headroom  # noqa: E402
 import linearity  # noqa: E402
 import waves  # noqa: E402
 
@@ -44,10 +45,21 @@ def link_models(text, folder):
     return re.sub(r'(sim_args\s*=\s*\[\s*")(/[^"]+)', link, text)
 
 
-def simulate(deck, folder, root):
+def with_headroom_probes(body, probe_list):
+    """The deck's body saving every current source's Vds and Vdsat, written to headroom.txt with the clock."""
+    vectors = ["v(xdut.ckg)"] + [name for vds, vdsat, _ in probe_list for name in (vds, vdsat)]
+    saves = "\n".join(f".save {name}" for name in vectors)
+    if not re.search(r"(?m)^\.endc", body):
+        raise ValueError("the ramp deck has no .control section to write the headroom record from")
+    body = re.sub(r"(?m)^\.endc", "wrdata headroom.txt " + " ".join(vectors) + "\n.endc", body, count=1)
+    return saves + "\n" + body
+
+
+def simulate(deck, folder, root, probe_list):
     """Run ngspice on the header, the cells and the deck; any error of the run raises."""
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    text = f"* {deck.name} at {os.environ.get('SIGNOFF_CORNER', '')}\n.include \"{header}\"\n.include \"{netlist}\"\n{expand(deck, root, folder)}\n"
+    body = with_headroom_probes(expand(deck, root, folder), probe_list)
+    text = f"* {deck.name} at {os.environ.get('SIGNOFF_CORNER', '')}\n.include \"{header}\"\n.include \"{netlist}\"\n{body}\n"
     run = folder / "ramp_run.sp"
     run.write_text(text)
     done = subprocess.run(["ngspice", "-b", run.name], cwd=folder, capture_output=True, text=True)
@@ -73,12 +85,19 @@ def main(arguments=None):
     options = parser.parse_args(arguments)
     folder = Path(os.environ["SIGNOFF_DIR"])
     root = Path.cwd()
-    simulate(options.deck.resolve(), folder, root)
+    probe_list = headroom.probes(root / "spice" / "lodex.spice", sorted((root / "spice").glob("lodex_*.spice")))
+    simulate(options.deck.resolve(), folder, root, probe_list)
     columns = waves.load(folder / "codes.txt")
     threshold = float(os.environ["SIGNOFF_VDD"]) / 2
     codes = ramp_codes(columns, options.first, options.count, threshold)
     for name, value in linearity.figures(codes).items():
         print(f"{name} = {value:.4g}")
+
+    edges = waves.rising_edges(columns["time"], columns["clk"], threshold)
+    window = (edges[options.first], edges[options.first + options.count])
+    worst, where = headroom.margin(waves.load(folder / "headroom.txt"), probe_list, "xdut.ckg", threshold, *window)
+    print(f"tail_margin_mv = {worst * 1e3:.4g}")
+    print(f"least headroom at {where.split('[')[0]}")
 
 
 if __name__ == "__main__":

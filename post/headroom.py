@@ -1,0 +1,79 @@
+"""Headroom of every tail and current source: Vds - Vdsat at the end of each of its active phases, clock running."""
+import re
+from pathlib import Path
+
+import numpy as np
+
+import waves
+
+BIAS_LINES = {"vbn_fold", "vbn_sfth", "vbn_pre", "vbn_lad", "vbp_tha"}
+SWITCHED = {"lodex_sfth"}
+# the bias block makes the lines: its diodes are saturated by construction and its boost cells are off once awake
+MAKERS = {"lodex_bias"}
+BEFORE_EDGE = 50e-12
+
+
+def _lines(path):
+    text = Path(path).read_text()
+    return [line for line in text.replace("\n+", " ").splitlines() if line.strip() and not line.lstrip().startswith("*")]
+
+
+def current_sources(block_files):
+    """{block: [(instance, model)]} of the kit MOSFETs whose gate is a bias line."""
+    found = {}
+    for path in block_files:
+        block = None
+        for line in _lines(path):
+            words = line.split("$")[0].split()
+            if words[0].lower() == ".subckt":
+                block = None if words[1].lower() in MAKERS else words[1].lower()
+            elif block and words[0][0] in "xX" and len(words) > 5 and re.match(r"sky130_fd_pr__[np]fet", words[5]):
+                if words[2].lower() in BIAS_LINES:
+                    found.setdefault(block, []).append((words[0].lower(), words[5].lower()))
+    if not found:
+        raise ValueError("no current source found in the block netlists")
+    return found
+
+
+def instances(top_file):
+    """[(instance, block)] of the top level's subcircuit instances."""
+    placed = []
+    for line in _lines(top_file):
+        words = line.split()
+        if words[0][0] in "xX":
+            placed.append((words[0].lower(), words[-1].lower()))
+    return placed
+
+
+def probes(top_file, block_files, top_instance="xdut"):
+    """[(vds vector, vdsat vector, switched)] for every current source of the converter."""
+    sources = current_sources(block_files)
+    found = []
+    for instance, block in instances(top_file):
+        for device, model in sources.get(block, []):
+            path = f"@m.{top_instance}.{instance}.{device}.m{model}"
+            found.append((f"{path}[vds]", f"{path}[vdsat]", block in SWITCHED))
+    if not found:
+        raise ValueError("the top level places none of the blocks with current sources")
+    return found
+
+
+def margin(columns, probe_list, clock, threshold, start, end):
+    """Least |Vds| - |Vdsat| in volts, and the vector where it occurs. Always-on sources are read just before each clock
+    edge; switched ones only just before the falling edge that ends their active (track) phase."""
+    time = columns["time"]
+    falling = waves.falling_edges(time, columns[clock], threshold) - BEFORE_EDGE
+    rising = waves.rising_edges(time, columns[clock], threshold) - BEFORE_EDGE
+    falling = falling[(falling >= start) & (falling <= end)]
+    both = np.sort(np.concatenate([falling, rising[(rising >= start) & (rising <= end)]]))
+    if falling.size == 0:
+        raise ValueError("no clock edge lies inside the measured window")
+    worst, where = np.inf, None
+    for vds, vdsat, switched in probe_list:
+        if vds not in columns or vdsat not in columns:
+            raise ValueError(f"the record has no column for {vds} or {vdsat}")
+        instants = falling if switched else both
+        values = np.abs(waves.sample(time, columns[vds], instants)) - np.abs(waves.sample(time, columns[vdsat], instants))
+        if values.min() < worst:
+            worst, where = float(values.min()), vds
+    return worst, where

@@ -1,0 +1,57 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import headroom
+import synthetic
+
+CASES = Path(__file__).parent / "cases"
+TAIL = "@m.xdut.xfolder.xmt.msky130_fd_pr__nfet_01v8"
+SOURCE = "@m.xdut.xsfth00.xmc.msky130_fd_pr__nfet_01v8"
+
+
+def test_probes_are_the_bias_line_devices_of_placed_blocks():
+    found = headroom.probes(CASES / "headroom_top.spice", [CASES / "headroom_blocks.spice"])
+    assert found == [(f"{TAIL}[vds]", f"{TAIL}[vdsat]", False), (f"{SOURCE}[vds]", f"{SOURCE}[vdsat]", True)]
+
+
+def test_no_current_source_fails(tmp_path):
+    (tmp_path / "empty.spice").write_text(".subckt lodex_folder A\nR1 A 0 1k\n.ends\n")
+    with pytest.raises(ValueError, match="no current source"):
+        headroom.current_sources([tmp_path / "empty.spice"])
+
+
+def record(tail_low, source_low):
+    """Clock with edges every 2.5 ns; the tail dips to tail_low just before a rising edge, the switched source dips to
+    source_low just before a rising edge too, where it is off and must not count."""
+    time = np.arange(0, 20e-9, synthetic.STEP)
+    clock = synthetic.clock(time, 1e-9)
+    tail = np.full(time.size, 0.4)
+    tail[np.abs(time - (6e-9 - 50e-12)) < 30e-12] = tail_low
+    source = np.full(time.size, 0.5)
+    source[np.abs(time - (11e-9 - 50e-12)) < 30e-12] = source_low
+    return {"time": time, "xdut.ckg": clock, f"{TAIL}[vds]": tail, f"{TAIL}[vdsat]": np.full(time.size, 0.15),
+            f"{SOURCE}[vds]": source, f"{SOURCE}[vdsat]": np.full(time.size, 0.15)}
+
+
+PROBES = [(f"{TAIL}[vds]", f"{TAIL}[vdsat]", False), (f"{SOURCE}[vds]", f"{SOURCE}[vdsat]", True)]
+
+
+@pytest.mark.parametrize("order", [PROBES, PROBES[::-1]])
+def test_the_least_margin_wins_in_either_order(order):
+    worst, where = headroom.margin(record(0.1, 0.5), order, "xdut.ckg", 0.9, 2e-9, 18e-9)
+    assert worst == pytest.approx(-0.05, abs=1e-3)
+    assert where == f"{TAIL}[vds]"
+
+
+def test_a_switched_source_is_not_read_while_off():
+    worst, where = headroom.margin(record(0.4, 0.0), PROBES, "xdut.ckg", 0.9, 2e-9, 18e-9)
+    assert worst == pytest.approx(0.25, abs=1e-3)
+
+
+def test_a_missing_column_fails():
+    columns = record(0.4, 0.5)
+    del columns[f"{SOURCE}[vdsat]"]
+    with pytest.raises(ValueError, match="no column"):
+        headroom.margin(columns, PROBES, "xdut.ckg", 0.9, 2e-9, 18e-9)
