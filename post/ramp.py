@@ -6,6 +6,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).parent))
 import headroom  # noqa: E402
 import linearity  # noqa: E402
@@ -55,19 +57,45 @@ def with_headroom_probes(body, probe_list):
     return saves + "\n" + body
 
 
-def simulate(deck, folder, root, probe_list):
-    """Run ngspice on the header, the cells and the deck; any error of the run raises."""
+def deck_text(deck, folder, root, probe_list, parameters):
+    """The run's deck: header, cells, the ramp deck with headroom probes, and this segment's parameters last."""
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     body = with_headroom_probes(expand(deck, root, folder), probe_list)
-    text = f"* {deck.name} at {os.environ.get('SIGNOFF_CORNER', '')}\n.include \"{header}\"\n.include \"{netlist}\"\n{body}\n"
-    run = folder / "ramp_run.sp"
-    run.write_text(text)
-    done = subprocess.run(["ngspice", "-b", run.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "ramp_run.log").write_text(log)
-    if done.returncode != 0 or FATAL.search(log):
-        problem = FATAL.search(log)
-        raise RuntimeError(f"ngspice failed ({problem[0] if problem else f'exit code {done.returncode}'}); see {folder / 'ramp_run.log'}")
+    overrides = ".param " + " ".join(f"{name}={value:.6g}" for name, value in parameters.items())
+    body, found = re.subn(r"(?m)^\.end\s*$", lambda match: overrides + "\n.end", body)
+    if found != 1:
+        raise ValueError(f"{deck}: the deck must end with exactly one .end line")
+    return f"* {deck.name} at {os.environ.get('SIGNOFF_CORNER', '')}\n.include \"{header}\"\n.include \"{netlist}\"\n{body}\n"
+
+
+def run_segments(deck, folder, root, probe_list, segments):
+    """Run every segment in a folder of its own, at the same time, one thread each; any error of a run raises."""
+    started = []
+    for index, parameters in enumerate(segments):
+        place = folder / f"segment{index}"
+        place.mkdir(exist_ok=True)
+        (place / "ramp_run.sp").write_text(deck_text(deck, place, root, probe_list, parameters))
+        log = open(place / "ramp_run.log", "w")
+        started.append((place, log, subprocess.Popen(["ngspice", "-b", "ramp_run.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT)))
+    problems = []
+    for place, log, process in started:
+        process.wait()
+        log.close()
+        text = (place / "ramp_run.log").read_text()
+        problem = FATAL.search(text)
+        if process.returncode != 0 or problem:
+            problems.append(f"{place.name}: {problem[0] if problem else f'exit code {process.returncode}'}")
+    if problems:
+        raise RuntimeError(f"ngspice failed ({'; '.join(problems)}); see the logs in {folder}")
+
+
+def segment_parameters(start, stop, count, segments):
+    """Equal parts of the ramp, each with count/segments samples and the same slope."""
+    if count % segments:
+        raise ValueError(f"{count} samples do not split into {segments} equal segments")
+    step = (stop - start) / segments
+    return [{"vstart": start + index * step, "vstop": start + (index + 1) * step, "samples": count // segments}
+            for index in range(segments)]
 
 
 def ramp_codes(columns, first, count, threshold):
@@ -82,20 +110,28 @@ def main(arguments=None):
     parser.add_argument("deck", type=Path)
     parser.add_argument("--first", type=int, required=True)
     parser.add_argument("--count", type=int, required=True)
+    parser.add_argument("--start", type=float, default=-0.45)
+    parser.add_argument("--stop", type=float, default=0.45)
+    parser.add_argument("--segments", type=int, default=1)
     options = parser.parse_args(arguments)
     folder = Path(os.environ["SIGNOFF_DIR"])
     root = Path.cwd()
-    probe_list = headroom.probes(root / "spice" / "lodex.spice", sorted((root / "spice").glob("lodex_*.spice")))
-    simulate(options.deck.resolve(), folder, root, probe_list)
-    columns = waves.load(folder / "codes.txt")
     threshold = float(os.environ["SIGNOFF_VDD"]) / 2
-    codes = ramp_codes(columns, options.first, options.count, threshold)
-    for name, value in linearity.figures(codes).items():
-        print(f"{name} = {value:.4g}")
+    probe_list = headroom.probes(root / "spice" / "lodex.spice", sorted((root / "spice").glob("lodex_*.spice")))
+    segments = segment_parameters(options.start, options.stop, options.count, options.segments)
+    run_segments(options.deck.resolve(), folder, root, probe_list, segments)
 
-    edges = waves.rising_edges(columns["time"], columns["clk"], threshold)
-    window = (edges[options.first], edges[options.first + options.count])
-    worst, where = headroom.margin(waves.load(folder / "headroom.txt"), probe_list, "xdut.ckg", threshold, *window)
+    codes, margins = [], []
+    for index, parameters in enumerate(segments):
+        place = folder / f"segment{index}"
+        columns = waves.load(place / "codes.txt")
+        codes.append(ramp_codes(columns, options.first, parameters["samples"], threshold))
+        edges = waves.rising_edges(columns["time"], columns["clk"], threshold)
+        window = (edges[options.first], edges[options.first + parameters["samples"]])
+        margins.append(headroom.margin(waves.load(place / "headroom.txt"), probe_list, "xdut.ckg", threshold, *window))
+    for name, value in linearity.figures(np.concatenate(codes)).items():
+        print(f"{name} = {value:.4g}")
+    worst, where = min(margins)
     print(f"tail_margin_mv = {worst * 1e3:.4g}")
     print(f"least headroom at {where.split('[')[0]}")
 
