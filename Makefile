@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/lodex.toml
 PYTHON ?= python3
 
-.PHONY: all sim test pytest signoff pending clean
+.PHONY: all sim test pytest signoff pending clean sweep-cm
 
 all: encoder
 
@@ -36,3 +36,8 @@ test: all pytest pending
 
 clean:
 	rm -rf build
+
+# longer runs, whose results are recorded in doc/: sine at the ends of the input common-mode range
+sweep-cm: all
+	$(SIGNOFF) sim $(CONFIG) sine --corner ss_cold --at vcm=0.375,0.425
+	$(SIGNOFF) sim $(CONFIG) sine --corner ff_hot --at vcm=0.375,0.425
