@@ -26,17 +26,17 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - With its body at VSS the sfth follower lost about 0.13 V to body effect at ss and -20 C, which left the preamp tail near 0 V.
      - High
      - Followers in deep n-well with body tied to source, lvt followers and preamps with L of at least 0.5 um, follower gate pulled just below cut-off in hold.
-     - ramp (tail_margin_mv at ss_cold, not built yet); sine at ss_cold (row convert).
+     - ramp (tail_margin_mv at ss_cold); sine at ss_cold (row convert).
    * - R4
      - A pfet_01v8 front follower left the 1 mA ladder source 0.185 V at ss and -20 C, and the ladder bottom neared the sink's Vdsat at ff and 85 C.
      - High
      - pfet_01v8_lvt follower, input common mode 0.40 V +/-25 mV, both ends in the level table.
-     - ramp (tail_margin_mv at ss_cold and ff_hot, not built yet); sine at common mode +/-25 mV as a make target (not built yet).
+     - ramp (tail_margin_mv at ss_cold and ff_hot); sine at common mode 0.375 V and 0.425 V as the make target sweep-cm, whose results are not recorded yet.
    * - R5
      - Fine bits registered on the falling edge left half a period for decoding, about 3.0 ns needed against 2.25 to 2.5 ns.
      - High
      - Fine latch outputs decoded combinationally into the register at rising edge n+2, with maximum and minimum input delays from CKG.
-     - encoder_flow (setup and hold slack, not built yet); latency at ss_hot.
+     - encoder_flow (setup and hold slack); latency at ss_hot.
    * - R6
      - The wake budget left out the 1.5 ns to valid D and the phase of PD, and settled a gate voltage to 1%, which is 1.1 to 1.6 LSB at +3/4 of full scale.
      - High
@@ -56,12 +56,12 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - A DC sweep can't put both track-and-holds in track, and @m[vdsat] is lost on the extracted array.
      - Medium
      - Headroom read in the ramp's transient at the end of each device's active phase against a replica's Vdsat in the same deck.
-     - ramp (tail_margin_mv, not built yet).
+     - ramp (tail_margin_mv), whose probes read each device's own Vds and Vdsat on the schematic. The replica needed once the folder array is extracted is not built yet.
    * - R10
      - The SNDR budget came to about 33 dB once the tail term, the sfth pair and the folder loads were counted.
      - High
      - One 2.4 mV per-crossing budget, systematic error at most 0.1 LSB rms, mismatch decks of a whole folder and a clocked sfth pair, the row judged on the worst of 100 model converters.
-     - model (sndr at every corner, not built yet); offset decks with 30 samples (not built yet).
+     - model (sndr at every corner) and the offset decks with 30 samples, neither built yet.
    * - R11
      - At 0.5 mA a string the far ladder tap had a 2 to 2.5 ns time constant, 3 to 4 LSB off when the sfth holds.
      - High

@@ -51,8 +51,8 @@ XFP VSS HP OP OP sky130_fd_pr__pfet_01v8_lvt W=200 L=0.35 nf=20 ad=58 as=58 pd=4
 XFN VSS HN ON ON sky130_fd_pr__pfet_01v8_lvt W=200 L=0.35 nf=20 ad=58 as=58 pd=411.6 ps=411.6
 
 * follower sources
-XIP OP VBP_THA VDDA VDDA sky130_fd_pr__pfet_01v8 W=600 L=0.35 nf=40 ad=174 as=174 pd=1223.2 ps=1223.2 $ 2.5 mA, 1.0 mA of it down the ladder
-XIN ON VBP_THA VDDA VDDA sky130_fd_pr__pfet_01v8 W=600 L=0.35 nf=40 ad=174 as=174 pd=1223.2 ps=1223.2
+XIP OP VBP_THA VDDA VDDA sky130_fd_pr__pfet_01v8 W=792 L=0.35 nf=48 ad=229.68 as=229.68 pd=1611.84 ps=1611.84 $ 3.3 mA, 2.0 mA of it down the ladder
+XIN ON VBP_THA VDDA VDDA sky130_fd_pr__pfet_01v8 W=792 L=0.35 nf=48 ad=229.68 as=229.68 pd=1611.84 ps=1611.84
 
 * wire, estimated
 CWHP HP VSS 5f

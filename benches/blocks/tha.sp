@@ -36,87 +36,87 @@ XLAD op on vbnlad P0 P1 P2 P3 P4 P5 P6 P7 P8 P9 P10 P11 P12 P13 P14 P15 P16 P17 
 VSP sp 0 pwl(0 0.175 19.5n 0.175 19.6n 0.625 29.5n 0.625 29.6n 0.625 39.5n 0.625 39.6n 0.175 49.5n 0.175 49.6n 0.4)
 VSN sn 0 pwl(0 0.625 19.5n 0.625 19.6n 0.175 29.5n 0.175 29.6n 0.225 39.5n 0.225 39.6n 0.575 49.5n 0.575 49.6n 0.4)
 
-* folder gate load, lumped, for the +FS state (P bottom and N top heavy)
-CLP0 P0 0 25f
-CLN0 N0 0 130f
-CLP1 P1 0 25f
-CLN1 N1 0 130f
-CLP2 P2 0 25f
-CLN2 N2 0 130f
-CLP3 P3 0 25f
-CLN3 N3 0 130f
-CLP4 P4 0 25f
-CLN4 N4 0 130f
-CLP5 P5 0 25f
-CLN5 N5 0 130f
-CLP6 P6 0 25f
-CLN6 N6 0 130f
-CLP7 P7 0 25f
-CLN7 N7 0 130f
-CLP8 P8 0 25f
-CLN8 N8 0 130f
-CLP9 P9 0 25f
-CLN9 N9 0 130f
-CLP10 P10 0 25f
-CLN10 N10 0 130f
-CLP11 P11 0 25f
-CLN11 N11 0 25f
-CLP12 P12 0 25f
-CLN12 N12 0 25f
-CLP13 P13 0 25f
-CLN13 N13 0 25f
-CLP14 P14 0 25f
-CLN14 N14 0 25f
-CLP15 P15 0 25f
-CLN15 N15 0 25f
-CLP16 P16 0 25f
-CLN16 N16 0 25f
-CLP17 P17 0 25f
-CLN17 N17 0 25f
-CLP18 P18 0 25f
-CLN18 N18 0 25f
-CLP19 P19 0 25f
-CLN19 N19 0 25f
-CLP20 P20 0 25f
-CLN20 N20 0 25f
-CLP21 P21 0 25f
-CLN21 N21 0 25f
-CLP22 P22 0 25f
-CLN22 N22 0 25f
-CLP23 P23 0 25f
-CLN23 N23 0 25f
-CLP24 P24 0 25f
-CLN24 N24 0 25f
-CLP25 P25 0 25f
-CLN25 N25 0 25f
-CLP26 P26 0 25f
-CLN26 N26 0 25f
-CLP27 P27 0 25f
-CLN27 N27 0 25f
-CLP28 P28 0 25f
-CLN28 N28 0 25f
-CLP29 P29 0 130f
-CLN29 N29 0 25f
-CLP30 P30 0 130f
-CLN30 N30 0 25f
-CLP31 P31 0 130f
-CLN31 N31 0 25f
-CLP32 P32 0 130f
-CLN32 N32 0 25f
-CLP33 P33 0 130f
-CLN33 N33 0 25f
-CLP34 P34 0 130f
-CLN34 N34 0 25f
-CLP35 P35 0 130f
-CLN35 N35 0 25f
-CLP36 P36 0 130f
-CLN36 N36 0 25f
-CLP37 P37 0 130f
-CLN37 N37 0 25f
-CLP38 P38 0 130f
-CLN38 N38 0 25f
-CLP39 P39 0 130f
-CLN39 N39 0 25f
+* folder gate load, lumped, for the +FS state (P bottom and N top heavy), W 58 L 0.2 pairs
+CLP0 P0 0 16f
+CLN0 N0 0 85f
+CLP1 P1 0 16f
+CLN1 N1 0 85f
+CLP2 P2 0 16f
+CLN2 N2 0 85f
+CLP3 P3 0 16f
+CLN3 N3 0 85f
+CLP4 P4 0 16f
+CLN4 N4 0 85f
+CLP5 P5 0 16f
+CLN5 N5 0 85f
+CLP6 P6 0 16f
+CLN6 N6 0 85f
+CLP7 P7 0 16f
+CLN7 N7 0 85f
+CLP8 P8 0 16f
+CLN8 N8 0 85f
+CLP9 P9 0 16f
+CLN9 N9 0 85f
+CLP10 P10 0 16f
+CLN10 N10 0 85f
+CLP11 P11 0 16f
+CLN11 N11 0 16f
+CLP12 P12 0 16f
+CLN12 N12 0 16f
+CLP13 P13 0 16f
+CLN13 N13 0 16f
+CLP14 P14 0 16f
+CLN14 N14 0 16f
+CLP15 P15 0 16f
+CLN15 N15 0 16f
+CLP16 P16 0 16f
+CLN16 N16 0 16f
+CLP17 P17 0 16f
+CLN17 N17 0 16f
+CLP18 P18 0 16f
+CLN18 N18 0 16f
+CLP19 P19 0 16f
+CLN19 N19 0 16f
+CLP20 P20 0 16f
+CLN20 N20 0 16f
+CLP21 P21 0 16f
+CLN21 N21 0 16f
+CLP22 P22 0 16f
+CLN22 N22 0 16f
+CLP23 P23 0 16f
+CLN23 N23 0 16f
+CLP24 P24 0 16f
+CLN24 N24 0 16f
+CLP25 P25 0 16f
+CLN25 N25 0 16f
+CLP26 P26 0 16f
+CLN26 N26 0 16f
+CLP27 P27 0 16f
+CLN27 N27 0 16f
+CLP28 P28 0 16f
+CLN28 N28 0 16f
+CLP29 P29 0 85f
+CLN29 N29 0 16f
+CLP30 P30 0 85f
+CLN30 N30 0 16f
+CLP31 P31 0 85f
+CLN31 N31 0 16f
+CLP32 P32 0 85f
+CLN32 N32 0 16f
+CLP33 P33 0 85f
+CLN33 N33 0 16f
+CLP34 P34 0 85f
+CLN34 N34 0 16f
+CLP35 P35 0 85f
+CLN35 N35 0 16f
+CLP36 P36 0 85f
+CLN36 N36 0 16f
+CLP37 P37 0 85f
+CLN37 N37 0 16f
+CLP38 P38 0 85f
+CLN38 N38 0 16f
+CLP39 P39 0 85f
+CLN39 N39 0 16f
 CWFOLD vbnfold 0 5p
 
 .control
