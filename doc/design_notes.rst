@@ -12,6 +12,12 @@ Track-return delay too slow
 Hold node dragged by the follower
    A full-scale step 0.5 ns before the sampling edge moved the hold node by 60 to 140 mV while OP was still slewing, through the gate capacitance of the large pfet_01v8_lvt follower. Cross-coupled MIM capacitors (hold node P to ON, hold node N to OP) cancel most of the differential part, which leaves 6 to 25 mV. The rest is still open (case S1 of the design review).
 
+Gain of the front end
+   A steady input of -0.394 V and +0.394 V read codes 5 and 58 instead of 0 and 63, and the sine near fs/10 spanned codes 5 to 58. The front follower passes only 0.855 of the input to the ladder tops at tt, because its gm (9.2 mS) is not large against the 1.54 mS of output conductance of the follower, its source and the ladder sink. The ladder segment is now about 5.2 ohm at 2 mA, which puts the thresholds where the attenuated input crosses them at tt. The gain still moves with corner, so the match is exact at tt only.
+
+Late full-scale step
+   A full-scale step 0.5 ns before the sampling edge left the converter 8 to 11 codes short at every corner (latency misses 20 to 21 of 28). The far ladder taps were off by 41 to 51 mV per side 2.5 ns after the edge, because each string held about 4.2 pF behind 487 ohm. Two attempts have been made. The first moved the ladder to 2 mA a string and the folder pairs to W = 58 um, L = 0.2 um (11.6 um2, the 1.6 mV sigma budget), which cut the far-tap pair error at tt from -66 mV to +2.3 mV on the ladder testbench and left the whole converter 18 misses at tt. The second coupled each follower source gate to the opposite ladder top through 0.3, 0.5 or 1.15 pF, so that the falling top lends the rising one current. At 0.5 pF the latency bench passed at tt (0 misses), but the capacitors fed the common-mode rise of the tops at wake-up into VBP_THA, and wake-up took 47.3 ns at ss_cold, so the coupling was taken out again. The latency row stays open.
+
 Clock inverter active in power-down
    The bias block drew 3.8 uA in power-down because its CLK input inverter kept toggling on VDDA. CLK is now gated with not-PD in its first gate, and the block draws 0.06 uA at tt.
 
@@ -53,6 +59,18 @@ DC sweep stalled
 
 Comparison in ngspice control
    A greater-than sign inside let is a file redirect in ngspice's control language, so the chain testbench's checks read false errors. It uses gt.
+
+Folder pairs on a shorter segment
+   With the ladder's segment cut to about 10.4 mV, the pairs of one folder sit closer together, and their neighbours' leftover current grows at the last in-range crossings. A copy of the folder testbench with 10.4 ohm segments gave 2.4 mV rms systematic error, up to 6 mV at the outermost crossings, which the folder testbench with its fixed 12.5 ohm stand-in ladder does not show. A larger follower gm, which would let the segment return towards 12.5 mV, is the likely cure. This is still open.
+
+Testbenches
+-----------
+
+Simulation time
+   The first latency run (176 ns of the whole converter) took 15.5 minutes, with the Sparse solver and a 20 ps maximum step. KLU and a 100 ps maximum step bring it to about 4 minutes, and the sine (720 ns) to about 18 minutes, because most steps are set by the local truncation error around the clock edges anyway.
+
+Ramp time-out
+   The ramp (1550 ns) ran 39 minutes at tt in one ngspice run and exceeded its 40-minute limit at ss_cold. The ramp command now runs it as three segments of 100 samples, each with its own warm-up, at the same time and one thread each.
 
 Encoder
 -------

@@ -65,20 +65,20 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R11
      - At 0.5 mA a string the far ladder tap had a 2 to 2.5 ns time constant, 3 to 4 LSB off when the sfth holds.
      - High
-     - 1.0 mA a string, 12.5 ohm segments, 1.5 mA followers, far-tap time constant at most 1.0 ns at ss and 85 C, level-dependent ladder settling in the model.
+     - 1.0 mA a string, 12.5 ohm segments, 1.5 mA followers, far-tap time constant at most 1.0 ns at ss and 85 C, level-dependent ladder settling in the model. The ladder now runs at 2 mA a string (case S1).
      - latency, full-scale steps at every corner; sine at ss_hot (row convert).
    * - R12
      - The run-time shares came to 450 to 550 CPU minutes, and a ramp with a transistor-level encoder would exceed the command's 30-minute default.
      - Medium
-     - Ramp and sine run the encoder's gate-level netlist in cosimulation, ramp minutes = 40.
+     - Ramp and sine run the encoder's gate-level netlist in cosimulation, ramp minutes = 40, and the ramp runs as three segments at once, one thread each.
      - CI wall time, printed by the CI script at every run.
    * - S1
      - An input that steps across full scale 0.5 ns before the sampling edge leaves the far tap 3 ns to settle at ss and 85 C, 3.2 LSB short with a 1.0 ns time constant, and a latency bench whose levels change just after the edge hides it.
      - High
-     - The front end is sized to settle a full-scale step to 0.3 LSB within 3 ns at ss and 85 C, and the latency levels change 0.5 ns before each sampling edge.
-     - latency at every corner; ladder_block.
+     - The latency levels change 0.5 ns before each sampling edge. The ladder now runs at 2 mA a string with smaller folder pairs. The front end does not settle yet, so the case is open.
+     - latency at every corner; the project's row late_step_ladder (ladder_block, worse end-pair error at most 3.75 mV).
    * - S2
      - Four PD phases can miss the worst phase by up to 1.25 ns, more than the 0.5 ns margin of the wake budget.
      - High
-     - The wake figure adds the 1.25 ns phase step to each measured time, and the ladder-current settling budget is 22 ns.
-     - wake (wake_ns includes the phase step); bias_block.
+     - The wake figure adds the 1.25 ns phase step to each measured time. A timed boost in the bias block settles every bias line within 2% by 20 ns at every corner, which leaves the budget 2.25 ns of margin.
+     - wake (wake_ns includes the phase step); the project's row bias_wake_lines (bias_block, at most 20 ns).
