@@ -1,5 +1,4 @@
 #!/usr/bin/env bash
-# Runs the stock flow on the encoder in build/encoder/flow and times the routed result.
 set -euo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
