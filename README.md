@@ -21,7 +21,7 @@ INN -50R-+->| lodex_tha|------>| lodex_ladder |------->| lodex_folder |---------
 
 ## Results
 
-Figures come from `signoff run` in CI (`.ci/run` on a clean clone), on the schematic of every analog block, with the encoder as kit cells (latency, wake, power, pd) or as its gate-level netlist in cosimulation (ramp, sine). No block is drawn yet, so no figure comes from an extracted layout, and the model is not built, so no figure comes from it. The rows are the specification's, and the last two are the project's own rows for cases S1 and S2 of the design review. Open rows and their reasons are listed in signoff/pending.
+Figures come from `signoff run` in CI (`.ci/run` on a clean clone), on the schematic of every analog block, with the encoder as kit cells (latency, wake, power, pd) or as its gate-level netlist in cosimulation (ramp, sine). No block is drawn yet, so no figure comes from an extracted layout, and the model is not built, so no figure comes from it. The rows are the specification's, and the last two are the project's own rows for cases S1 and S2 of the design review. Open rows and their reasons are listed in signoff/pending. The CI run ended SIGNOFF OPEN in 3951 s on 8 cores, with the planted fault caught.
 
 | Row | Limit | Figure (schematic) | Bench | State |
 |---|---|---|---|---|
@@ -33,8 +33,8 @@ Figures come from `signoff run` in CI (`.ci/run` on a clean clone), on the schem
 | sndr | at least 34 dB | not measured | model | pending, the model is not built |
 | model_agreement_share, model_agreement_size | 25%, 1 LSB | not measured | ramp | pending, the model is not built |
 | tail_headroom | at least 0 mV | 24.0 (tt), 18.1 (ss_cold), 16.4 (ss_hot), -42.6 mV (ff_hot, a folder tail) | ramp | missed at ff_hot, pending |
-| convert_typical | at least 34 dB | see below | sine | see below |
-| convert | at least 34 dB | 33.88 dB (ss_hot), 30.09 dB (ff_hot) | sine | missed, pending |
+| convert_typical | at least 34 dB | 35.94 dB (tt), SFDR 39.8 dB, ENOB 5.68 | sine | met |
+| convert | at least 34 dB | 35.94 (tt), 37.12 (ss_cold), 33.88 (ss_hot), 30.09 dB (ff_hot) | sine | missed at ss_hot and ff_hot, pending |
 | encoder_bench, encoder_reset | 0 | 0 failures, 0 unknown bits | encoder_tb | met |
 | encoder_setup, encoder_hold | at least 0 ns | 0.061 ns, 0.262 ns (slow and fast Liberty, 5% derate) | encoder_flow | met |
 | encoder_route | 0 violations | 0 | encoder_flow | met |
@@ -43,7 +43,7 @@ Figures come from `signoff run` in CI (`.ci/run` on a clean clone), on the schem
 | bias_wake_lines (own, case S2) | at most 20 ns | 15.4 (tt), 18.2 (ss_cold), 19.7 (ss_hot), 9.2 ns (ff_hot) | bias_block | met, 0.3 ns to spare at ss_hot |
 | late_step_ladder (own, case S1) | at most 3.75 mV | 18.6 (tt), 38.7 (ss_cold), 48.6 (ss_hot), 14.7 mV (ff_hot) | ladder_block | missed, pending |
 
-The ramp at tt shows every code: missing_codes = 0, DNL 0.28 LSB, INL 0.59 LSB (ramp at tt, schematic, encoder in cosimulation, 4.2 samples per LSB). DNL and INL reach 0.50 and 1.47 LSB at ff_hot, where the front end's gain differs most from the tt match of the ladder segment. SNDR of the sine near fs/10 at tt is the row convert_typical: 34.19 dB with the ladder at 1 mA a string, before the gain-matched 2 mA ladder went in, and at least 34 dB is held by `signoff run` in CI.
+The ramp at tt shows every code: missing_codes = 0, DNL 0.28 LSB, INL 0.59 LSB (ramp at tt, schematic, encoder in cosimulation, 4.2 samples per LSB). DNL and INL reach 0.50 and 1.47 LSB at ff_hot, where the front end's gain differs most from the tt match of the ladder segment.
 
 ## Set-up
 
