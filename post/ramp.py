@@ -13,7 +13,6 @@ import headroom  # noqa: E402
 import linearity  # noqa: E402
 import waves  # noqa: E402
 
-READ_AFTER_EDGE = 2.5e-9
 FATAL = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|unable to open|no such command", re.I | re.M)
 
 
@@ -98,13 +97,6 @@ def segment_parameters(start, stop, count, segments):
             for index in range(segments)]
 
 
-def ramp_codes(columns, first, count, threshold):
-    edges = waves.rising_edges(columns["time"], columns["clk"], threshold)
-    if len(edges) < first + count + 2:
-        raise ValueError(f"the record holds {len(edges)} clock edges, fewer than the {first + count + 2} needed")
-    return waves.codes(columns, edges[first + 2:first + count + 2] + READ_AFTER_EDGE, threshold)
-
-
 def main(arguments=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("deck", type=Path)
@@ -125,7 +117,7 @@ def main(arguments=None):
     for index, parameters in enumerate(segments):
         place = folder / f"segment{index}"
         columns = waves.load(place / "codes.txt")
-        codes.append(ramp_codes(columns, options.first, parameters["samples"], threshold))
+        codes.append(waves.sample_codes(columns, options.first, parameters["samples"], threshold))
         edges = waves.rising_edges(columns["time"], columns["clk"], threshold)
         window = (edges[options.first], edges[options.first + parameters["samples"]])
         margins.append(headroom.margin(waves.load(place / "headroom.txt"), probe_list, "xdut.ckg", threshold, *window))

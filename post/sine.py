@@ -8,15 +8,9 @@ sys.path.insert(0, str(Path(__file__).parent))
 import spectrum  # noqa: E402
 import waves  # noqa: E402
 
-READ_AFTER_EDGE = 2.5e-9
-
-
 def output_codes(columns, first, count, threshold):
-    """Codes of samples first .. first+count-1; sample n is read after rising edge n+2 of CLK."""
-    edges = waves.rising_edges(columns["time"], columns["clk"], threshold)
-    if len(edges) < first + count + 2:
-        raise ValueError(f"the record holds {len(edges)} clock edges, fewer than the {first + count + 2} needed")
-    return waves.codes(columns, edges[first + 2:first + count + 2] + READ_AFTER_EDGE, threshold)
+    """Codes of samples first .. first+count-1, read in the middle of each output period."""
+    return waves.sample_codes(columns, first, count, threshold)
 
 
 def main(arguments=None):

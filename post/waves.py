@@ -64,3 +64,11 @@ def rising_edges(time, values, threshold):
 
 def falling_edges(time, values, threshold):
     return rising_edges(time, -values, -threshold)
+
+
+def sample_codes(columns, first, count, threshold, after=2.5e-9):
+    """Codes of samples first .. first+count-1; sample n is read `after` seconds past rising edge n+2 of CLK."""
+    edges = rising_edges(columns["time"], columns["clk"], threshold)
+    if len(edges) < first + count + 2:
+        raise ValueError(f"the record holds {len(edges)} clock edges, fewer than the {first + count + 2} needed")
+    return codes(columns, edges[first + 2:first + count + 2] + after, threshold)
