@@ -22,3 +22,19 @@ def figures(codes, levels=64):
     inl = np.concatenate(([0.0], np.cumsum(dnl)))
     return {"missing_codes": int(np.count_nonzero(hits == 0)), "dnl_max_lsb": float(np.abs(dnl).max()),
             "inl_max_lsb": float(np.abs(inl).max())}
+
+
+def transfer(codes, start, step, full_scale=0.8, levels=64):
+    """Gain error (%) and input-referred offset (LSB) from the straight line fitted to the transition levels of a
+    ramp whose sample i lies at start + i * step volts. The ideal transition into code k lies at (k - levels/2) LSB,
+    and both figures are positive for a converter that reads high."""
+    if not step > 0:
+        raise ValueError("the ramp must rise")
+    hits = code_density(codes, levels)
+    lsb = full_scale / levels
+    below = np.cumsum(hits)[:-1]
+    transitions = start + (below - 0.5) * step
+    k = np.arange(1, levels)
+    slope, intercept = np.polyfit(k, transitions, 1)
+    return {"gain_error_pct": float((lsb / slope - 1) * 100),
+            "offset_lsb": float(-(intercept + slope * levels / 2) / lsb)}

@@ -28,3 +28,11 @@ def test_a_one_period_slip_is_seen(tmp_path):
 def test_too_few_edges_fail(tmp_path):
     with pytest.raises(ValueError, match="edges"):
         sine.output_codes(record(tmp_path, list(range(10))), 3, 15, 0.9)
+
+
+def test_segments_continue_one_record():
+    parts = sine.segment_parameters(4, 128, 4)
+    assert [part["shift"] for part in parts] == [0, 32, 64, 96]
+    assert all(part["samples"] == 32 and part["first"] == 4 for part in parts)
+    with pytest.raises(ValueError, match="equal"):
+        sine.segment_parameters(4, 128, 5)
