@@ -26,6 +26,7 @@ XMEP OP TRACK CSP VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd
 XMCP CSP VBN_SFTH DGP VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.80 as=5.80 pd=40.58 ps=40.58 $ 60 uA at 3 uA/um
 XRCP DGP VSS VSS sky130_fd_pr__res_high_po W=1.41 L=4.2 $ 1.25 k
 XCHP OP VSS sky130_fd_pr__cap_mim_m3_1 W=5.1 L=5.1 $ 52 fF
+DJP OP VDDA lodex_pw2dn area=50 pj=30 $ isolated p-well of the follower on its deep n-well, 23 to 27 fF
 
 * n side
 XMSN GN HOLD IN VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -35,6 +36,14 @@ XMEN ON TRACK CSN VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd
 XMCN CSN VBN_SFTH DGN VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.80 as=5.80 pd=40.58 ps=40.58
 XRCN DGN VSS VSS sky130_fd_pr__res_high_po W=1.41 L=4.2
 XCHN ON VSS sky130_fd_pr__cap_mim_m3_1 W=5.1 L=5.1
+DJN ON VDDA lodex_pw2dn area=50 pj=30
+
+* p-well to deep n-well junction
+* The kit's own subcircuit for this junction gives its series resistance as about 20 pOhm at these areas, which
+* makes the matrix singular in ngspice, so its junction parameters are used here without the series resistance.
+.model lodex_pw2dn d level=3 tlevc=1 cj={sw_pw_dnw_cj*1e-12} mj=0.33982 pb=0.58758
++ cjsw={3.743e-010*1e-6*sw_func_pw_dnw_cj} mjsw=0.23357 php=0.5348 cta=0.0016157 ctp=0.0008 tpb=0.0025003
++ tphp=0.001675 js=1.4693e-017 jsw=7.41e-018 n=1.0791
 
 * wire, estimated
 CWGP GP VSS 3f

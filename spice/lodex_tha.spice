@@ -13,9 +13,9 @@ XD3P D3 D2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=
 XD3N D3 D2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XD4P CKGD D3 VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XD4N CKGD D3 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-CD1 D1 VSS 4f $ delay trim
-CD2 D2 VSS 4f $ delay trim
-CD3 D3 VSS 4f $ delay trim
+XCD1 D1 VSS sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 $ delay trim, about 4 fF with its fringe
+XCD2 D2 VSS sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
+XCD3 D3 VSS sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
 
 * track = not (CKG or CKGD)
 XT1P T1 CKGD VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
