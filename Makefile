@@ -2,16 +2,19 @@ SIGNOFF ?= signoff
 CONFIG := signoff/lodex.toml
 PYTHON ?= python3
 
-.PHONY: all sim test pytest signoff pending clean sweep-cm
+.PHONY: all sim sim-sine sim-ramp test pytest signoff pending clean sweep-cm
 
 all: encoder
 
 include rtl/encoder.mk
 
-# main job: the whole converter at typical, sine and ramp
+# main job: the whole converter at typical, sine and ramp side by side, each printed as it ends
 sim: all
-	$(SIGNOFF) sim $(CONFIG) sine --corner tt
-	$(SIGNOFF) sim $(CONFIG) ramp --corner tt
+	@echo "sine and ramp at tt, side by side: about 15 and 25 minutes, four ngspice runs each"
+	@$(MAKE) -s -j2 -O sim-sine sim-ramp
+
+sim-sine sim-ramp: sim-%:
+	$(SIGNOFF) sim $(CONFIG) $* --corner tt
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -37,7 +40,9 @@ test: all pytest pending
 clean:
 	rm -rf build
 
-# longer runs, whose results are recorded in doc/: sine at the ends of the input common-mode range
+# longer runs, whose results are recorded in doc/: ramp and sine at the ends of the input common-mode range
 sweep-cm: all
+	$(SIGNOFF) sim $(CONFIG) ramp --corner ss_cold --at vcm=0.375,0.425
+	$(SIGNOFF) sim $(CONFIG) ramp --corner ff_hot --at vcm=0.375,0.425
 	$(SIGNOFF) sim $(CONFIG) sine --corner ss_cold --at vcm=0.375,0.425
 	$(SIGNOFF) sim $(CONFIG) sine --corner ff_hot --at vcm=0.375,0.425

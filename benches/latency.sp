@@ -1,73 +1,87 @@
 Lodex latency, whole converter, encoder as kit cells
-.param tper=5n tclk=1n tstop={tclk+35*tper}
+.include clock.spice
+.param first=4 tstop={tclk+(first+52+3)*tper}
+.param ckgdelay=0.3n tstep={tclk+tedge/2+ckgdelay-0.5n-25p}
 
 .include ../spice/lodex.spice
 .include $ROOT/build/encoder/lodex_encoder_cells.spice
 .include system.spice
 
-* one level a period, changed 0.5 ns before its sampling edge: code centres, full-scale steps,
-* 0.45 V and 0.6 V beyond full scale, and each input at a rail
+* each level is held for two periods and changed 0.5 ns before the CKG edge that samples it: the first sample
+* of a level tests timing, the second reads the code that the same level settles to
+* levels: a code centre, full-scale steps, 0.45 V and 0.6 V beyond full scale, each input at a rail, and steps
+* between codes across the range
 vsrcp srcp 0 pwl(0 0.403125
-+ {tclk+7*tper-0.5n} 0.403125 {tclk+7*tper-0.45n} 0.203125
-+ {tclk+8*tper-0.5n} 0.203125 {tclk+8*tper-0.45n} 0.596875
-+ {tclk+9*tper-0.5n} 0.596875 {tclk+9*tper-0.45n} 0.203125
-+ {tclk+10*tper-0.5n} 0.203125 {tclk+10*tper-0.45n} 0.596875
-+ {tclk+11*tper-0.5n} 0.596875 {tclk+11*tper-0.45n} 0.209375
-+ {tclk+12*tper-0.5n} 0.209375 {tclk+12*tper-0.45n} 0.590625
-+ {tclk+13*tper-0.5n} 0.590625 {tclk+13*tper-0.45n} 0.625
-+ {tclk+14*tper-0.5n} 0.625 {tclk+14*tper-0.45n} 0.175
-+ {tclk+15*tper-0.5n} 0.175 {tclk+15*tper-0.45n} {vdd}
-+ {tclk+16*tper-0.5n} {vdd} {tclk+16*tper-0.45n} 0.396875
-+ {tclk+17*tper-0.5n} 0.396875 {tclk+17*tper-0.45n} 0
-+ {tclk+18*tper-0.5n} 0 {tclk+18*tper-0.45n} 0.409375
-+ {tclk+19*tper-0.5n} 0.409375 {tclk+19*tper-0.45n} 0.303125
-+ {tclk+20*tper-0.5n} 0.303125 {tclk+20*tper-0.45n} 0.496875
-+ {tclk+21*tper-0.5n} 0.496875 {tclk+21*tper-0.45n} 0.253125
-+ {tclk+22*tper-0.5n} 0.253125 {tclk+22*tper-0.45n} 0.546875
-+ {tclk+23*tper-0.5n} 0.546875 {tclk+23*tper-0.45n} 0.7
-+ {tclk+24*tper-0.5n} 0.7 {tclk+24*tper-0.45n} 0.353125
-+ {tclk+25*tper-0.5n} 0.353125 {tclk+25*tper-0.45n} 0.1
-+ {tclk+26*tper-0.5n} 0.1 {tclk+26*tper-0.45n} 0.453125
-+ {tclk+27*tper-0.5n} 0.453125 {tclk+27*tper-0.45n} 0.296875
-+ {tclk+28*tper-0.5n} 0.296875 {tclk+28*tper-0.45n} 0.503125
-+ {tclk+29*tper-0.5n} 0.503125 {tclk+29*tper-0.45n} 0.246875
-+ {tclk+30*tper-0.5n} 0.246875 {tclk+30*tper-0.45n} 0.553125
-+ {tclk+31*tper-0.5n} 0.553125 {tclk+31*tper-0.45n} 0.403125)
++ {tstep+6*tper} 0.403125 {tstep+6*tper+50p} 0.203125
++ {tstep+8*tper} 0.203125 {tstep+8*tper+50p} 0.596875
++ {tstep+10*tper} 0.596875 {tstep+10*tper+50p} 0.203125
++ {tstep+12*tper} 0.203125 {tstep+12*tper+50p} 0.596875
++ {tstep+14*tper} 0.596875 {tstep+14*tper+50p} 0.209375
++ {tstep+16*tper} 0.209375 {tstep+16*tper+50p} 0.590625
++ {tstep+18*tper} 0.590625 {tstep+18*tper+50p} 0.625
++ {tstep+20*tper} 0.625 {tstep+20*tper+50p} 0.175
++ {tstep+22*tper} 0.175 {tstep+22*tper+50p} {vdd}
++ {tstep+24*tper} {vdd} {tstep+24*tper+50p} 0.396875
++ {tstep+26*tper} 0.396875 {tstep+26*tper+50p} 0
++ {tstep+28*tper} 0 {tstep+28*tper+50p} 0.409375
++ {tstep+30*tper} 0.409375 {tstep+30*tper+50p} 0.303125
++ {tstep+32*tper} 0.303125 {tstep+32*tper+50p} 0.496875
++ {tstep+34*tper} 0.496875 {tstep+34*tper+50p} 0.253125
++ {tstep+36*tper} 0.253125 {tstep+36*tper+50p} 0.546875
++ {tstep+38*tper} 0.546875 {tstep+38*tper+50p} 0.7
++ {tstep+40*tper} 0.7 {tstep+40*tper+50p} 0.353125
++ {tstep+42*tper} 0.353125 {tstep+42*tper+50p} 0.1
++ {tstep+44*tper} 0.1 {tstep+44*tper+50p} 0.453125
++ {tstep+46*tper} 0.453125 {tstep+46*tper+50p} 0.296875
++ {tstep+48*tper} 0.296875 {tstep+48*tper+50p} 0.503125
++ {tstep+50*tper} 0.503125 {tstep+50*tper+50p} 0.246875
++ {tstep+52*tper} 0.246875 {tstep+52*tper+50p} 0.553125
++ {tstep+54*tper} 0.553125 {tstep+54*tper+50p} 0.403125)
 vsrcn srcn 0 pwl(0 0.396875
-+ {tclk+7*tper-0.5n} 0.396875 {tclk+7*tper-0.45n} 0.596875
-+ {tclk+8*tper-0.5n} 0.596875 {tclk+8*tper-0.45n} 0.203125
-+ {tclk+9*tper-0.5n} 0.203125 {tclk+9*tper-0.45n} 0.596875
-+ {tclk+10*tper-0.5n} 0.596875 {tclk+10*tper-0.45n} 0.203125
-+ {tclk+11*tper-0.5n} 0.203125 {tclk+11*tper-0.45n} 0.590625
-+ {tclk+12*tper-0.5n} 0.590625 {tclk+12*tper-0.45n} 0.209375
-+ {tclk+13*tper-0.5n} 0.209375 {tclk+13*tper-0.45n} 0.175
-+ {tclk+14*tper-0.5n} 0.175 {tclk+14*tper-0.45n} 0.625
-+ {tclk+15*tper-0.5n} 0.625 {tclk+15*tper-0.45n} 0
-+ {tclk+16*tper-0.5n} 0 {tclk+16*tper-0.45n} 0.403125
-+ {tclk+17*tper-0.5n} 0.403125 {tclk+17*tper-0.45n} {vdd}
-+ {tclk+18*tper-0.5n} {vdd} {tclk+18*tper-0.45n} 0.390625
-+ {tclk+19*tper-0.5n} 0.390625 {tclk+19*tper-0.45n} 0.496875
-+ {tclk+20*tper-0.5n} 0.496875 {tclk+20*tper-0.45n} 0.303125
-+ {tclk+21*tper-0.5n} 0.303125 {tclk+21*tper-0.45n} 0.546875
-+ {tclk+22*tper-0.5n} 0.546875 {tclk+22*tper-0.45n} 0.253125
-+ {tclk+23*tper-0.5n} 0.253125 {tclk+23*tper-0.45n} 0.1
-+ {tclk+24*tper-0.5n} 0.1 {tclk+24*tper-0.45n} 0.446875
-+ {tclk+25*tper-0.5n} 0.446875 {tclk+25*tper-0.45n} 0.7
-+ {tclk+26*tper-0.5n} 0.7 {tclk+26*tper-0.45n} 0.346875
-+ {tclk+27*tper-0.5n} 0.346875 {tclk+27*tper-0.45n} 0.503125
-+ {tclk+28*tper-0.5n} 0.503125 {tclk+28*tper-0.45n} 0.296875
-+ {tclk+29*tper-0.5n} 0.296875 {tclk+29*tper-0.45n} 0.553125
-+ {tclk+30*tper-0.5n} 0.553125 {tclk+30*tper-0.45n} 0.246875
-+ {tclk+31*tper-0.5n} 0.246875 {tclk+31*tper-0.45n} 0.396875)
++ {tstep+6*tper} 0.396875 {tstep+6*tper+50p} 0.596875
++ {tstep+8*tper} 0.596875 {tstep+8*tper+50p} 0.203125
++ {tstep+10*tper} 0.203125 {tstep+10*tper+50p} 0.596875
++ {tstep+12*tper} 0.596875 {tstep+12*tper+50p} 0.203125
++ {tstep+14*tper} 0.203125 {tstep+14*tper+50p} 0.590625
++ {tstep+16*tper} 0.590625 {tstep+16*tper+50p} 0.209375
++ {tstep+18*tper} 0.209375 {tstep+18*tper+50p} 0.175
++ {tstep+20*tper} 0.175 {tstep+20*tper+50p} 0.625
++ {tstep+22*tper} 0.625 {tstep+22*tper+50p} 0
++ {tstep+24*tper} 0 {tstep+24*tper+50p} 0.403125
++ {tstep+26*tper} 0.403125 {tstep+26*tper+50p} {vdd}
++ {tstep+28*tper} {vdd} {tstep+28*tper+50p} 0.390625
++ {tstep+30*tper} 0.390625 {tstep+30*tper+50p} 0.496875
++ {tstep+32*tper} 0.496875 {tstep+32*tper+50p} 0.303125
++ {tstep+34*tper} 0.303125 {tstep+34*tper+50p} 0.546875
++ {tstep+36*tper} 0.546875 {tstep+36*tper+50p} 0.253125
++ {tstep+38*tper} 0.253125 {tstep+38*tper+50p} 0.1
++ {tstep+40*tper} 0.1 {tstep+40*tper+50p} 0.446875
++ {tstep+42*tper} 0.446875 {tstep+42*tper+50p} 0.7
++ {tstep+44*tper} 0.7 {tstep+44*tper+50p} 0.346875
++ {tstep+46*tper} 0.346875 {tstep+46*tper+50p} 0.503125
++ {tstep+48*tper} 0.503125 {tstep+48*tper+50p} 0.296875
++ {tstep+50*tper} 0.296875 {tstep+50*tper+50p} 0.553125
++ {tstep+52*tper} 0.553125 {tstep+52*tper+50p} 0.246875
++ {tstep+54*tper} 0.246875 {tstep+54*tper+50p} 0.396875)
 vpd pd 0 0
 
-.save v(clk) v(srcp) v(srcn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(ovr)
+.save v(vdda) v(clkraw) v(clk) v(xdut.ckg) v(srcp) v(srcn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(ovr)
+.save v(xdut.c00) v(xdut.c01) v(xdut.c02) v(xdut.c03) v(xdut.c04) v(xdut.c05) v(xdut.c06) v(xdut.c07) v(xdut.c08) v(xdut.c09) v(xdut.c10) v(xdut.c11) v(xdut.c12) v(xdut.c13) v(xdut.c14) v(xdut.c15) v(xdut.k0) v(xdut.k1) v(xdut.k2) v(xdut.k3)
 .tran 100p {tstop}
 
 .control
+* the CKG delay behind the clock source moves with corner, so it is measured in a short run and the steps are
+* moved by it
+tran 100p 8n
+let half = v(vdda)[0] / 2
+meas tran tckg when v(xdut.ckg)=$&half rise=1
+meas tran traw when v(clkraw)=$&half rise=1
+let delay = tckg - traw
+alterparam ckgdelay = $&delay
+reset
 run
 set wr_singlescale
 set wr_vecnames
-wrdata codes.txt v(clk) v(srcp) v(srcn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(ovr)
+wrdata codes.txt v(clk) v(xdut.ckg) v(srcp) v(srcn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(ovr) v(xdut.c00) v(xdut.c01) v(xdut.c02) v(xdut.c03) v(xdut.c04) v(xdut.c05) v(xdut.c06) v(xdut.c07) v(xdut.c08) v(xdut.c09) v(xdut.c10) v(xdut.c11) v(xdut.c12) v(xdut.c13) v(xdut.c14) v(xdut.c15) v(xdut.k0) v(xdut.k1) v(xdut.k2) v(xdut.k3)
 .endc
 .end

@@ -1,5 +1,6 @@
 Lodex power-down current, whole converter, encoder as kit cells
-.param tper=5n tclk=1n tpd={tclk+4*tper+1n}
+.include clock.spice
+.param tpd={tclk+4*tper+1n}
 .param tfrom={tpd+50n} tto={tfrom+4*tper}
 
 .include ../spice/lodex.spice

@@ -1,5 +1,6 @@
 Lodex active power at 200 MS/s, whole converter, encoder as kit cells
-.param tper=5n tclk=1n fin={13/128/tper} amplitude={0.4*10**(-0.5/20)}
+.include clock.spice
+.param fin={13/128/tper} amplitude={0.4*10**(-0.5/20)}
 .param tfrom={tclk+8*tper} tto={tfrom+16*tper}
 
 .include ../spice/lodex.spice

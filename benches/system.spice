@@ -1,5 +1,5 @@
 * the converter in its system: supplies, clock buffer, reference current, input source impedance, output loads
-* a deck that includes this file defines tper, tclk, the sources vsrcp and vsrcn on srcp and srcn, and vpd on pd
+* a deck that includes this file includes clock.spice and defines the sources vsrcp and vsrcn on srcp and srcn, and vpd on pd
 
 * supplies of the IP
 vdda vdda 0 {vdd}
@@ -7,7 +7,7 @@ vddd vddd 0 {vdd}
 
 * clock buffer on its own supply
 vclk vclk 0 {vdd}
-vclock clkraw 0 pulse(0 {vdd} {tclk} 100p 100p {tper/2-100p} {tper})
+vclock clkraw 0 pulse(0 {vdd} {tclk} {tedge} {tedge} {duty*tper-tedge} {tper})
 xclkbuf clkraw 0 0 vclk vclk clk sky130_fd_sc_hd__clkbuf_4
 cclk clk 0 20f
 
@@ -31,6 +31,15 @@ rinn srcn inn 50
 
 * converter
 xdut inp inn clk pd iref d0 d1 d2 d3 d4 d5 ovr vdda vddd 0 lodex
+
+* every set-reset latch starts resolved, because the operating point leaves it metastable at mid-rail
+.ic v(xdut.c00)=0 v(xdut.c00b)={vdd} v(xdut.c01)=0 v(xdut.c01b)={vdd} v(xdut.c02)=0 v(xdut.c02b)={vdd}
++ v(xdut.c03)=0 v(xdut.c03b)={vdd} v(xdut.c04)=0 v(xdut.c04b)={vdd} v(xdut.c05)=0 v(xdut.c05b)={vdd}
++ v(xdut.c06)=0 v(xdut.c06b)={vdd} v(xdut.c07)=0 v(xdut.c07b)={vdd} v(xdut.c08)=0 v(xdut.c08b)={vdd}
++ v(xdut.c09)=0 v(xdut.c09b)={vdd} v(xdut.c10)=0 v(xdut.c10b)={vdd} v(xdut.c11)=0 v(xdut.c11b)={vdd}
++ v(xdut.c12)=0 v(xdut.c12b)={vdd} v(xdut.c13)=0 v(xdut.c13b)={vdd} v(xdut.c14)=0 v(xdut.c14b)={vdd}
++ v(xdut.c15)=0 v(xdut.c15b)={vdd} v(xdut.k0)=0 v(xdut.k0b)={vdd} v(xdut.k1)=0 v(xdut.k1b)={vdd}
++ v(xdut.k2)=0 v(xdut.k2b)={vdd} v(xdut.k3)=0 v(xdut.k3b)={vdd}
 
 * output loads
 cd0 d0 0 20f

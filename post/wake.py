@@ -41,13 +41,14 @@ def wake_time(columns, threshold, period, phase_step):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("--period", type=float, required=True)
-    parser.add_argument("--phase-step", type=float, required=True)
+    parser.add_argument("--phase-share", type=float, required=True)
     parser.add_argument("--record", default="codes.txt")
     options = parser.parse_args(arguments)
     columns = waves.load(Path(os.environ.get("SIGNOFF_DIR", ".")) / options.record)
     threshold = float(os.environ["SIGNOFF_VDD"]) / 2
-    print(f"wake_ns = {wake_time(columns, threshold, options.period, options.phase_step) * 1e9:.3f}")
+    period = waves.period(columns, threshold)
+    waves.check_resolved(columns, columns["time"][-1] - period / 4, 2 * threshold)
+    print(f"wake_ns = {wake_time(columns, threshold, period, options.phase_share * period) * 1e9:.3f}")
 
 
 if __name__ == "__main__":

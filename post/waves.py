@@ -72,3 +72,31 @@ def sample_codes(columns, first, count, threshold, after=2.5e-9):
     if len(edges) < first + count + 2:
         raise ValueError(f"the record holds {len(edges)} clock edges, fewer than the {first + count + 2} needed")
     return codes(columns, edges[first + 2:first + count + 2] + after, threshold)
+
+
+LATCHES = tuple(f"xdut.c{index:02d}" for index in range(16)) + tuple(f"xdut.k{index}" for index in range(4))
+RAIL_SHARE = 0.1
+# just before a counted sample's edge, after the coarse latches of the previous period have resolved
+BEFORE_FIRST = 0.25e-9
+
+
+def check_resolved(columns, instant, supply):
+    """Raise unless every comparator output C00..C15, K0..K3 sits within 10% of a rail at the instant."""
+    missing = [name for name in LATCHES if name not in columns]
+    if missing:
+        raise ValueError(f"no column for the comparator outputs {', '.join(missing)}")
+    unresolved = [name for name in LATCHES
+                  if RAIL_SHARE * supply < sample(columns["time"], columns[name], [instant])[0] < (1 - RAIL_SHARE) * supply]
+    if unresolved:
+        raise ValueError(f"comparator outputs {', '.join(unresolved)} are not at a rail at {instant:.4g} s")
+
+
+def period(columns, threshold):
+    """Clock period from the rising edges of CLK in the record."""
+    edges = rising_edges(columns["time"], columns["clk"], threshold)
+    if len(edges) < 3:
+        raise ValueError("the record holds fewer than three clock edges")
+    steps = np.diff(edges)
+    if steps.max() - steps.min() > 0.01 * np.median(steps):
+        raise ValueError("the clock edges in the record are not evenly spaced")
+    return float(np.median(steps))

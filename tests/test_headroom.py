@@ -22,15 +22,15 @@ def test_no_current_source_fails(tmp_path):
         headroom.current_sources([tmp_path / "empty.spice"])
 
 
-def record(tail_low, source_low):
+def record(tail_low, source_low, source_dip=11e-9):
     """Clock with edges every 2.5 ns; the tail dips to tail_low just before a rising edge, the switched source dips to
-    source_low just before a rising edge too, where it is off and must not count."""
+    source_low just before source_dip: a rising edge by default, where it is off and must not count."""
     time = np.arange(0, 20e-9, synthetic.STEP)
     clock = synthetic.clock(time, 1e-9)
     tail = np.full(time.size, 0.4)
     tail[np.abs(time - (6e-9 - 50e-12)) < 30e-12] = tail_low
     source = np.full(time.size, 0.5)
-    source[np.abs(time - (11e-9 - 50e-12)) < 30e-12] = source_low
+    source[np.abs(time - (source_dip - 50e-12)) < 30e-12] = source_low
     return {"time": time, "xdut.ckg": clock, f"{TAIL}[vds]": tail, f"{TAIL}[vdsat]": np.full(time.size, 0.15),
             f"{SOURCE}[vds]": source, f"{SOURCE}[vdsat]": np.full(time.size, 0.15)}
 
@@ -55,3 +55,9 @@ def test_a_missing_column_fails():
     del columns[f"{SOURCE}[vdsat]"]
     with pytest.raises(ValueError, match="no column"):
         headroom.margin(columns, PROBES, "xdut.ckg", 0.9, 2e-9, 18e-9)
+
+
+def test_a_switched_source_dip_at_its_own_reading_counts():
+    worst, where = headroom.margin(record(0.4, 0.1, source_dip=13.5e-9), PROBES, "xdut.ckg", 0.9, 2e-9, 18e-9)
+    assert worst == pytest.approx(-0.05, abs=1e-3)
+    assert where == f"{SOURCE}[vds]"

@@ -47,3 +47,34 @@ def test_a_missing_bit_fails(tmp_path):
     synthetic.write(tmp_path / "r.txt", {"time": time, **bits})
     with pytest.raises(ValueError, match="d4"):
         waves.codes(waves.load(tmp_path / "r.txt"), [1e-9], 0.9)
+
+
+def latch_record(tmp_path, level):
+    time = np.arange(0, 10e-9, synthetic.STEP)
+    columns = {"time": time, **{name: np.full(time.size, synthetic.VDD * (index % 2)) for index, name in enumerate(waves.LATCHES)}}
+    columns["xdut.c07"] = np.where(time < 5e-9, level, synthetic.VDD)
+    synthetic.write(tmp_path / "l.txt", columns)
+    return waves.load(tmp_path / "l.txt")
+
+
+def test_latches_at_a_rail_pass_and_a_middle_level_fails(tmp_path):
+    waves.check_resolved(latch_record(tmp_path, 0.05), 2e-9, synthetic.VDD)
+    with pytest.raises(ValueError, match="c07"):
+        waves.check_resolved(latch_record(tmp_path, 0.9), 2e-9, synthetic.VDD)
+    waves.check_resolved(latch_record(tmp_path, 0.9), 8e-9, synthetic.VDD)
+
+
+def test_a_record_without_latch_columns_fails(tmp_path):
+    time = np.arange(0, 10e-9, synthetic.STEP)
+    synthetic.write(tmp_path / "r.txt", {"time": time, "xdut.c00": time * 0})
+    with pytest.raises(ValueError, match="c01"):
+        waves.check_resolved(waves.load(tmp_path / "r.txt"), 2e-9, synthetic.VDD)
+
+
+def test_the_period_comes_from_the_clock(tmp_path):
+    time = np.arange(0, 40e-9, synthetic.STEP)
+    synthetic.write(tmp_path / "c.txt", {"time": time, "clk": synthetic.clock(time)})
+    assert waves.period(waves.load(tmp_path / "c.txt"), 0.9) == pytest.approx(synthetic.PERIOD, rel=1e-3)
+    synthetic.write(tmp_path / "s.txt", {"time": time[:200], "clk": synthetic.clock(time[:200])})
+    with pytest.raises(ValueError, match="three"):
+        waves.period(waves.load(tmp_path / "s.txt"), 0.9)

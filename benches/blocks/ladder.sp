@@ -1,4 +1,5 @@
 lodex_ladder block bench
+.include ../clock.spice
 
 * supplies, the reference and the clock source have their own
 VDDA vdda 0 {vdd}
@@ -13,7 +14,7 @@ XRP1 rd rd vaux vaux sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.
 XRP2 iref rd vaux vaux sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * clock with 100 ps edges through inverters on the auxiliary supply, rising edges at 1 ns + 5k ns
-VCK ck0 0 pulse(0 1.8 1n 0.1n 0.1n 2.4n 5n)
+VCK ck0 0 pulse(0 1.8 {tclk} {tedge} {tedge} {duty*tper-tedge} {tper})
 XCK1P ck1 ck0 vaux vaux sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCK1N ck1 ck0 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCK2P clk ck1 vaux vaux sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -33,9 +34,11 @@ RSN sn inn 50
 XTHA inp inn ckg ckgb vbp op on vdda 0 lodex_tha
 XLAD op on vbnlad P0 P1 P2 P3 P4 P5 P6 P7 P8 P9 P10 P11 P12 P13 P14 P15 P16 P17 P18 P19 P20 P21 P22 P23 P24 P25 P26 P27 P28 P29 P30 P31 P32 P33 P34 P35 P36 P37 P38 P39 N0 N1 N2 N3 N4 N5 N6 N7 N8 N9 N10 N11 N12 N13 N14 N15 N16 N17 N18 N19 N20 N21 N22 N23 N24 N25 N26 N27 N28 N29 N30 N31 N32 N33 N34 N35 N36 N37 N38 N39 0 lodex_ladder
 
-* full-scale step 0.5 ns before the sampling edge at 21.37 ns (tt), then held
-VSP sp 0 pwl(0 0.175 10.45n 0.175 10.55n 0.2 20.82n 0.2 20.92n 0.6)
-VSN sn 0 pwl(0 0.575 10.45n 0.575 10.55n 0.6 20.82n 0.6 20.92n 0.2)
+* full-scale step centred 0.5 ns before the fifth CKG edge, then held; the CKG delay behind the clock source
+* is measured in a short first run
+.param ckgdelay=0.37n tstep={tclk+tedge/2+4*tper+ckgdelay-0.55n}
+VSP sp 0 pwl(0 0.175 10.45n 0.175 10.55n 0.2 {tstep} 0.2 {tstep+0.1n} 0.6)
+VSN sn 0 pwl(0 0.575 10.45n 0.575 10.55n 0.6 {tstep} 0.6 {tstep+0.1n} 0.2)
 
 * folder array as the ladder load
 XFOLD P0 P1 P2 P3 P4 P5 P6 P7 P8 P9 P10 P11 P12 P13 P14 P15 P16 P17 P18 P19 P20 P21 P22 P23 P24 P25 P26 P27 P28 P29 P30 P31 P32 P33 P34 P35 P36 P37 P38 P39 N0 N1 N2 N3 N4 N5 N6 N7 N8 N9 N10 N11 N12 N13 N14 N15 N16 N17 N18 N19 N20 N21 N22 N23 N24 N25 N26 N27 N28 N29 N30 N31 N32 N33 N34 N35 N36 N37 N38 N39 vbnfold F00P F00N F01P F01N F02P F02N F03P F03N F04P F04N F05P F05N F06P F06N F07P F07N F08P F08N F09P F09N F10P F10N F11P F11N F12P F12N F13P F13N F14P F14N F15P F15N vdda 0 lodex_folder
@@ -74,12 +77,22 @@ CF15N F15N 0 20f
 
 .control
 set num_threads=1
-save ckg op on P0 P39 N0 N39 xtha.hp xtha.hn @m.xlad.xmp.msky130_fd_pr__nfet_01v8[vdsat] @m.xlad.xmn.msky130_fd_pr__nfet_01v8[vdsat]
+tran 10p 4n
+let half = v(vdda)[0] / 2
+meas tran tckg when v(ckg)=$&half rise=1
+meas tran traw when v(ck0)=0.9 rise=1
+let delay = tckg - traw
+alterparam ckgdelay = $&delay
+set ckgdelay = $&delay
+reset
+save vdda ck0 ckg op on P0 P39 N0 N39 xtha.hp xtha.hn @m.xlad.xmp.msky130_fd_pr__nfet_01v8[vdsat] @m.xlad.xmn.msky130_fd_pr__nfet_01v8[vdsat]
 tran 10p 36n
 
 * sampling edge after the step, read 2.5 ns later, reference two periods on
-meas tran ts when v(ckg)=0.9 rise=5
-let step_lead_ns = (ts-20.87e-9)*1e9
+let half = v(vdda)[0] / 2
+meas tran ts when v(ckg)=$&half rise=5
+meas tran traw5 when v(ck0)=0.9 rise=5
+let step_lead_ns = (ts - traw5 - $ckgdelay) * 1e9 + 0.5
 let tread = ts+2.5e-9
 let tref = ts+12.5e-9
 meas tran p39_r find v(P39) at=tread
