@@ -16,7 +16,7 @@ xrefr refsense 0 0 sky130_fd_pr__res_high_po W=0.69 L=52
 xrefp1 refdrain refdrain vref vref sky130_fd_pr__pfet_01v8 W=40 L=1 nf=4 ad=5.8 as=8.7 pd=43 ps=64.5
 xrefp2 iref refdrain vref vref sky130_fd_pr__pfet_01v8 W=40 L=1 nf=4 ad=5.8 as=8.7 pd=43 ps=64.5
 
-* clock with 100 ps edges through inverters on their own supply, rising at 1 ns + k 5 ns
+* clock with 100 ps edges through inverters on their own supply, first rising at 1 ns
 vaux vaux 0 {vdd}
 vck ck0 0 pulse(0 {vdd} 1n 100p 100p 2.4n 5n)
 xck1p ck1 ck0 vaux vaux sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -54,7 +54,7 @@ cqb qb 0 5f
 * operating point, so Q is set low there. The StrongARM itself starts in reset with the clock low.
 .ic v(q)=0
 
-* Decisions of a few hundred microvolts drift by up to 2 mV with the project's reltol of 1e-3,
+* The flip point moved by up to 2 mV with the time step at the project's reltol of 1e-3,
 * so this testbench tightens it.
 .option reltol=1e-4
 
