@@ -16,7 +16,38 @@ Gain of the front end
    A steady input of -0.394 V and +0.394 V read codes 5 and 58 instead of 0 and 63, and the sine near fs/10 spanned codes 5 to 58. The front follower passes only 0.855 of the input to the ladder tops at tt, because its gm (9.2 mS) is not large against the 1.54 mS of output conductance of the follower, its source and the ladder sink. The ladder segment is now about 5.2 ohm at 2 mA, which puts the thresholds where the attenuated input crosses them at tt. The gain still moves with corner, so the match is exact at tt only.
 
 Late full-scale step
-   A full-scale step 0.5 ns before the sampling edge left the converter 8 to 11 codes short at every corner (latency misses 20 to 21 of 28). The far ladder taps were off by 41 to 51 mV per side 2.5 ns after the edge, because each string held about 4.2 pF behind 487 ohm. Two attempts have been made. The first moved the ladder to 2 mA a string and the folder pairs to W = 58 um, L = 0.2 um (11.6 um2, the 1.6 mV sigma budget), which cut the far-tap pair error at tt from -66 mV to +2.3 mV on the ladder testbench and left the whole converter 18 misses at tt. The second coupled each follower source gate to the opposite ladder top through 0.3, 0.5 or 1.15 pF, so that the falling top lends the rising one current. At 0.5 pF the latency bench passed at tt (0 misses), but the capacitors fed the common-mode rise of the tops at wake-up into VBP_THA, and wake-up took 47.3 ns at ss_cold, so the coupling was taken out again. The latency row stays open.
+   A full-scale step 0.5 ns before the sampling edge left the converter 8 to 11 codes short at every corner (latency misses 20 to 21 of 28). The far ladder taps were off by 41 to 51 mV per side 2.5 ns after the edge, because each string held about 4.2 pF behind 487 ohm. Two attempts have been made. The first moved the ladder to 2 mA a string and the folder pairs to W = 58 um, L = 0.2 um (11.6 um2, the 1.6 mV sigma budget), which cut the far-tap pair error at tt from -66 mV to +2.3 mV on the ladder testbench and left the whole converter 18 misses at tt. The second coupled each follower source gate to the opposite ladder top through 0.3, 0.5 or 1.15 pF, so that the falling top lends the rising one current. At 0.5 pF the latency bench passed at tt (0 misses), but the capacitors fed the common-mode rise of the tops at wake-up into VBP_THA, and wake-up took 47.3 ns at ss_cold, so the coupling was taken out again.
+
+   The testbenches first placed the step 0.5 ns before the clock source's edge, which reached CKG 0.37 ns (tt) to 0.44 ns (ss_hot) later. With the step 0.5 ns before the measured CKG edge, the ladder testbench reads 18.7 mV at tt and 54.8 mV at ss_hot, and the latency bench misses 20 of 26 levels at tt, each by one to four codes towards the previous level, while every level reads its ideal code once settled.
+
+   A third attempt tried three cures on the ladder testbench (ladder_block, step 0.5 ns before the CKG edge). A common gate node for both follower sources, tied to VBP_THA through 1 kohm and coupled to both ladder tops through 0.45 pF each, was meant to answer the dip in common mode that the unequal slew of the two tops makes. The node moved by only 7 mV, because it carries 4.8 pF of source gates, and the error went from 18.6 to 16.9 mV at tt. A larger coupling capacitor loads each top with its full value for a differential signal, so it slows the tops as much as it helps them. Hold capacitors of 0.58 pF instead of 0.3 pF cut the drag of the hold nodes but slowed their acquisition in the 0.5 ns before the edge, and the error rose to 23.7 mV at tt and 56.4 mV at ss_hot. Larger cross-coupled capacitors (0.4 pF) raised it to 43.1 mV at tt. Holding the sfth 0.41 ns (tt) to 0.55 ns (ss_hot) later, by taking the hold edge from its own delayed clock, would read the ladder at 2.9 ns (tt), which the ladder testbench puts near 9 mV, and at 3.05 ns (ss_hot), near 38 mV. None of the three reaches 3.75 mV at tt.
+
+   The settling budget below splits the error of the worse end pair at ss_hot into its terms, from the same testbench read 2.5 ns after the edge (schematic). The front track-and-hold takes its sample while the tops are still moving, so the cross-coupled capacitors and the follower's gate capacitance leave the held difference 16.9 mV off, and it stays there for the whole hold phase. The tops then settle with a time constant near 0.85 ns, set by the string capacitance of about 8 pF against the follower's 1/gm, and the far tap lags its top through the string resistance. The folder adds its own delay after that, which this testbench does not include.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 40 20 40
+
+      * - Term
+        - Error at 2.5 ns, ss_hot
+        - What sets it
+      * - Sample taken while the tops move (acquisition and drag of the hold nodes)
+        - −16.9 mV
+        - (50 ohm + Ron) against the hold, cross-coupled and gate capacitance, and the motion of the tops
+      * - Settling of the tops after the slew of the rising side
+        - −19.8 mV
+        - about 8 pF per top against 1/gm of the follower, and 1.3 mA of spare source current while slewing
+      * - Far tap behind its top
+        - −17.6 mV
+        - 39 segments of 5.2 ohm against the distributed gate load of the folder pairs
+      * - Folder and interpolation
+        - not in the figure
+        - time constant 0.44 ns (folder_block, ss_hot, schematic), against 0.3 ns in the plan
+      * - Worse end pair, total
+        - −54.4 mV
+        - against 3.75 mV (0.3 LSB)
+
+   Reaching 3.75 mV at ss_hot needs the error cut about fifteen times. That needs the time constant of the tops and the string roughly halved and the sample taken with the tops at rest, which points to a front end whose follower has twice the gm on a lighter string, a hold edge at least 1 ns later, or both. With 28.2 mW of the 30 mW budget spent at tt and 18 mV of tail headroom at ss_cold, neither fits the present design, so the latency row and late_step_ladder stay open with their figures.
 
 Clock inverter active in power-down
    The bias block drew 3.8 uA in power-down because its CLK input inverter kept toggling on VDDA. CLK is now gated with not-PD in its first gate, and the block draws 0.06 uA at tt.
@@ -45,6 +76,9 @@ Signal core
 Fine MSB polarity
    F07 rises at -400 mV and falls at -200 mV, so the MSB comparator C15 must read it crossed, like C08 to C14, for C15 to be 0 over codes 0 to 15. The first top level crossed only C08 to C14, as the plan's Blocks text reads.
 
+Well junction of the sfth follower
+   With the kit's p-well to deep n-well junction on each hold node, the sfth and folder testbenches stopped at their operating point with a singular matrix, and the sine stopped at 2.3 ns with its time step too small. The kit's subcircuit for that junction gives a series resistance of about 20 pOhm at an area of 50 um2, so ngspice meets an internal node of near-infinite conductance. The junction is now a diode model in lodex_sfth with the kit's junction parameters (including its corner switches) and no series resistance. It gives 23 fF at 0.8 V of reverse bias and 26 fF at 0.35 V, and the sfth testbench runs again.
+
 Hold node ran up to the supply
    The NMOS that pulls the sfth follower gate to its source in hold stopped conducting, so the gate bootstrapped up. It is a PMOS now.
 
@@ -52,7 +86,7 @@ Latch favoured its previous state
    A 4 mV input resolved the wrong way because S and R of the StrongARM drove the NAND set-reset latch directly, and a NAND input loads them differently in each latch state. Buffer inverters now sit between them.
 
 Folder edge errors
-   With W = 24 um, L = 0.5 um pairs the folder's systematic error was 2.3 mV rms, because the last in-range pair of each folder has a neighbour on one side only, and that neighbour's leftover current shifts its threshold. Pairs of W = 64 um, L = 0.35 um steer more sharply. The error is still 2.2 and 3.8 mV rms at ss_hot and ff_hot.
+   With W = 24 um, L = 0.5 um pairs the folder's systematic error was 2.3 mV rms, because the last in-range pair of each folder has a neighbour on one side only, and that neighbour's leftover current shifts its threshold. Pairs of W = 64 um, L = 0.35 um steered more sharply and left 2.2 and 3.8 mV rms at ss_hot and ff_hot. The pairs were later cut to W = 58 um, L = 0.2 um to lighten the ladder (late full-scale step).
 
 DC sweep stalled
    The folder's DC sweep stalled in gmin stepping once the sixteen sfth were loaded. The folder testbench uses a slow transient ramp instead.
@@ -68,6 +102,9 @@ Testbenches
 
 Simulation time
    The first latency run (176 ns of the whole converter) took 15.5 minutes, with the Sparse solver and a 20 ps maximum step. KLU and a 100 ps maximum step bring it to about 4 minutes, and the sine (720 ns) to about 18 minutes, because most steps are set by the local truncation error around the clock edges anyway.
+
+Step placed against the clock source
+   The first latency and ladder testbenches placed their steps against the clock source, 0.37 ns (tt) to 0.44 ns (ss_hot) ahead of the CKG edge that samples them, which shortened the test. Both now measure the CKG edge in a short first run and move their steps by it with alterparam. A control-language vector is lost when the next analysis opens a new plot, so the delay is kept in a variable.
 
 Ramp time-out
    The ramp (1550 ns) ran 39 minutes at tt in one ngspice run and exceeded its 40-minute limit at ss_cold. The ramp command now runs it as three segments of 100 samples, each with its own warm-up, at the same time and one thread each.

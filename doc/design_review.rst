@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it at the worst corner, recomputed its budgets and reported only faults that they could show. A second reading of the plan added the cases S1 and S2. Each fault is listed with its failing case, its severity, the fix taken and the test or run that would fail if it came back. Where that test or run is not built yet, the row says which part is missing.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it at the worst corner, recomputed its budgets and reported only faults that they could show. A second reading of the plan added the cases S1 and S2, and a review of the first whole converter added T1 to T10. Each fault is listed with its failing case, its severity, the fix taken and the test or run that would fail if it came back. Where that test or run is not built yet, the row says which part is missing.
 
 .. list-table::
    :header-rows: 1
@@ -65,7 +65,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - R11
      - At 0.5 mA a string the far ladder tap had a 2 to 2.5 ns time constant, 3 to 4 LSB off when the sfth holds.
      - High
-     - 1.0 mA a string, 12.5 ohm segments, 1.5 mA followers, far-tap time constant at most 1.0 ns at ss and 85 C, level-dependent ladder settling in the model. The ladder now runs at 2 mA a string (case S1).
+     - The ladder current was doubled from the plan's 0.5 mA to 1.0 mA a string and later, for case S1, to 2 mA a string on segments of about 5.2 ohm, with 3.3 mA follower sources. Level-dependent ladder settling goes into the model.
      - latency, full-scale steps at every corner; sine at ss_hot (row convert).
    * - R12
      - The run-time shares came to 450 to 550 CPU minutes, and a ramp with a transistor-level encoder would exceed the command's 30-minute default.
@@ -82,3 +82,53 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - High
      - The wake figure adds the 1.25 ns phase step to each measured time. A timed boost in the bias block settles every bias line within 2% by 20 ns at every corner, which leaves the budget 2.25 ns of margin.
      - wake (wake_ns includes the phase step); the project's row bias_wake_lines (bias_block, at most 20 ns).
+   * - T1
+     - A full-scale step 0.5 ns before the sampling edge leaves the end pairs of the ladder 18.7 mV (tt) to 54.8 mV (ss_hot) off when the sfth holds, so the latency row misses at every corner.
+     - High
+     - Open. Three attempts are recorded in the design notes (late full-scale step). The settling budget in the design notes splits the error into its terms at ss_hot.
+     - latency at every corner; the project's row late_step_ladder (ladder_block).
+   * - T2
+     - The latency bench compared each reading with the ideal code, so a static error at a corner would count as a late code.
+     - Medium
+     - Every level is held for two samples. The first is compared with the second, which the same level settles to, and the second with the ideal code, which is printed apart as static_misses.
+     - latency (misses, static_misses); the latency tests, among them a static error that must not count as late.
+   * - T3
+     - Folder-tail headroom was never measured at the ends of the input common-mode range, although the row of R4 says so.
+     - Medium
+     - The ramp and the sine take the input common mode as the parameter vcm, and the make target sweep-cm runs both at 0.375 V and 0.425 V at ss_cold and ff_hot.
+     - make sweep-cm, whose results are recorded in the design notes.
+   * - T4
+     - DNL and INL are normalised to the mean code width, so a gain error does not show in them.
+     - Medium
+     - The ramp prints gain_error_pct and offset_lsb from a straight line fitted to the transition levels.
+     - ramp at every corner; the linearity tests with known gain and offset of both signs.
+   * - T5
+     - folder_block drove the folder from an ideal 12.5 ohm ladder whose common mode was looked up by supply, so it could not show the tail saturation at ff_hot.
+     - Medium
+     - folder_block drives the folder from lodex_tha and lodex_ladder as built, and no bench picks levels by testing the supply value.
+     - folder_block at ff_hot (tail_margin_mv).
+   * - T6
+     - The delay-trim capacitors of lodex_tha (CD1 to CD3) were ideal, yet they set the track-return lag.
+     - Low
+     - Kit MIM capacitors (XCD1 to XCD3).
+     - tha_block (track_return_ns) at every corner.
+   * - T7
+     - The junction between the isolated p-well of each sfth follower and its deep n-well (about 27 fF) loads each hold node beside 52 fF of MIM and was not in the schematic.
+     - Medium
+     - The kit's p-well to deep n-well diode, with area and perimeter, on each hold node.
+     - sfth_block and every whole-converter bench, which simulate it.
+   * - T8
+     - Benches started with the set-reset latches metastable at mid-rail from the operating point.
+     - Medium
+     - Every set-reset latch starts from an initial condition, and the ramp, sine, latency and wake scripts fail unless every C and K output sits at a rail just before the first counted sample.
+     - ramp, sine, latency and wake; the waveform tests of the rail check.
+   * - T9
+     - The worst-of expressions in the bias and ladder block testbenches were measurement code with no known-answer test in either order.
+     - Low
+     - Both worst-of figures come from a tested post script. Test records were added in which only OVR is wrong and in which a switched source dips at its own reading instant.
+     - bias_block and ladder_block; the latency and headroom tests.
+   * - T10
+     - The pd figure was read 50 ns after PD, before the supply current had settled, so it held the decay of the bias and hold nodes.
+     - Medium
+     - The current is read once settled, and two windows are printed to show it.
+     - pd at tt and ff_hot.

@@ -1,0 +1,124 @@
+Lodex design
+============
+
+Lodex converts a differential input of 0.8 V full scale into a 6-bit offset-binary code at 200 MS/s. The code of the sample taken at rising clock edge n leaves the IP at rising edge n+2. The converter folds by four and interpolates by two, and a switched source-follower track-and-hold (sfth) after each folding signal gives the comparators a half period of their own to settle while the front end takes the next sample. This is the distributed interstage track-and-hold of "A Single-Channel 10b 1GS/s ADC with 1-cycle Latency using Pipelined Cascaded Folding" (section III), carried to 1.8 V CMOS with one folding stage.
+
+Every figure in this manual names the run that made it. Figures marked schematic come from ngspice on the schematic netlists, with estimated wire loads, at the corner named.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 12 73
+
+   * - Pin
+     - Direction
+     - Function
+   * - INP, INN
+     - input
+     - Differential input, 0.8 V peak-to-peak differential full scale, common mode 0.40 V ±25 mV, driven through 50 Ω per side
+   * - CLK
+     - input
+     - 200 MHz sampling clock, 1.8 V CMOS, 50% ±5% duty, edges up to 100 ps, sampled on the rising edge
+   * - PD
+     - input
+     - Power-down, active high, asynchronous. CLK may keep running.
+   * - IREF
+     - input
+     - 20 µA reference current sunk by the IP, made as V/R on a res_high_po resistor so that IREF·R tracks the ladder. A series switch opens it in power-down.
+   * - D5..D0
+     - output
+     - Offset-binary code, 0 at −FS/2 and 63 at +FS/2, launched by rising edge n+2 for the sample of rising edge n
+   * - OVR
+     - output
+     - High when the input lies outside full scale. D is then clamped to 0 or 63, for any input between the rails.
+   * - VDDA, VDDD
+     - supply
+     - 1.71 V to 1.89 V, analog and digital
+   * - VSS
+     - ground
+     - Common ground
+
+Timing
+------
+
+The period T is 5 ns, and edge n is the rising edge of CKG at nT. CKG and CKGB are made from CLK by lodex_bias, which also holds both at the level that resets every StrongARM latch while PD is high.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 18 20 20
+
+   * - Window
+     - Front track-and-hold
+     - Folders
+     - sfth
+     - Comparators
+   * - nT to nT+T/2 (CKG high)
+     - holds sample n
+     - settle on sample n
+     - track
+     - fine latches decide sample n−1 at nT
+   * - nT+T/2 to (n+1)T (CKG low)
+     - tracks, from a delayed edge
+     - follow the input
+     - hold sample n
+     - preamps settle; coarse latches decide sample n at nT+T/2
+
+Every edge that returns a stage to track lags the edge at which the next stage samples it. The front track-and-hold returns to track through four inverters after CKG falls, and each sfth returns to track through two slow inverters after CKG rises, so that its comparator has latched. The encoder registers the coarse bits at edge n+1, decodes the fine latch outputs combinationally, and registers D and OVR at edge n+2.
+
+Blocks
+------
+
+Front track-and-hold (lodex_tha)
+   Transmission-gate samplers with half-size dummies on 0.3 pF MIM hold capacitors, and pfet_01v8_lvt source followers with body tied to source, each fed by a 3.3 mA PMOS source. The hold node sees the follower's gate capacitance, whose coupling to the moving output is cancelled in part by cross-coupled MIM capacitors to the opposite output. The tracking bandwidth is set by (50 Ω + Ron)·C, and the follower passes G = gm/(gm + go) ≈ 0.855 of the input to the ladder tops at tt, because the output conductance of the source, the follower and the ladder sink is not small against its gm.
+
+Ladder (lodex_ladder)
+   Two res_high_po strings of 39 segments hang from the follower outputs, each sunk by a 2 mA NMOS source. A segment (lodex_ladder_segment) is 20 equal stripes of W = 5.73 µm, L = 0.63 µm in parallel, about 5.2 Ω, so the ladder current and the segment are set in one place. Pair k of the folders reads P(k) against N(39−k), whose difference crosses zero at an input of (2k−39)·ΔV/(2G), with ΔV the segment drop. The spread of the taps gives the INL of equation (1) of the cascaded-folding paper, and the far tap settles with a time constant that the follower's 1/gm and the string's distributed resistance set against the gate load of the folder pairs.
+
+Folders (lodex_folder)
+   Eight folders of five nfet_01v8_lvt pairs (W = 58 µm, L = 0.2 µm) with cross-connected outputs on res_high_po loads, 75 µA degenerated tails, and a ring of res_high_po interpolation resistors that makes the odd folding signals. The input-referred offset of a crossing is σ = A_VT/√(WL), 1.6 mV for the pair at the kit's 5.46 mV·µm, and a tail error adds 2·(σI/I)·Vov, the tail-mismatch INL of equation (2) of the cascaded-folding paper with the MOS overdrive in place of the thermal voltage.
+
+Interstage track-and-holds (lodex_sfth)
+   nfet_01v8_lvt source followers (L = 0.5 µm) in deep n-well with body tied to source, on 52 fF MIM hold capacitors. In hold the follower's gate is cut from the folding signal and pulled to its source, and its 60 µA source is switched off. The isolated p-well of each follower adds its junction to the deep n-well, about 27 fF, on each hold node.
+
+Comparators (lodex_cmp)
+   nfet_01v8_lvt preamp (L = 0.5 µm, 100 µA) with 3.5 kΩ res_high_po loads, a StrongARM latch, buffer inverters and a NAND set-reset latch. Sixteen fine comparators read the held folding signals at CKG, and four coarse comparators read the ladder at CKGB.
+
+Bias and clocks (lodex_bias)
+   IREF enters a master diode through a power-down switch and is mirrored to one diode per bias line. A timed boost after PD falls joins a scaled, resistor-fed copy of each line's diode to its line for about 7 ns, so every line settles within 2% in under 20 ns. In power-down every line is pulled to its off rail and the clock gates hold CKG and CKGB at the reset level of the latches.
+
+Encoder (lodex_encoder)
+   SystemVerilog on sky130_fd_sc_hd. C00..C15 form a 16-bit Johnson code; a three-input majority removes single bubbles, C15 gives the fine MSB, and the coarse bits choose the period and detect over-range.
+
+Bias lines
+----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 18 38
+
+   * - Line
+     - Diode and its current
+     - Density
+     - Users
+   * - VBP_THA
+     - pfet_01v8 W = 24 µm, L = 0.35 µm, 100 µA
+     - 4.2 µA/µm
+     - Two follower sources of lodex_tha (W = 792 µm), 3.3 mA each
+   * - VBN_LAD
+     - nfet_01v8 W = 30 µm, L = 0.5 µm, 150 µA
+     - 5 µA/µm
+     - Two ladder sinks (W = 400 µm), 2.0 mA each
+   * - VBN_FOLD
+     - three nfet_01v8 W = 25 µm, L = 1 µm with 1 kΩ degeneration, 225 µA
+     - 3 µA/µm
+     - Forty folder tails, 75 µA each
+   * - VBN_SFTH
+     - three nfet_01v8 W = 20 µm, L = 1 µm with 1.25 kΩ degeneration, 180 µA
+     - 3 µA/µm
+     - Thirty-two sfth sources, 60 µA each while tracking
+   * - VBN_PRE
+     - nfet_01v8 W = 10 µm, L = 0.5 µm, 60 µA
+     - 6 µA/µm
+     - Twenty preamp tails (W = 16.7 µm), 100 µA each
