@@ -2,11 +2,26 @@ SIGNOFF ?= signoff
 CONFIG := signoff/lodex.toml
 PYTHON ?= python3
 
-.PHONY: all sim sim-sine sim-ramp test pytest signoff pending clean sweep-cm
+.PHONY: all sim sim-sine sim-ramp test pytest signoff pending clean sweep-cm layout picture
 
-all: encoder
+all: encoder layout
 
 include rtl/encoder.mk
+
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# folder array, drawn by its Magic script
+layout: build/layout/lodex_folder.gds
+
+build/layout/lodex_folder.gds: layout/lodex_folder.tcl
+	@mkdir -p build/layout
+	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/lodex_folder.tcl > build/layout/lodex_folder.log 2>&1
+	@test -s $@
+
+# doc/folder_layout.png is committed; remake it after a layout change
+picture: layout
+	$(PYTHON_EXE) scripts/folder_picture.py
 
 # main job: the whole converter at typical, sine and ramp side by side, each printed as it ends
 sim: all
