@@ -242,119 +242,4 @@ XRI14PA F14P F15P VSS sky130_fd_pr__res_high_po W=2.85 L=5.1
 XRI14PB F15P F00N VSS sky130_fd_pr__res_high_po W=2.85 L=5.1
 XRI14NA F14N F15N VSS sky130_fd_pr__res_high_po W=2.85 L=5.1
 XRI14NB F15N F00P VSS sky130_fd_pr__res_high_po W=2.85 L=5.1
-
-* wire, estimated
-CW00P F00P VSS 15f
-CW00N F00N VSS 15f
-CW01P F01P VSS 15f
-CW01N F01N VSS 15f
-CW02P F02P VSS 15f
-CW02N F02N VSS 15f
-CW03P F03P VSS 15f
-CW03N F03N VSS 15f
-CW04P F04P VSS 15f
-CW04N F04N VSS 15f
-CW05P F05P VSS 15f
-CW05N F05N VSS 15f
-CW06P F06P VSS 15f
-CW06N F06N VSS 15f
-CW07P F07P VSS 15f
-CW07N F07N VSS 15f
-CW08P F08P VSS 15f
-CW08N F08N VSS 15f
-CW09P F09P VSS 15f
-CW09N F09N VSS 15f
-CW10P F10P VSS 15f
-CW10N F10N VSS 15f
-CW11P F11P VSS 15f
-CW11N F11N VSS 15f
-CW12P F12P VSS 15f
-CW12N F12N VSS 15f
-CW13P F13P VSS 15f
-CW13N F13N VSS 15f
-CW14P F14P VSS 15f
-CW14N F14N VSS 15f
-CW15P F15P VSS 15f
-CW15N F15N VSS 15f
-CWP0 P0 VSS 5f
-CWN0 N0 VSS 5f
-CWP1 P1 VSS 5f
-CWN1 N1 VSS 5f
-CWP2 P2 VSS 5f
-CWN2 N2 VSS 5f
-CWP3 P3 VSS 5f
-CWN3 N3 VSS 5f
-CWP4 P4 VSS 5f
-CWN4 N4 VSS 5f
-CWP5 P5 VSS 5f
-CWN5 N5 VSS 5f
-CWP6 P6 VSS 5f
-CWN6 N6 VSS 5f
-CWP7 P7 VSS 5f
-CWN7 N7 VSS 5f
-CWP8 P8 VSS 5f
-CWN8 N8 VSS 5f
-CWP9 P9 VSS 5f
-CWN9 N9 VSS 5f
-CWP10 P10 VSS 5f
-CWN10 N10 VSS 5f
-CWP11 P11 VSS 5f
-CWN11 N11 VSS 5f
-CWP12 P12 VSS 5f
-CWN12 N12 VSS 5f
-CWP13 P13 VSS 5f
-CWN13 N13 VSS 5f
-CWP14 P14 VSS 5f
-CWN14 N14 VSS 5f
-CWP15 P15 VSS 5f
-CWN15 N15 VSS 5f
-CWP16 P16 VSS 5f
-CWN16 N16 VSS 5f
-CWP17 P17 VSS 5f
-CWN17 N17 VSS 5f
-CWP18 P18 VSS 5f
-CWN18 N18 VSS 5f
-CWP19 P19 VSS 5f
-CWN19 N19 VSS 5f
-CWP20 P20 VSS 5f
-CWN20 N20 VSS 5f
-CWP21 P21 VSS 5f
-CWN21 N21 VSS 5f
-CWP22 P22 VSS 5f
-CWN22 N22 VSS 5f
-CWP23 P23 VSS 5f
-CWN23 N23 VSS 5f
-CWP24 P24 VSS 5f
-CWN24 N24 VSS 5f
-CWP25 P25 VSS 5f
-CWN25 N25 VSS 5f
-CWP26 P26 VSS 5f
-CWN26 N26 VSS 5f
-CWP27 P27 VSS 5f
-CWN27 N27 VSS 5f
-CWP28 P28 VSS 5f
-CWN28 N28 VSS 5f
-CWP29 P29 VSS 5f
-CWN29 N29 VSS 5f
-CWP30 P30 VSS 5f
-CWN30 N30 VSS 5f
-CWP31 P31 VSS 5f
-CWN31 N31 VSS 5f
-CWP32 P32 VSS 5f
-CWN32 N32 VSS 5f
-CWP33 P33 VSS 5f
-CWN33 N33 VSS 5f
-CWP34 P34 VSS 5f
-CWN34 N34 VSS 5f
-CWP35 P35 VSS 5f
-CWN35 N35 VSS 5f
-CWP36 P36 VSS 5f
-CWN36 N36 VSS 5f
-CWP37 P37 VSS 5f
-CWN37 N37 VSS 5f
-CWP38 P38 VSS 5f
-CWN38 N38 VSS 5f
-CWP39 P39 VSS 5f
-CWN39 N39 VSS 5f
-
 .ends lodex_folder
