@@ -88,10 +88,12 @@ proc interpolation_resistor {x} {
     place sky130_fd_pr__res_high_po_2p85 {w 2.85 l 5.1 guard 0} $x [expr {$resistor_top - 4.63}]
 }
 
+# P buses in ring order, then N buses, so that neighbouring buses carry signals close in phase and
+# little of their coupling loads the differential signal
 proc track_y {net} {
     global first_track track_pitch
     scan $net F%2d%s index side
-    set track [expr {$index + ($side eq "N")}]
+    set track [expr {$index / 2 + 8 * ($side eq "N")}]
     return [expr {$first_track + $track * $track_pitch}]
 }
 
@@ -256,8 +258,8 @@ for {set j 0} {$j < 16} {incr j 2} {
     foreach side {P N} {
         set net [format F%02d%s $j $side]
         set y [track_y $net]
-        rect m2 [expr {$x0 - 0.5}] [expr {$y - 0.2}] $far_edge [expr {$y + 0.2}]
-        pin $net m2 [expr {$x0 - 0.5}] [expr {$y - 0.2}] [expr {$x0 + 0.5}] [expr {$y + 0.2}]
+        rect m2 [expr {$x0 - 0.5}] [expr {$y - 0.15}] $far_edge [expr {$y + 0.15}]
+        pin $net m2 [expr {$x0 - 0.5}] [expr {$y - 0.15}] [expr {$x0 + 0.5}] [expr {$y + 0.15}]
     }
 }
 
