@@ -97,6 +97,24 @@ Comparison in ngspice control
 Folder pairs on a shorter segment
    With the ladder's segment cut to about 10.4 mV, the pairs of one folder sit closer together, and their neighbours' leftover current grows at the last in-range crossings. A copy of the folder testbench with 10.4 ohm segments gave 2.4 mV rms systematic error, up to 6 mV at the outermost crossings, which the folder testbench with its fixed 12.5 ohm stand-in ladder does not show. A larger follower gm, which would let the segment return towards 12.5 mV, is the likely cure. This is still open.
 
+Folder array layout
+-------------------
+
+Gate contacts alternate below L = 0.26 um
+   The kit's MOS generator draws a multi-finger device shorter than 0.26 um with its gate contacts alternating between the top and the bottom finger ends, so the two fingers of an nf = 2 pair device had no common gate contact. Each finger is drawn as its own nf = 1 device with its contact on top, and LVS merges the four parallel fingers of a side into W = 58 um.
+
+Tails too far from a tap
+   Magic DRC reported 84 LU.2 errors (n-diffusion more than 15 um from a p-tap) along the 25 um tail devices, which had a tap row only above them. A third tap row below the tails, between the bias bus and the degeneration resistors, clears them.
+
+Output buses coupled to their complements
+   The first bus order placed F(2j)P beside F(2j)N, and each even output carried 42 fF to its own complement, which the differential signal sees twice. With the P buses in ring order and then the N buses, neighbouring buses are 2 LSB apart in phase, and the coupling to the complement is 2.3 fF.
+
+Output node capacitance
+   Each even folding output carries about 210 fF in the extracted array against the 15 fF estimate that the schematic had. About 80 fF of it is the drain metal of its twenty fingers beside their source metal, which the device model does not contain, and about 96 fF is coupling to the neighbouring buses, which move nearly in phase. The static ramp of the array is not affected (the narrowest code is 0.88 LSB at tt on both the schematic and the extracted array), but the folder time constant will grow once the extracted array is simulated in the converter. This is still open.
+
+Parameters in the control block
+   The first folder array testbench stopped with "TSTOP is invalid", because ngspice does not evaluate brace expressions in a tran command inside .control. The times are written there as numbers.
+
 Testbenches
 -----------
 

@@ -21,7 +21,7 @@ INN -50R-+->| lodex_tha|------>| lodex_ladder |------->| lodex_folder |---------
 
 ## Results
 
-Figures come from `signoff run` in CI (`.ci/run` on a clean clone), on the schematic of every analog block, with the encoder as kit cells (latency, wake, power, pd) or as its gate-level netlist in cosimulation (ramp, sine). No block is drawn yet, so no figure comes from an extracted layout, and the model is not built, so no figure comes from it. The rows are the specification's, and the last two are the project's own rows for cases S1 and S2 of the design review. Open rows and their reasons are listed in signoff/pending. The CI run ended SIGNOFF OPEN in 3951 s on 8 cores, with the planted fault caught.
+Figures come from `signoff run` in CI (`.ci/run` on a clean clone), on the schematic of every analog block, with the encoder as kit cells (latency, wake, power, pd) or as its gate-level netlist in cosimulation (ramp, sine). The folder array is drawn, but the whole-converter benches still simulate its schematic, so only the row array_missing_codes below comes from an extracted layout. The model is not built, so no figure comes from it. The rows are the specification's, and the last two are the project's own rows for cases S1 and S2 of the design review. Open rows and their reasons are listed in signoff/pending. The CI run ended SIGNOFF OPEN in 3951 s on 8 cores, with the planted fault caught.
 
 | Row | Limit | Figure (schematic) | Bench | State |
 |---|---|---|---|---|
@@ -45,9 +45,44 @@ Figures come from `signoff run` in CI (`.ci/run` on a clean clone), on the schem
 
 The ramp at tt shows every code: missing_codes = 0, DNL 0.28 LSB, INL 0.59 LSB (ramp at tt, schematic, encoder in cosimulation, 4.2 samples per LSB). DNL and INL reach 0.50 and 1.47 LSB at ff_hot, where the front end's gain differs most from the tt match of the ladder segment.
 
+## Folder array layout
+
+The folder array and its interpolation network are drawn by one Magic script, layout/lodex_folder.tcl, from the kit's device generators. `make layout` writes build/layout/lodex_folder.gds, and `make picture` remakes doc/folder_layout.png from it.
+
+![Folder array layout: the whole array, and below it the left end of the pair row and the start of the resistor arrays](doc/folder_layout.png)
+
+The forty pairs stand in one row in ladder order, so pair k lies under its taps P(k) and N(39-k). A pair is eight fingers of W = 14.5 um, L = 0.2 um in the common-centroid order ABBAABBA, where A is the device on P(k) and B the device on N(39-k). All fingers have the same orientation, and two dummy fingers close each end of the row. The tail device and degeneration resistor of each pair are placed below it in its own column, with a dummy column at both ends. The sixteen output buses run on metal2 over the fingers, the P buses in ring order and then the N buses, so that neighbouring buses carry signals close in phase. They continue to the load array (16 resistors) and the interpolation array (32 resistors), each with a dummy at both ends, whose upper terminals reach their buses on metal3. Every terminal of a dummy is tied to VSS. Substrate taps run in three rows across the pairs and tails and under the ground rail, because a 25 um tail needs a tap within 15 um of every point (LU.2).
+
+| Port | Layer | Place |
+|---|---|---|
+| P0..P39 | metal2 | upper gate track above each pair |
+| N0..N39 | metal2 | lower gate track above each pair |
+| F00P..F14N, even | metal2 | left end of each output bus |
+| F01P..F15N, odd | metal1 | joint of the two halves of each interpolation resistor |
+| VBN_FOLD | metal1 | left end of the tail gate bus |
+| VDDA | metal1 | rail under the load array |
+| VSS | metal1 | ground rail along the lower edge, tied to every tap row |
+
+signoff/lodex_folder.toml signs the array off alone (kind analog): Magic and KLayout DRC, LVS with netgen, and the row array_missing_codes on the extracted netlist. Its testbench (folder_array) drives the extracted array from the ladder as built, fed by the front track-and-hold and the bias block, with CLK held low so that the track-and-hold tracks a slow ramp from -0.45 V to +0.45 V differential. Each folding signal is loaded by its sfth, held in track. post/folding.py assigns each zero crossing of F00..F15 to the nearest code edge that its signal serves, in the order of the fine comparators (edge e comes from F((e+7) mod 16)), and counts the codes lost to missing, merged or out-of-order edges. An edge counts only if its first crossing has the direction that its comparator needs.
+
+| Figure (extracted array) | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| missing_codes (limit 0) | 0 | 0 | 0 | 0 |
+| code edges found, of 65 | 65 | 65 | 65 | 65 |
+| narrowest code (LSB) | 0.88 | 0.95 | 0.77 | 0.58 |
+
+DRC finds no error in either deck and LVS matches 208 devices and 115 ports. The array is 556 um by 56 um (31325 um2). The whole configuration takes about 95 s on 8 cores (3.4 CPU minutes), the planted layout fault included, which LVS catches.
+
+| Net | Extracted | Estimate removed from the schematic |
+|---|---|---|
+| F00..F14, even, each side | 196 to 213 fF: 95 fF to the pair tails (mostly the drain and source metal of its own twenty fingers), 96 fF to other buses (37 fF to each neighbour, close in phase), 12 fF to VSS, 7 fF to gates | 15 fF |
+| F01..F15, odd, each side | 2.2 fF | 15 fF |
+| P0..P39 | 4.9 fF | 5 fF |
+| N0..N39 | 4.4 fF | 5 fF |
+
 ## Set-up
 
-The PDK (sky130A under `$PDK_ROOT`), ngspice, Yosys, Icarus Verilog, OpenROAD with its flow scripts in `$FLOW_HOME`, and the sign-off command `signoff` must be on the machine. Python 3 needs NumPy and pytest.
+The PDK (sky130A under `$PDK_ROOT`), ngspice, Yosys, Icarus Verilog, OpenROAD with its flow scripts in `$FLOW_HOME`, Magic, netgen, KLayout (its Python module under `$PYTHON_EXE` draws the layout picture), and the sign-off command `signoff` must be on the machine. Python 3 needs NumPy and pytest.
 
 ```
 make sim     # whole converter at typical: sine (SNDR) and ramp (missing codes, DNL, INL)
@@ -68,4 +103,6 @@ make test    # what CI runs: unit tests, then signoff run on every configuration
 | flow/ | Encoder place and route on the kit's stock OpenROAD flow |
 | signoff/ | Sign-off configuration, the locked limits and the open items |
 | tests/ | Unit tests of the measurement and netlist code, their cases, and planted faults |
-| doc/ | Design review and design notes |
+| layout/ | Magic script of the folder array |
+| scripts/ | Netlist conversion for the encoder, and the layout picture |
+| doc/ | Design review, design notes and the layout picture |
