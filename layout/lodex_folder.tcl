@@ -1,6 +1,4 @@
-# lodex_folder: 40 folder pairs in ladder order, their tails and degeneration resistors, and the
-# load and interpolation resistor arrays, drawn from the kit's device generators.
-# Run from the project root: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/lodex_folder.tcl
+# make layout runs this from the project root, in magic -dnull with the kit's magicrc
 
 set output build/layout/lodex_folder.gds
 
@@ -64,6 +62,8 @@ proc place {device parameters x y} {
     getcell $generated($key) child 0 0 parent [format %.3fum $x] [format %.3fum $y]
 }
 
+# offsets, measured on the generated cells, put the diffusion edges of the fingers and tails and the
+# upper ends of the resistors on the levels above
 proc finger {x} {
     place sky130_fd_pr__nfet_01v8_lvt {w 14.5 l 0.2 nf 1 guard 0 topc 1 botc 0} $x 7.405
 }
@@ -97,7 +97,7 @@ proc track_y {net} {
     return [expr {$first_track + $track * $track_pitch}]
 }
 
-# substrate tap row with li along its length, tied to metal1 only where the ends ask for it
+# substrate taps strapped in li only, so that metal1 can cross them; the row ends tie them to VSS
 proc tap_row {x1 x2 y} {
     rect psd $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
     rect li $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
