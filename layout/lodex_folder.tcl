@@ -3,8 +3,8 @@
 set output build/layout/lodex_folder.gds
 
 # pitches and levels, um
-set device_pitch 1.05
-set pair_pitch [expr {8 * $device_pitch}]
+set device_pitch 1.54
+set pair_pitch [expr {4 * $device_pitch}]
 set track_pitch 0.8
 set first_track 1.0
 set gate_b_track 15.6
@@ -20,8 +20,8 @@ set resistor_top -1.5
 set supply_rail -18.4
 set ground_rail -38.1
 
-# common-centroid order of the eight fingers of a pair
-set fingers {A B B A A B B A}
+# common-centroid order of the four two-finger devices of a pair
+set devices {A B B A}
 
 proc box_um {x1 y1 x2 y2} {
     box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
@@ -44,6 +44,14 @@ proc via2 {x y} {
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
 }
 
+# the shared drain is an li stripe with metal1 only where it meets its bus, which keeps the drain
+# metal away from the source metal beside it
+proc drain_tap {x y} {
+    rect m1 [expr {$x - 0.115}] [expr {$y - 0.26}] [expr {$x + 0.115}] [expr {$y + 0.26}]
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.2}] [expr {$x + 0.085}] [expr {$y + 0.2}]
+    via1 $x $y
+}
+
 proc pin {name layer x1 y1 x2 y2} {
     box_um $x1 $y1 $x2 $y2
     label $name c $layer
@@ -62,10 +70,15 @@ proc place {device parameters x y} {
     getcell $generated($key) child 0 0 parent [format %.3fum $x] [format %.3fum $y]
 }
 
-# offsets, measured on the generated cells, put the diffusion edges of the fingers and tails and the
-# upper ends of the resistors on the levels above
-proc finger {x} {
-    place sky130_fd_pr__nfet_01v8_lvt {w 14.5 l 0.2 nf 1 guard 0 topc 1 botc 0} $x 7.405
+# offsets, measured on the generated cells, put the diffusion edges of the pair devices and tails
+# and the upper ends of the resistors on the levels above
+# the generator alternates the gate contacts of fingers shorter than min_allc between top and bottom,
+# which leaves the two gates unconnected; the override puts both on top, joined by a strap
+proc pair_device {x {drain_metal 0}} {
+    place sky130_fd_pr__nfet_01v8_lvt [list w 14.5 l 0.2 nf 2 guard 0 topc 1 botc 0 viasrc $drain_metal min_allc 0.1] $x 7.405
+    rect poly [expr {$x - 0.41}] 14.61 [expr {$x + 0.41}] 14.94
+    rect li [expr {$x - 0.41}] 14.69 [expr {$x + 0.41}] 14.86
+    rect m1 [expr {$x - 0.39}] 14.66 [expr {$x + 0.39}] 14.89
 }
 
 proc tail {x} {
@@ -109,10 +122,10 @@ proc tap_tie {x1 x2 y} {
     rect mcon [expr {$x1 + 0.2}] [expr {$y - 0.085}] [expr {$x2 - 0.2}] [expr {$y + 0.085}]
 }
 
-# pair k: fingers ABBAABBA, drains on the folder's buses, sources on the tail strap, tail and
+# pair k: devices ABBA, drains on the folder's buses, sources on the tail strap, tail and
 # degeneration resistor below
 proc pair {k x} {
-    global fingers device_pitch gate_a_track gate_b_track tail_strap tail_top bias_bus degeneration_top
+    global devices device_pitch gate_a_track gate_b_track tail_strap tail_top bias_bus degeneration_top
     set folder [expr {$k % 8}]
     set output [format F%02d [expr {2 * $folder}]]
     if {($k / 8) % 2 == 0} {
@@ -127,24 +140,26 @@ proc pair {k x} {
     set track(A) $gate_a_track
     set track(B) $gate_b_track
 
-    for {set i 0} {$i < 8} {incr i} {
-        set side [lindex $fingers $i]
+    for {set i 0} {$i < 4} {incr i} {
+        set side [lindex $devices $i]
         set xc [expr {$x + $i * $device_pitch}]
-        finger $xc
+        pair_device $xc
         rect m1 [expr {$xc - 0.145}] 14.66 [expr {$xc + 0.145}] [expr {$track($side) + 0.23}]
         via1 $xc $track($side)
-        via1 [expr {$xc - 0.245}] [track_y $drain($side)]
-        rect m1 [expr {$xc + 0.13}] [expr {$tail_strap - 0.2}] [expr {$xc + 0.36}] 0.0
+        drain_tap $xc [track_y $drain($side)]
+        foreach source {-0.49 0.49} {
+            rect m1 [expr {$xc + $source - 0.115}] [expr {$tail_strap - 0.2}] [expr {$xc + $source + 0.115}] 0.0
+        }
     }
 
-    set x_last [expr {$x + 7 * $device_pitch}]
-    rect m1 [expr {$x + 0.13}] [expr {$tail_strap - 0.2}] [expr {$x_last + 0.36}] [expr {$tail_strap + 0.2}]
+    set x_last [expr {$x + 3 * $device_pitch}]
+    rect m1 [expr {$x - 0.605}] [expr {$tail_strap - 0.2}] [expr {$x_last + 0.605}] [expr {$tail_strap + 0.2}]
     foreach side {A B} {
         rect m2 [expr {$x - 0.2}] [expr {$track($side) - 0.2}] [expr {$x_last + 0.2}] [expr {$track($side) + 0.2}]
         pin $gate($side) m2 [expr {$x - 0.2}] [expr {$track($side) - 0.2}] [expr {$x_last + 0.2}] [expr {$track($side) + 0.2}]
     }
 
-    set xt [expr {$x + 3.5 * $device_pitch - 0.5}]
+    set xt [expr {$x + 1.5 * $device_pitch - 0.5}]
     tail $xt
     rect m1 [expr {$xt - 0.76}] $tail_top [expr {$xt - 0.53}] $tail_strap
     set xs [expr {$xt + 0.645}]
@@ -154,20 +169,18 @@ proc pair {k x} {
     degeneration $xs
 }
 
-# dummy finger, tail and degeneration resistor, every terminal on metal1 tied to the end strap
+# dummy device, tail and degeneration resistor, every terminal on metal1 tied to the end strap
 proc dummy_column {x strap_x} {
-    global device_pitch tail_strap top_tap tail_top bias_bus degeneration_top ground_rail
-    foreach xc [list $x [expr {$x + $device_pitch}]] {
-        finger $xc
-        rect m1 [expr {$xc - 0.36}] [expr {$tail_strap - 0.2}] [expr {$xc + 0.36}] [expr {$top_tap + 0.25}]
-    }
-    set xt [expr {$x + 0.5 * $device_pitch}]
+    global tail_strap top_tap tail_top bias_bus degeneration_top ground_rail
+    pair_device $x 100
+    rect m1 [expr {$x - 0.605}] [expr {$tail_strap - 0.2}] [expr {$x + 0.605}] [expr {$top_tap + 0.25}]
+    set xt $x
     tail $xt
     rect m1 [expr {$xt - 0.76}] [expr {$bias_bus - 0.25}] [expr {$xt + 0.76}] $tail_top
     degeneration $xt
     rect m1 [expr {$xt - 0.655}] $ground_rail [expr {$xt + 0.655}] $degeneration_top
     foreach y [list [expr {$top_tap - 0.25}] [expr {$tail_strap - 0.2}] -15.0] {
-        rect m1 [expr {min($x, $strap_x)}] $y [expr {max($x + $device_pitch, $strap_x)}] [expr {$y + 0.4}]
+        rect m1 [expr {min($x, $strap_x)}] $y [expr {max($x, $strap_x)}] [expr {$y + 0.4}]
     }
 }
 
@@ -192,19 +205,19 @@ load lodex_folder
 snap internal
 
 set x0 0.0
-set left_strap [expr {$x0 - 2 * $device_pitch - 2.0}]
-set right_edge [expr {$x0 + 40 * $pair_pitch + $device_pitch}]
+set left_strap [expr {$x0 - $device_pitch - 2.0}]
+set right_edge [expr {$x0 + 40 * $pair_pitch}]
 set right_strap [expr {$right_edge + 2.0}]
 
 # pairs in ladder order, with dummy columns at the row ends
 for {set k 0} {$k < 40} {incr k} {
     pair $k [expr {$x0 + $k * $pair_pitch}]
 }
-dummy_column [expr {$x0 - 2 * $device_pitch}] [expr {$left_strap + 0.5}]
+dummy_column [expr {$x0 - $device_pitch}] [expr {$left_strap + 0.5}]
 dummy_column [expr {$x0 + 40 * $pair_pitch}] [expr {$right_strap - 0.5}]
 
 # bias bus on the tail gates
-set first_tail [expr {$x0 + 3.5 * $device_pitch - 0.5}]
+set first_tail [expr {$x0 + 1.5 * $device_pitch - 0.5}]
 set last_tail [expr {$first_tail + 39 * $pair_pitch}]
 rect m1 [expr {$first_tail - 0.48}] [expr {$bias_bus - 0.22}] [expr {$last_tail + 0.48}] [expr {$bias_bus + 0.22}]
 pin VBN_FOLD m1 [expr {$first_tail - 0.48}] [expr {$bias_bus - 0.22}] [expr {$first_tail + 0.48}] [expr {$bias_bus + 0.22}]

@@ -11,7 +11,7 @@ import klayout.lay as lay
 SHOWN = {(65, 20), (66, 20), (66, 13), (67, 20), (68, 20), (69, 20), (70, 20)}
 
 # details under the whole array: the left end of the pair row and the start of the resistor arrays, um
-DETAILS = [((-5.0, 27.0), 7.0), ((338.0, 420.0), 3.5)]
+DETAILS = [((-4.0, 22.0), 8.0), ((247.0, 330.0), 3.5)]
 
 
 def compose(layout, top):
