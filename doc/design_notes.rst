@@ -101,16 +101,16 @@ Folder array layout
 -------------------
 
 Gate contacts alternate below L = 0.26 um
-   The kit's MOS generator draws a multi-finger device shorter than 0.26 um with its gate contacts alternating between the top and the bottom finger ends, so the two fingers of an nf = 2 pair device had no common gate contact. Each finger is drawn as its own nf = 1 device with its contact on top, and LVS merges the four parallel fingers of a side into W = 58 um.
+   The kit's MOS generator draws a multi-finger device shorter than 0.26 um with its gate contacts alternating between the top and the bottom finger ends, so the two fingers of an nf = 2 pair device had no common gate contact. The first layout drew every finger as its own nf = 1 device, which doubled the drain junction area against the schematic. The pair devices are now nf = 2 with min_allc lowered in the generator's parameters, so that both contacts are on top, and a poly, li and metal1 strap joins them to clear the poly spacing between the two contact heads.
 
 Tails too far from a tap
    Magic DRC reported 84 LU.2 errors (n-diffusion more than 15 um from a p-tap) along the 25 um tail devices, which had a tap row only above them. A third tap row below the tails, between the bias bus and the degeneration resistors, clears them.
 
 Output buses coupled to their complements
-   The first bus order placed F(2j)P beside F(2j)N, and each even output carried 42 fF to its own complement, which the differential signal sees twice. With the P buses in ring order and then the N buses, neighbouring buses are 2 LSB apart in phase, and the coupling to the complement is 2.3 fF.
+   The first bus order placed F(2j)P beside F(2j)N, and each even output carried 42 fF to its own complement, which the differential signal sees twice. With the P buses in ring order and then the N buses, neighbouring buses are 2 LSB apart in phase, and the coupling to the complement is about 1 fF.
 
 Output node capacitance
-   Each even folding output carries about 210 fF in the extracted array against the 15 fF estimate that the schematic had. About 80 fF of it is the drain metal of its twenty fingers beside their source metal, which the device model does not contain, and about 96 fF is coupling to the neighbouring buses, which move nearly in phase. The static ramp of the array is not affected (the narrowest code is 0.88 LSB at tt on both the schematic and the extracted array), but the folder time constant will grow once the extracted array is simulated in the converter. This is still open.
+   With one-finger devices and metal1 along every drain, each even folding output carried about 210 fF of wiring in the extracted array against the 15 fF estimate of the schematic, and the folder time constant at the F08 crossing was 0.59 ns against 0.33 ns on the schematic (tt). Most of it was drain metal beside source metal. The drains are now li stripes with metal1 only at their bus via, and each drain is shared by two fingers, which leaves 101 to 116 fF and 0.43 ns. The static ramp does not see the difference (the narrowest code is 0.88 LSB at tt on both netlists), but the converter will once the extracted array replaces the schematic. The 0.3 ns budget of the architecture is still missed.
 
 Parameters in the control block
    The first folder array testbench stopped with "TSTOP is invalid", because ngspice does not evaluate brace expressions in a tran command inside .control. The times are written there as numbers.

@@ -51,7 +51,7 @@ The folder array and its interpolation network are drawn by one Magic script, la
 
 ![Folder array layout: the whole array, and below it the left end of the pair row and the start of the resistor arrays](doc/folder_layout.png)
 
-The forty pairs stand in one row in ladder order, so pair k lies under its taps P(k) and N(39-k). A pair is eight fingers of W = 14.5 um, L = 0.2 um in the common-centroid order ABBAABBA, where A is the device on P(k) and B the device on N(39-k). All fingers have the same orientation, and two dummy fingers close each end of the row. The tail device and degeneration resistor of each pair are placed below it in its own column, with a dummy column at both ends. The sixteen output buses run on metal2 over the fingers, the P buses in ring order and then the N buses, so that neighbouring buses carry signals close in phase. They continue to the load array (16 resistors) and the interpolation array (32 resistors), each with a dummy at both ends, whose upper terminals reach their buses on metal3. Every terminal of a dummy is tied to VSS. Substrate taps run in three rows across the pairs and tails and under the ground rail, because a 25 um tail needs a tap within 15 um of every point (LU.2).
+The forty pairs stand in one row in ladder order, so pair k lies under its taps P(k) and N(39-k). A pair is four two-finger devices (W = 14.5 um a finger, L = 0.2 um) in the common-centroid order ABBA, where A is on P(k) and B on N(39-k). Each device shares its drain between its two fingers, as the schematic's drain areas assume, and a dummy device closes each end of the row. The tail device and degeneration resistor of each pair are placed below it in its own column, with a dummy column at both ends. The sixteen output buses run on metal2 over the fingers, the P buses in ring order and then the N buses, so that neighbouring buses carry signals close in phase. They continue to the load array (16 resistors) and the interpolation array (32 resistors), each with a dummy at both ends, whose upper terminals reach their buses on metal3. Every terminal of a dummy is tied to VSS. Substrate taps run in three rows across the pairs and tails and under the ground rail, because a 25 um tail needs a tap within 15 um of every point (LU.2).
 
 | Port | Layer | Place |
 |---|---|---|
@@ -71,14 +71,16 @@ signoff/lodex_folder.toml signs the array off alone (kind analog): Magic and KLa
 | code edges found, of 65 | 65 | 65 | 65 | 65 |
 | narrowest code (LSB) | 0.88 | 0.95 | 0.77 | 0.58 |
 
-DRC finds no error in either deck and LVS matches 208 devices and 115 ports. The array is 556 um by 56 um (31325 um2). The whole configuration takes about 95 s on 8 cores (3.4 CPU minutes), the planted layout fault included, which LVS catches.
+DRC finds no error in either deck and LVS matches 208 devices and 115 ports. The array is 465 um by 56 um (26190 um2). The whole configuration takes about 85 s on 8 cores (3.1 CPU minutes), the planted layout fault included, which LVS catches.
 
 | Net | Extracted | Estimate removed from the schematic |
 |---|---|---|
-| F00..F14, even, each side | 196 to 213 fF: 95 fF to the pair tails (mostly the drain and source metal of its own twenty fingers), 96 fF to other buses (37 fF to each neighbour, close in phase), 12 fF to VSS, 7 fF to gates | 15 fF |
+| F00..F14, even, each side | 101 to 116 fF: 37 fF to the pair tails (mostly the source metal beside its own drains), 62 fF to other buses (up to 30 fF to a neighbour, close in phase, and 1 fF to its complement), 9 fF to VSS, 5 fF to gates | 15 fF |
 | F01..F15, odd, each side | 2.2 fF | 15 fF |
-| P0..P39 | 4.9 fF | 5 fF |
-| N0..N39 | 4.4 fF | 5 fF |
+
+The added output capacitance lengthens the folder time constant at the F08 crossing from 0.33 ns on the schematic to 0.43 ns on the extracted array (AC analysis of the folder block testbench at tt, run on the extracted netlist), against the 0.3 ns budget of the architecture. The static ramp does not see it.
+| P0..P39 | 4.1 fF | 5 fF |
+| N0..N39 | 3.7 fF | 5 fF |
 
 ## Set-up
 
