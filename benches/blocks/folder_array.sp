@@ -67,6 +67,7 @@ xs15 f15p f15n track hold vbnsfth h15p h15n vdda 0 lodex_sfth
 
 .control
 set num_threads=1
+* tran takes no parameters here: tsettle + tramp and tsettle as numbers
 tran 2n 2.2u 0.2u 4n
 let f00 = v(f00p) - v(f00n)
 let f01 = v(f01p) - v(f01n)
