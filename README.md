@@ -77,10 +77,10 @@ DRC finds no error in either deck and LVS matches 208 devices and 115 ports. The
 |---|---|---|
 | F00..F14, even, each side | 101 to 116 fF: 37 fF to the pair tails (mostly the source metal beside its own drains), 62 fF to other buses (up to 30 fF to a neighbour, close in phase, and 1 fF to its complement), 9 fF to VSS, 5 fF to gates | 15 fF |
 | F01..F15, odd, each side | 2.2 fF | 15 fF |
-
-The added output capacitance lengthens the folder time constant at the F08 crossing from 0.33 ns on the schematic to 0.43 ns on the extracted array (AC analysis of the folder block testbench at tt, run on the extracted netlist), against the 0.3 ns budget of the architecture. The static ramp does not see it.
 | P0..P39 | 4.1 fF | 5 fF |
 | N0..N39 | 3.7 fF | 5 fF |
+
+The added output capacitance lengthens the folder time constant at the F08 crossing from 0.33 ns on the schematic to 0.43 ns on the extracted array (AC analysis of the folder block testbench at tt, run on the extracted netlist), against the 0.3 ns budget of the architecture. The static ramp does not see it.
 
 ## Set-up
 
