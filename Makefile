@@ -1,6 +1,7 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/lodex.toml
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 
 .PHONY: all sim sim-sine sim-ramp test pytest signoff pending clean sweep-cm layout picture
 

@@ -21,7 +21,7 @@ INN -50R-+->| lodex_tha|------>| lodex_ladder |------->| lodex_folder |---------
 
 ## Results
 
-Figures come from `signoff run` in CI (`.ci/run` on a clean clone), on the schematic of every analog block, with the encoder as kit cells (latency, wake, power, pd) or as its gate-level netlist in cosimulation (ramp, sine). The folder array is drawn, but the whole-converter benches still simulate its schematic, so only the row array_missing_codes below comes from an extracted layout. The model is not built, so no figure comes from it. The rows are the specification's, and the last two are the project's own rows for cases S1 and S2 of the design review. Open rows and their reasons are listed in signoff/pending. The CI run ended SIGNOFF OPEN in 3951 s on 8 cores, with the planted fault caught.
+Figures come from `signoff run` in CI (`.ci/run` on a clean clone), on the schematic of every analog block, with the encoder as kit cells (latency, wake, power, pd) or as its gate-level netlist in cosimulation (ramp, sine). The folder array is drawn, but the whole-converter benches still simulate its schematic, so only the row array_missing_codes below comes from an extracted layout. The model is not built, so no figure comes from it. The rows are the specification's, and the last two are the project's own rows for cases S1 and S2 of the design review. Open rows and their reasons are listed in signoff/pending. The CI run ended SIGNOFF OPEN in 3951 s on 8 cores, with the planted fault caught. These whole-converter figures were taken while the folder schematic still carried its estimated wire loads (15 fF on each folding output, 5 fF on each ladder tap), which it has since lost, and have not been rerun.
 
 | Row | Limit | Figure (schematic) | Bench | State |
 |---|---|---|---|---|
