@@ -56,7 +56,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - A DC sweep can't put both track-and-holds in track, and @m[vdsat] is lost on the extracted array.
      - Medium
      - Headroom read in the ramp's transient at the end of each device's active phase against a replica's Vdsat in the same deck.
-     - ramp (tail_margin_mv), whose probes read each device's own Vds and Vdsat on the schematic. The replica needed once the folder array is extracted is not built yet.
+     - ramp (tail_margin_mv). Its probes are taken from the netlists that the run simulates, so the folder tails are read on their extracted devices, which keep their own Vds and Vdsat because the extraction is of capacitance only, and no replica is needed.
    * - R10
      - The SNDR budget came to about 33 dB once the tail term, the sfth pair and the folder loads were counted.
      - High

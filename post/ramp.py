@@ -51,7 +51,8 @@ def main(arguments=None):
     folder = Path(os.environ["SIGNOFF_DIR"])
     root = Path.cwd()
     threshold = float(os.environ["SIGNOFF_VDD"]) / 2
-    probe_list = headroom.probes(root / "spice" / "lodex.spice", sorted((root / "spice").glob("lodex_*.spice")))
+    # the probes come from the netlists that are simulated, so a drawn block is probed on its extracted devices
+    probe_list = headroom.probes(root / "spice" / "lodex.spice", [Path(os.environ["SIGNOFF_NETLIST"])])
     parts = segment_parameters(options.start, options.stop, options.count, options.segments, options.first)
     if common_mode is not None:
         parts = [part | {"vcm": float(common_mode)} for part in parts]

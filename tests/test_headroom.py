@@ -16,6 +16,12 @@ def test_probes_are_the_bias_line_devices_of_placed_blocks():
     assert found == [(f"{TAIL}[vds]", f"{TAIL}[vdsat]", False), (f"{SOURCE}[vds]", f"{SOURCE}[vdsat]", True)]
 
 
+def test_an_extracted_tail_is_found_under_its_extracted_name():
+    found = headroom.probes(CASES / "headroom_top.spice", [CASES / "headroom_extracted.spice"])
+    extracted = "@m.xdut.xfolder.x9.msky130_fd_pr__nfet_01v8"
+    assert found == [(f"{extracted}[vds]", f"{extracted}[vdsat]", False), (f"{SOURCE}[vds]", f"{SOURCE}[vdsat]", True)]
+
+
 def test_no_current_source_fails(tmp_path):
     (tmp_path / "empty.spice").write_text(".subckt lodex_folder A\nR1 A 0 1k\n.ends\n")
     with pytest.raises(ValueError, match="no current source"):

@@ -47,40 +47,9 @@ The ramp at tt shows every code: missing_codes = 0, DNL 0.28 LSB, INL 0.59 LSB (
 
 ## Folder array layout
 
-The folder array and its interpolation network are drawn by one Magic script, layout/lodex_folder.tcl, from the kit's device generators. `make layout` writes build/layout/lodex_folder.gds, and `make picture` remakes doc/folder_layout.png from it.
+The folder array and its interpolation network are drawn by one Magic script, layout/lodex_folder.tcl, from the kit's device generators, and every whole-converter testbench simulates the extracted array. signoff/lodex_folder.toml signs the array off on its own: DRC in Magic and KLayout, LVS, and the row array_missing_codes on the extracted netlist. The design manual (doc/design.rst) describes the layout and its extracted loads.
 
-![Folder array layout: the whole array, and below it the left end of the pair row and the start of the resistor arrays](doc/folder_layout.png)
-
-The forty pairs stand in one row in ladder order, so pair k lies under its taps P(k) and N(39-k). A pair is four two-finger devices (W = 14.5 um a finger, L = 0.2 um) in the common-centroid order ABBA, where A is on P(k) and B on N(39-k). Each device shares its drain between its two fingers, as the schematic's drain areas assume, and a dummy device closes each end of the row. The tail device and degeneration resistor of each pair are placed below it in its own column, with a dummy column at both ends. The sixteen output buses run on metal2 over the fingers, the P buses in ring order and then the N buses, so that neighbouring buses carry signals close in phase. They continue to the load array (16 resistors) and the interpolation array (32 resistors), each with a dummy at both ends, whose upper terminals reach their buses on metal3. Every terminal of a dummy is tied to VSS. Substrate taps run in three rows across the pairs and tails and under the ground rail, because a 25 um tail needs a tap within 15 um of every point (LU.2).
-
-| Port | Layer | Place |
-|---|---|---|
-| P0..P39 | metal2 | upper gate track above each pair |
-| N0..N39 | metal2 | lower gate track above each pair |
-| F00P..F14N, even | metal2 | left end of each output bus |
-| F01P..F15N, odd | metal1 | joint of the two halves of each interpolation resistor |
-| VBN_FOLD | metal1 | left end of the tail gate bus |
-| VDDA | metal1 | rail under the load array |
-| VSS | metal1 | ground rail along the lower edge, tied to every tap row |
-
-signoff/lodex_folder.toml signs the array off alone (kind analog): Magic and KLayout DRC, LVS with netgen, and the row array_missing_codes on the extracted netlist. Its testbench (folder_array) drives the extracted array from the ladder as built, fed by the front track-and-hold and the bias block, with CLK held low so that the track-and-hold tracks a slow ramp from -0.45 V to +0.45 V differential. Each folding signal is loaded by its sfth, held in track. post/folding.py assigns each zero crossing of F00..F15 to the nearest code edge that its signal serves, in the order of the fine comparators (edge e comes from F((e+7) mod 16)), and counts the codes lost to missing, merged or out-of-order edges. An edge counts only if its first crossing has the direction that its comparator needs.
-
-| Figure (extracted array) | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|
-| missing_codes (limit 0) | 0 | 0 | 0 | 0 |
-| code edges found, of 65 | 65 | 65 | 65 | 65 |
-| narrowest code (LSB) | 0.88 | 0.95 | 0.77 | 0.58 |
-
-DRC finds no error in either deck and LVS matches 208 devices and 115 ports. The array is 465 um by 56 um (26190 um2). The whole configuration takes about 85 s on 8 cores (3.1 CPU minutes), the planted layout fault included, which LVS catches.
-
-| Net | Extracted | Estimate removed from the schematic |
-|---|---|---|
-| F00..F14, even, each side | 101 to 116 fF: 37 fF to the pair tails (mostly the source metal beside its own drains), 62 fF to other buses (up to 30 fF to a neighbour, close in phase, and 1 fF to its complement), 9 fF to VSS, 5 fF to gates | 15 fF |
-| F01..F15, odd, each side | 2.2 fF | 15 fF |
-| P0..P39 | 4.1 fF | 5 fF |
-| N0..N39 | 3.7 fF | 5 fF |
-
-The added output capacitance lengthens the folder time constant at the F08 crossing from 0.33 ns on the schematic to 0.43 ns on the extracted array (AC analysis of the folder block testbench at tt, run on the extracted netlist), against the 0.3 ns budget of the architecture. The static ramp does not see it.
+![Folder array layout](doc/folder_layout.png)
 
 ## Set-up
 
