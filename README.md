@@ -19,6 +19,33 @@ INN -50R-+->| lodex_tha|------>| lodex_ladder |------->| lodex_folder |---------
                                                                                                       +-----------+
 ```
 
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| INP, INN | input | Differential input, 0.8 V peak-to-peak differential full scale, common mode 0.40 V ±25 mV, driven through 50 Ω per side |
+| CLK | input | 200 MHz sampling clock, 1.8 V CMOS, 50% ±5% duty, edges up to 100 ps, sampled on the rising edge |
+| PD | input | Power-down, active high, asynchronous; CLK may keep running |
+| IREF | input | 20 µA reference current sunk by the IP, made as V/R on a res_high_po resistor; opened by a series switch in power-down |
+| D5..D0 | output | Offset-binary code, 0 at −FS/2 and 63 at +FS/2, launched by rising edge n+2 for the sample of rising edge n |
+| OVR | output | High when the input lies outside full scale; D is then clamped to 0 or 63 |
+| VDDA, VDDD | supply | 1.71 V to 1.89 V, analog and digital |
+| VSS | ground | Common ground |
+
+## Bias lines
+
+lodex_bias mirrors IREF into one diode per line. Each line's current is set in lodex_bias alone, and the users copy the diode's density.
+
+| Line | Diode current | Density | Users |
+|---|---|---|---|
+| VBP_THA | 100 µA (pfet_01v8, W = 24 µm, L = 0.35 µm) | 4.2 µA/µm | two follower sources of lodex_tha, 3.3 mA each |
+| VBN_LAD | 150 µA (nfet_01v8, W = 30 µm, L = 0.5 µm) | 5 µA/µm | two ladder sinks, 2.0 mA each |
+| VBN_FOLD | 225 µA (three nfet_01v8 of W = 25 µm, L = 1 µm on 1 kΩ) | 3 µA/µm | forty folder tails, 75 µA each |
+| VBN_SFTH | 180 µA (three nfet_01v8 of W = 20 µm, L = 1 µm on 1.25 kΩ) | 3 µA/µm | thirty-two sfth sources, 60 µA each while tracking |
+| VBN_PRE | 60 µA (nfet_01v8, W = 10 µm, L = 0.5 µm) | 6 µA/µm | twenty preamp tails, 100 µA each |
+
+The clock period and the clock timing of every testbench are set once, in benches/clock.spice, and the measurement scripts take the period from the clock edges in each record.
+
 ## Results
 
 Figures come from `signoff run` in CI (`.ci/run` on a clean clone), on the schematic of every analog block, with the encoder as kit cells (latency, wake, power, pd) or as its gate-level netlist in cosimulation (ramp, sine). The folder array is drawn, but the whole-converter benches still simulate its schematic, so only the row array_missing_codes below comes from an extracted layout. The model is not built, so no figure comes from it. The rows are the specification's, and the last two are the project's own rows for cases S1 and S2 of the design review. Open rows and their reasons are listed in signoff/pending. The CI run ended SIGNOFF OPEN in 3951 s on 8 cores, with the planted fault caught. These whole-converter figures were taken while the folder schematic still carried its estimated wire loads (15 fF on each folding output, 5 fF on each ladder tap), which it has since lost, and have not been rerun.
@@ -56,7 +83,7 @@ The folder array and its interpolation network are drawn by one Magic script, la
 The PDK (sky130A under `$PDK_ROOT`), ngspice, Yosys, Icarus Verilog, OpenROAD with its flow scripts in `$FLOW_HOME`, Magic, netgen, KLayout (its Python module under `$PYTHON_EXE` draws the layout picture), and the sign-off command `signoff` must be on the machine. Python 3 needs NumPy and pytest.
 
 ```
-make sim     # whole converter at typical: sine (SNDR) and ramp (missing codes, DNL, INL)
+make sim     # whole converter at typical: sine (SNDR) and ramp (missing codes, DNL, INL, gain, offset) side by side
 make test    # what CI runs: unit tests, then signoff run on every configuration
 ```
 
@@ -75,5 +102,5 @@ make test    # what CI runs: unit tests, then signoff run on every configuration
 | signoff/ | Sign-off configuration, the locked limits and the open items |
 | tests/ | Unit tests of the measurement and netlist code, their cases, and planted faults |
 | layout/ | Magic script of the folder array |
-| scripts/ | Netlist conversion for the encoder, and the layout picture |
-| doc/ | Design review, design notes and the layout picture |
+| scripts/ | Netlist conversion for the encoder, the layout picture and the CI run-time table |
+| doc/ | Design manual, design review, design notes and the layout picture |
