@@ -125,7 +125,7 @@ Step placed against the clock source
    The first latency and ladder testbenches placed their steps against the clock source, 0.37 ns (tt) to 0.44 ns (ss_hot) ahead of the CKG edge that samples them, which shortened the test. Both now measure the CKG edge in a short first run and move their steps by it with alterparam. A control-language vector is lost when the next analysis opens a new plot, so the delay is kept in a variable.
 
 Charge tolerance
-   The sine at tt took 31.8 CPU minutes in four segments with the default charge tolerance of 1e-14 C, most of its time steps set by the truncation error of small capacitors. With chgtol = 1e-13 C it took 19.2 CPU minutes and read 36.06 dB against 35.94 dB (sine at tt, schematic, the second run also without the folder's estimated wire loads, so part of the 0.12 dB may be theirs). Raising the cosimulation's trtol from the 1 that ngspice forces for XSPICE devices back to 7 (set xtrtol=7) cut the time further but left the output codes meaningless (0.2 dB), so trtol stays at 1.
+   The sine at tt took 31.8 CPU minutes in four segments with the default charge tolerance of 1e-14 C, most of its time steps set by the truncation error of small capacitors. With chgtol = 1e-13 C it took 19.2 CPU minutes and read 36.06 dB against 35.94 dB (sine at tt, schematic, the second run also without the folder's estimated wire loads). The same tolerance with the extracted folder array in the latency bench left the comparators deciding at random: a mid-scale input read codes 0 and 63 in turn, where the default tolerance reads 32. The charge error allowed in a step is then a sizeable part of the charge on a latch's internal nodes, so the tolerance stays at its default. Raising the cosimulation's trtol from the 1 that ngspice forces for XSPICE devices back to 7 (set xtrtol=7) left the sine's codes meaningless as well (0.2 dB), so trtol stays at 1.
 
 Ramp time-out
    The ramp (1550 ns) ran 39 minutes at tt in one ngspice run and exceeded its 40-minute limit at ss_cold. The ramp command now runs it as three segments of 100 samples, each with its own warm-up, at the same time and one thread each.
