@@ -1,136 +1,66 @@
 lodex_folder block testbench
-* ladder top common mode from the level table, keyed on the supply of each corner
-.param top = {vdd < 1.75 ? 1.20 : (vdd > 1.85 ? 0.905 : 1.15)}
 
 vdda vdda 0 {vdd}
 
-* bias diodes, one contract unit each
-ifold vdda vbn_fold 75u
-xmfold vbn_fold vbn_fold fdeg 0 sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xrfold fdeg 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
-isfth vdda vbn_sfth 60u
-xmsfth vbn_sfth vbn_sfth sdeg 0 sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.80 as=5.80 pd=40.58 ps=40.58
-xrsfth sdeg 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.2
-ipre vdda vbn_pre 100u
-xmpre vbn_pre vbn_pre 0 0 sky130_fd_pr__nfet_01v8 W=16.7 L=0.5 nf=1 ad=4.84 as=4.84 pd=33.98 ps=33.98
+* reference current, V/R on a res_high_po, on its own supply
+* the loop amplifier is clamped to the rails, because an unbounded gain can settle on a false solution
+vref vref 0 {vdd}
+vbandgap bandgap 0 0.5
+bloop refgate 0 v=min(max(200*(v(bandgap)-v(refsense)), 0), vdd)
+xrefn refdrain refgate refsense 0 sky130_fd_pr__nfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrefr refsense 0 0 sky130_fd_pr__res_high_po W=0.69 L=52
+xrefp1 refdrain refdrain vref vref sky130_fd_pr__pfet_01v8 W=40 L=1 nf=4 ad=5.8 as=8.7 pd=43 ps=64.5
+xrefp2 iref refdrain vref vref sky130_fd_pr__pfet_01v8 W=40 L=1 nf=4 ad=5.8 as=8.7 pd=43 ps=64.5
 
-* sfth held in track
-vckg ckg 0 {vdd}
-vckgb ckgb 0 0
+* bias block powered up, clock stopped low, so the front end tracks
+vclk clksource 0 0
+rclk clksource clk 1k
+vpd pdsource 0 0
+rpd pdsource pd 1k
+xbias clk pd iref ckg ckgb vbp_tha vbn_lad vbn_fold vbn_sfth vbn_pre vdda 0 lodex_bias
 
-* ladder tops, differential input vin
-vin vin 0 dc 0.0125 ac 1 pwl(0 -0.46 0.2u -0.46 9.2u 0.44)
-vcm cm 0 {top + 0.08}
+* differential input vin at 0.40 V common mode through 50 ohm a side, ramped at 0.1 V/us
+vin vin 0 dc -0.46 ac 1 pwl(0 -0.46 0.2u -0.46 9.2u 0.44)
+vcm cm 0 0.4
 esrcp srcp cm vin 0 0.5
 esrcn srcn cm vin 0 -0.5
+rsp srcp inp 50
+rsn srcn inn 50
 
-* ladder stand-in, follower output impedance at the tops and 1 mA sinks
-rtopp srcp p0 80
-rp0 p0 p1 12.5
-rp1 p1 p2 12.5
-rp2 p2 p3 12.5
-rp3 p3 p4 12.5
-rp4 p4 p5 12.5
-rp5 p5 p6 12.5
-rp6 p6 p7 12.5
-rp7 p7 p8 12.5
-rp8 p8 p9 12.5
-rp9 p9 p10 12.5
-rp10 p10 p11 12.5
-rp11 p11 p12 12.5
-rp12 p12 p13 12.5
-rp13 p13 p14 12.5
-rp14 p14 p15 12.5
-rp15 p15 p16 12.5
-rp16 p16 p17 12.5
-rp17 p17 p18 12.5
-rp18 p18 p19 12.5
-rp19 p19 p20 12.5
-rp20 p20 p21 12.5
-rp21 p21 p22 12.5
-rp22 p22 p23 12.5
-rp23 p23 p24 12.5
-rp24 p24 p25 12.5
-rp25 p25 p26 12.5
-rp26 p26 p27 12.5
-rp27 p27 p28 12.5
-rp28 p28 p29 12.5
-rp29 p29 p30 12.5
-rp30 p30 p31 12.5
-rp31 p31 p32 12.5
-rp32 p32 p33 12.5
-rp33 p33 p34 12.5
-rp34 p34 p35 12.5
-rp35 p35 p36 12.5
-rp36 p36 p37 12.5
-rp37 p37 p38 12.5
-rp38 p38 p39 12.5
-isinkp p39 0 1m
-rtopn srcn n0 80
-rn0 n0 n1 12.5
-rn1 n1 n2 12.5
-rn2 n2 n3 12.5
-rn3 n3 n4 12.5
-rn4 n4 n5 12.5
-rn5 n5 n6 12.5
-rn6 n6 n7 12.5
-rn7 n7 n8 12.5
-rn8 n8 n9 12.5
-rn9 n9 n10 12.5
-rn10 n10 n11 12.5
-rn11 n11 n12 12.5
-rn12 n12 n13 12.5
-rn13 n13 n14 12.5
-rn14 n14 n15 12.5
-rn15 n15 n16 12.5
-rn16 n16 n17 12.5
-rn17 n17 n18 12.5
-rn18 n18 n19 12.5
-rn19 n19 n20 12.5
-rn20 n20 n21 12.5
-rn21 n21 n22 12.5
-rn22 n22 n23 12.5
-rn23 n23 n24 12.5
-rn24 n24 n25 12.5
-rn25 n25 n26 12.5
-rn26 n26 n27 12.5
-rn27 n27 n28 12.5
-rn28 n28 n29 12.5
-rn29 n29 n30 12.5
-rn30 n30 n31 12.5
-rn31 n31 n32 12.5
-rn32 n32 n33 12.5
-rn33 n33 n34 12.5
-rn34 n34 n35 12.5
-rn35 n35 n36 12.5
-rn36 n36 n37 12.5
-rn37 n37 n38 12.5
-rn38 n38 n39 12.5
-isinkn n39 0 1m
+* front end as built
+xtha inp inn ckg ckgb vbp_tha op on vdda 0 lodex_tha
+xlad op on vbn_lad p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 p16 p17 p18 p19
++ p20 p21 p22 p23 p24 p25 p26 p27 p28 p29 p30 p31 p32 p33 p34 p35 p36 p37 p38 p39
++ n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19
++ n20 n21 n22 n23 n24 n25 n26 n27 n28 n29 n30 n31 n32 n33 n34 n35 n36 n37 n38 n39 0 lodex_ladder
 
-xfold p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 p16 p17 p18 p19 p20 p21 p22 p23 p24 p25 p26 p27 p28 p29 p30 p31 p32 p33 p34 p35 p36 p37 p38 p39
-+ n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19 n20 n21 n22 n23 n24 n25 n26 n27 n28 n29 n30 n31 n32 n33 n34 n35 n36 n37 n38 n39
-+ vbn_fold fp0 fn0 fp1 fn1 fp2 fn2 fp3 fn3 fp4 fn4 fp5 fn5 fp6 fn6 fp7 fn7 fp8 fn8 fp9 fn9 fp10 fn10 fp11 fn11 fp12 fn12 fp13 fn13 fp14 fn14 fp15 fn15
-+ vdda 0 lodex_folder
+* folder array under test
+xfold p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 p16 p17 p18 p19
++ p20 p21 p22 p23 p24 p25 p26 p27 p28 p29 p30 p31 p32 p33 p34 p35 p36 p37 p38 p39
++ n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19
++ n20 n21 n22 n23 n24 n25 n26 n27 n28 n29 n30 n31 n32 n33 n34 n35 n36 n37 n38 n39
++ vbn_fold fp0 fn0 fp1 fn1 fp2 fn2 fp3 fn3 fp4 fn4 fp5 fn5 fp6 fn6 fp7 fn7
++ fp8 fn8 fp9 fn9 fp10 fn10 fp11 fn11 fp12 fn12 fp13 fn13 fp14 fn14 fp15 fn15 vdda 0 lodex_folder
 
 * loads: one sfth per folding signal, each driving a preamp
+* the sfth clock pins are tied to the rails, which holds them in track while CKG stays low for the front end
 * a copy of the comparator preamp stands in for each comparator, because the sfth sees nothing past the preamp
-xs0 fp0 fn0 ckg ckgb vbn_sfth hp0 hn0 vdda 0 lodex_sfth
-xs1 fp1 fn1 ckg ckgb vbn_sfth hp1 hn1 vdda 0 lodex_sfth
-xs2 fp2 fn2 ckg ckgb vbn_sfth hp2 hn2 vdda 0 lodex_sfth
-xs3 fp3 fn3 ckg ckgb vbn_sfth hp3 hn3 vdda 0 lodex_sfth
-xs4 fp4 fn4 ckg ckgb vbn_sfth hp4 hn4 vdda 0 lodex_sfth
-xs5 fp5 fn5 ckg ckgb vbn_sfth hp5 hn5 vdda 0 lodex_sfth
-xs6 fp6 fn6 ckg ckgb vbn_sfth hp6 hn6 vdda 0 lodex_sfth
-xs7 fp7 fn7 ckg ckgb vbn_sfth hp7 hn7 vdda 0 lodex_sfth
-xs8 fp8 fn8 ckg ckgb vbn_sfth hp8 hn8 vdda 0 lodex_sfth
-xs9 fp9 fn9 ckg ckgb vbn_sfth hp9 hn9 vdda 0 lodex_sfth
-xs10 fp10 fn10 ckg ckgb vbn_sfth hp10 hn10 vdda 0 lodex_sfth
-xs11 fp11 fn11 ckg ckgb vbn_sfth hp11 hn11 vdda 0 lodex_sfth
-xs12 fp12 fn12 ckg ckgb vbn_sfth hp12 hn12 vdda 0 lodex_sfth
-xs13 fp13 fn13 ckg ckgb vbn_sfth hp13 hn13 vdda 0 lodex_sfth
-xs14 fp14 fn14 ckg ckgb vbn_sfth hp14 hn14 vdda 0 lodex_sfth
-xs15 fp15 fn15 ckg ckgb vbn_sfth hp15 hn15 vdda 0 lodex_sfth
+xs0 fp0 fn0 vdda 0 vbn_sfth hp0 hn0 vdda 0 lodex_sfth
+xs1 fp1 fn1 vdda 0 vbn_sfth hp1 hn1 vdda 0 lodex_sfth
+xs2 fp2 fn2 vdda 0 vbn_sfth hp2 hn2 vdda 0 lodex_sfth
+xs3 fp3 fn3 vdda 0 vbn_sfth hp3 hn3 vdda 0 lodex_sfth
+xs4 fp4 fn4 vdda 0 vbn_sfth hp4 hn4 vdda 0 lodex_sfth
+xs5 fp5 fn5 vdda 0 vbn_sfth hp5 hn5 vdda 0 lodex_sfth
+xs6 fp6 fn6 vdda 0 vbn_sfth hp6 hn6 vdda 0 lodex_sfth
+xs7 fp7 fn7 vdda 0 vbn_sfth hp7 hn7 vdda 0 lodex_sfth
+xs8 fp8 fn8 vdda 0 vbn_sfth hp8 hn8 vdda 0 lodex_sfth
+xs9 fp9 fn9 vdda 0 vbn_sfth hp9 hn9 vdda 0 lodex_sfth
+xs10 fp10 fn10 vdda 0 vbn_sfth hp10 hn10 vdda 0 lodex_sfth
+xs11 fp11 fn11 vdda 0 vbn_sfth hp11 hn11 vdda 0 lodex_sfth
+xs12 fp12 fn12 vdda 0 vbn_sfth hp12 hn12 vdda 0 lodex_sfth
+xs13 fp13 fn13 vdda 0 vbn_sfth hp13 hn13 vdda 0 lodex_sfth
+xs14 fp14 fn14 vdda 0 vbn_sfth hp14 hn14 vdda 0 lodex_sfth
+xs15 fp15 fn15 vdda 0 vbn_sfth hp15 hn15 vdda 0 lodex_sfth
 xpa0 an0 hp0 pt0 0 sky130_fd_pr__nfet_01v8_lvt W=24 L=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 xpb0 ap0 hn0 pt0 0 sky130_fd_pr__nfet_01v8_lvt W=24 L=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 xpt0 pt0 vbn_pre 0 0 sky130_fd_pr__nfet_01v8 W=16.7 L=0.5 nf=1 ad=4.84 as=4.84 pd=33.98 ps=33.98
@@ -245,78 +175,43 @@ cpa15 an15 0 20f
 cpb15 ap15 0 20f
 
 .control
-save all @m.xmfold.msky130_fd_pr__nfet_01v8[vdsat]
+set num_threads=1
 
-* zero crossings against the grid (m - 39) * 12.5 mV modulo 200 mV
-* a slow ramp replaces a dc sweep, which stalls on the 16 sfth, and lags the folder by about 0.05 mV
-tran 5n 9.2u
-let x = v(vin)
-let npts = length(x)
-let count = 0
-let sumsq = 0
-let worst = 0
+* folding signals, tail drops and the Vdsat of a folder tail unit in the bias block, which runs the
+* same device at the same current
+save srcp srcn p20 n19 @m.xbias.xdf1.msky130_fd_pr__nfet_01v8[vdsat]
 let m = 0
 while m < 16
-  let d = v(fp$&m) - v(fn$&m)
-  let i = 1
-  while i < npts
-    if d[i-1] * d[i] le 0
-      if d[i] ne 0
-        let xc = x[i-1] - d[i-1] * (x[i] - x[i-1]) / (d[i] - d[i-1])
-        let base = (m - 39) * 12.5e-3
-        let ideal = base + 0.2 * floor((xc - base) / 0.2 + 0.5)
-        let err = (xc - ideal) * 1e3
-        if abs(ideal) lt 0.401
-          let count = count + 1
-          let sumsq = sumsq + err * err
-          if abs(err) gt worst
-            let worst = abs(err)
-          end
-        end
-        let up = d[i] gt d[i-1]
-        echo "F$&m crossing at $&ideal V, rising $&up, error $&err mV"
-      end
-    end
-    let i = i + 1
-  end
+  save fp$&m fn$&m
   let m = m + 1
 end
-let crossings = count
-let err_rms_mv = sqrt(sumsq / count)
-let err_max_mv = worst
-
-* tail headroom against the bias diode, which runs the same device at the same current
-let vdsat = @m.xmfold.msky130_fd_pr__nfet_01v8[vdsat]
-let margin = 1
-let lowest = 10
 let k = 0
 while k < 40
-  let vds = v(xfold.tail$&k) - v(xfold.deg$&k)
-  let least = vecmin(vds - vdsat)
-  if least lt margin
-    let margin = least
-  end
-  let node = vecmin(v(xfold.tail$&k))
-  if node lt lowest
-    let lowest = node
-  end
+  save xfold.tail$&k xfold.deg$&k
   let k = k + 1
 end
-let tail_margin_mv = margin * 1e3
-let tail_min_v = lowest
 
-* output levels
-let out_min_v = 10
-let out_max_v = 0
+* a slow ramp replaces a dc sweep, which stalls on the 16 sfth
+tran 5n 9.2u
+set columns = "srcp srcn"
 let m = 0
 while m < 16
-  let out_min_v = min(out_min_v, min(vecmin(v(fp$&m)), vecmin(v(fn$&m))))
-  let out_max_v = max(out_max_v, max(vecmax(v(fp$&m)), vecmax(v(fn$&m))))
+  set columns = "$columns fp$&m fn$&m"
   let m = m + 1
 end
-print crossings err_rms_mv err_max_mv tail_margin_mv tail_min_v out_min_v out_max_v
+let k = 0
+while k < 40
+  let vds$&k = v(xfold.tail$&k) - v(xfold.deg$&k)
+  set columns = "$columns vds$&k"
+  let k = k + 1
+end
+let vdsat = @m.xbias.xdf1.msky130_fd_pr__nfet_01v8[vdsat]
+set wr_singlescale
+set wr_vecnames
+wrdata folder.txt $columns vdsat
 
 * time constant at the crossing of pair 20 (F08) and its interpolated neighbour F09
+alter vin dc = 0.0125
 ac dec 40 1e6 1e11
 let h8 = mag((v(fp8) - v(fn8)) / (v(p20) - v(n19)))
 let n8 = h8 / h8[0]
