@@ -1,6 +1,4 @@
 lodex folder pair offset testbench
-* gate common mode at the middle of the ladder, keyed on the supply of each corner as in the folder testbench
-.param gcm = {vdd < 1.75 ? 0.955 : (vdd > 1.85 ? 0.66 : 0.905)}
 
 vdda vdda 0 {vdd}
 
@@ -21,13 +19,20 @@ vpd pdsource 0 0
 rpd pdsource pd 1k
 xbias clk pd iref ckg ckgb vbp_tha vbn_lad vbn_fold vbn_sfth vbn_pre vdda 0 lodex_bias
 
-* differential input at the gate common mode, through the ladder's tap resistance
+* converter input at 0.40 V common mode through 50 ohm a side
 vd vd 0 dc 0
-vcm cm 0 {gcm}
+vcm cm 0 0.4
 esp sp cm vd 0 0.5
 esn sn cm vd 0 -0.5
-rsp sp p20 150
-rsn sn n19 150
+rsp sp inp 50
+rsn sn inn 50
+
+* front end as built, in track, so the pair sees the common mode of the ladder at this corner
+xtha inp inn ckg ckgb vbp_tha op on vdda 0 lodex_tha
+xlad op on vbn_lad p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 p16 p17 p18 p19
++ p20 p21 p22 p23 p24 p25 p26 p27 p28 p29 p30 p31 p32 p33 p34 p35 p36 p37 p38 p39
++ n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19
++ n20 n21 n22 n23 n24 n25 n26 n27 n28 n29 n30 n31 n32 n33 n34 n35 n36 n37 n38 n39 0 lodex_ladder
 
 * pair 20 of folder 4 as built, reading P20 against N19
 xma f08n p20 tail 0 sky130_fd_pr__nfet_01v8_lvt W=58 L=0.2 nf=4 ad=8.41 as=12.615 pd=59.16 ps=88.74
@@ -56,7 +61,7 @@ xrt28 deg28 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
 .control
 set num_threads=1
 
-* secant search on the differential output, one operating point a step
+* secant search on the pair output over the converter input, one operating point a step
 * A dc sweep takes a gmin-stepped operating point at every step here because of the bias block's
 * idle boost cells, so a few alter and op steps replace it. Every op opens a new plot, so the
 * search keeps its state in variables.
@@ -64,12 +69,21 @@ set x0 = 0
 alter vd dc = $x0
 op
 let out = v(f08p) - v(f08n)
+let tap = v(p20) - v(n19)
 set y0 = "$&out"
-set x1 = 2e-3
+set t0 = "$&tap"
+set x1 = 20e-3
 alter vd dc = $x1
 op
 let out = v(f08p) - v(f08n)
+let tap = v(p20) - v(n19)
 set y1 = "$&out"
+set t1 = "$&tap"
+
+* the taps are linear in the input, so the first two steps give the front end's gain to them
+let front_gain = (($t1) - ($t0)) / (($x1) - ($x0))
+set gain = "$&front_gain"
+
 repeat 8
   let slope = ($y1) - ($y0)
   if slope ne 0
@@ -84,16 +98,24 @@ repeat 8
   end
 end
 
+* The offset is the gap between the pair's threshold and the input at which P20 meets N19, so the
+* ladder's own spread and the front end's offset stay out of it, while the front end's gain stays in.
+let threshold = $x1
+let offset = (v(p20) - v(n19)) / ($gain)
+
 * the search must end on the zero, within 1 uV of output, inside the input range
 let miss = abs($y1)
-let reach = abs($x1)
-if miss gt 1e-6 or reach gt 50e-3
-  echo "pair_offset: no zero crossing found, output $y1 V at $x1 V"
+let reach = abs(offset)
+let front_gain = $gain
+if miss gt 1e-6 or reach gt 50e-3 or front_gain lt 0.5
+  echo "pair_offset: no zero crossing found, output $y1 V at $x1 V, front end gain $gain"
   quit 1
 end
-let pair_offset_mv = ($x1) * 1e3
+let pair_offset_mv = offset * 1e3
+let pair_threshold_mv = threshold * 1e3
+let pair_gate_cm_v = (v(p20) + v(n19)) / 2
 let pair_out_cm_v = v(f08p)
 let pair_tail_v = v(tail)
-print pair_offset_mv pair_out_cm_v pair_tail_v
+print pair_offset_mv pair_threshold_mv front_gain pair_gate_cm_v pair_out_cm_v pair_tail_v
 .endc
 .end
