@@ -1,7 +1,6 @@
 lodex comparator offset testbench
-* held input common mode at the middle of the sfth hold range, keyed on the supply of each corner
-.param hcm = {vdd < 1.75 ? 0.93 : (vdd > 1.85 ? 1.26 : 1.09)}
-* trial differential input
+
+* trial differential input at the sfth
 .param vtrial = 0
 
 vdda vdda 0 {vdd}
@@ -32,15 +31,31 @@ xbias clk pd iref ckg ckgb vbp_tha vbn_lad vbn_fold vbn_sfth vbn_pre vdda 0 lode
 cckg ckg 0 0.55p
 cckgb ckgb 0 0.3p
 
-* held inputs through the follower's output resistance onto the hold capacitors
-vip sp 0 {hcm + vtrial / 2}
-vin sn 0 {hcm - vtrial / 2}
-rsp sp ip 1k
-rsn sn in 1k
-xchp ip 0 sky130_fd_pr__cap_mim_m3_1 W=5.1 L=5.1
-xchn in 0 sky130_fd_pr__cap_mim_m3_1 W=5.1 L=5.1
+* folder output level at a crossing: each load carries the two tails that are steered to it and half
+* the tail of the crossing pair, whose gates are joined
+xrlp vdda fp 0 sky130_fd_pr__res_high_po W=2.85 L=12.7
+xrln vdda fn 0 sky130_fd_pr__res_high_po W=2.85 L=12.7
+xma fn vdda tail 0 sky130_fd_pr__nfet_01v8_lvt W=58 L=0.2 nf=4 ad=8.41 as=12.615 pd=59.16 ps=88.74
+xmb fp vdda tail 0 sky130_fd_pr__nfet_01v8_lvt W=58 L=0.2 nf=4 ad=8.41 as=12.615 pd=59.16 ps=88.74
+xmt tail vbn_fold deg 0 sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xrt deg 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
+xmtp1 fp vbn_fold degp1 0 sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xrtp1 degp1 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
+xmtp2 fp vbn_fold degp2 0 sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xrtp2 degp2 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
+xmtn1 fn vbn_fold degn1 0 sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xrtn1 degn1 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
+xmtn2 fn vbn_fold degn2 0 sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+xrtn2 degn2 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
 
-xdut ip in ckg vbn_pre q qb vdda 0 lodex_cmp
+* trial input in series with the folder outputs
+vtp sp fp {vtrial / 2}
+vtn sn fn {-vtrial / 2}
+
+* one sfth as built, clock pins tied so that it tracks, as the comparator's input
+xsfth sp sn vdda 0 vbn_sfth hp hn vdda 0 lodex_sfth
+
+xdut hp hn ckg vbn_pre q qb vdda 0 lodex_cmp
 
 * encoder input stand-in
 xlqn z1 q 0 0 sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
@@ -60,12 +75,16 @@ cqb qb 0 5f
 
 .control
 set num_threads=1
-save q qb vdda
+save q qb vdda hp hn
 
 * bisection on the trial input, one decision at the first clock edge a step, 128 mV down to 62.5 uV
 * Each step reads Q 3 ns after the edge, once the latch has reset and the set-reset latch holds.
+* The offset is the comparator's own input difference at the flip, read from the operating point
+* of the two trials that bound it, so the sfth and the load resistors add nothing to it.
 set low = -64e-3
 set high = 64e-3
+set found_low = 0
+set found_high = 0
 repeat 11
   let next = (($low) + ($high)) / 2
   set trial = "$&next"
@@ -78,6 +97,7 @@ repeat 11
   let qb_start = v(qb)[0]
   let q_end = v(q)[last]
   let qb_end = v(qb)[last]
+  let input = v(hp)[0] - v(hn)[0]
 
   * the latch must hold a resolved low before the edge and a resolved decision after it
   if q_start gt 0.1 * supply or qb_start lt 0.9 * supply
@@ -88,9 +108,13 @@ repeat 11
   let low_decision = q_end lt 0.1 * supply and qb_end gt 0.9 * supply
   if high_decision
     set high = $trial
+    set input_high = "$&input"
+    set found_high = 1
   else
     if low_decision
       set low = $trial
+      set input_low = "$&input"
+      set found_low = 1
     else
       echo "cmp_offset: no decision at $trial V, Q = $&q_end V, QB = $&qb_end V"
       quit 1
@@ -100,11 +124,13 @@ end
 
 * an interval that still touches the start range means that the decision never flipped
 let flip = (($low) + ($high)) / 2
-if abs(flip) gt 63.9e-3
+if abs(flip) gt 63.9e-3 or $found_low eq 0 or $found_high eq 0
   echo "cmp_offset: decision does not flip within 64 mV"
   quit 1
 end
-let cmp_offset_mv = flip * 1e3
-print cmp_offset_mv
+let cmp_offset_mv = (($input_low) + ($input_high)) / 2 * 1e3
+let cmp_trial_mv = flip * 1e3
+let cmp_in_cm_v = (v(hp)[0] + v(hn)[0]) / 2
+print cmp_offset_mv cmp_trial_mv cmp_in_cm_v
 .endc
 .end
