@@ -86,7 +86,7 @@ Latch favoured its previous state
    A 4 mV input resolved the wrong way because S and R of the StrongARM drove the NAND set-reset latch directly, and a NAND input loads them differently in each latch state. Buffer inverters now sit between them.
 
 Folder edge errors
-   With W = 24 um, L = 0.5 um pairs the folder's systematic error was 2.3 mV rms, because the last in-range pair of each folder has a neighbour on one side only, and that neighbour's leftover current shifts its threshold. Pairs of W = 64 um, L = 0.35 um steered more sharply and left 2.2 and 3.8 mV rms at ss_hot and ff_hot. The pairs were later cut to W = 58 um, L = 0.2 um to lighten the ladder (late full-scale step).
+   With W = 24 um, L = 0.5 um pairs the folder's systematic error was 2.3 mV rms, because the last in-range pair of each folder has a neighbour on one side only, and that neighbour's leftover current shifts its threshold. Pairs of W = 64 um, L = 0.35 um steered more sharply and left 2.2 and 3.8 mV rms at ss_hot and ff_hot with a stand-in ladder of 12.5 ohm segments. The pairs were later cut to W = 58 um, L = 0.2 um to lighten the ladder (late full-scale step).
 
 DC sweep stalled
    The folder's DC sweep stalled in gmin stepping once the sixteen sfth were loaded. The folder testbench uses a slow transient ramp instead.
@@ -95,7 +95,10 @@ Comparison in ngspice control
    A greater-than sign inside let is a file redirect in ngspice's control language, so the chain testbench's checks read false errors. It uses gt.
 
 Folder pairs on a shorter segment
-   With the ladder's segment cut to about 10.4 mV, the pairs of one folder sit closer together, and their neighbours' leftover current grows at the last in-range crossings. A copy of the folder testbench with 10.4 ohm segments gave 2.4 mV rms systematic error, up to 6 mV at the outermost crossings, which the folder testbench with its fixed 12.5 ohm stand-in ladder does not show. A larger follower gm, which would let the segment return towards 12.5 mV, is the likely cure. This is still open.
+   With the ladder's segment cut to about 10.4 mV, the pairs of one folder sit closer together, and their neighbours' leftover current grows at the last in-range crossings. A copy of the folder testbench with 10.4 ohm segments gave 2.4 mV rms systematic error, up to 6 mV at the outermost crossings. The folder testbench now drives the folder from the ladder as built and shows the same at tt (2.1 mV rms, 3.6 mV at most). A larger follower gm, which would let the segment return towards 12.5 mV, is the likely cure. This is still open.
+
+Folder tails out of saturation at ff_hot
+   Driven from the front end and ladder as built, every folder tail sits 31 to 34 mV below saturation at ff_hot (least Vds - Vdsat -33.8 mV), against 28.7 mV above it at tt and 21.2 mV at ss_hot. The pair gate common mode there is about 0.67 V. The systematic crossing error follows an S-shape over the input range, largest at the full-scale edges, and grows as the headroom shrinks: 2.1, 3.9 and 7.2 mV rms and 3.6, 6.2 and 11.0 mV at most at tt, ss_hot and ff_hot. The ladder tops stay linear to 0.4 mV over the same ramp at ff_hot, so the error comes from the folder. This agrees with the tail_headroom miss of the ramp and is still open.
 
 Folder array layout
 -------------------
@@ -117,6 +120,15 @@ Parameters in the control block
 
 Testbenches
 -----------
+
+Levels keyed on the supply
+   The folder, folder pair and comparator testbenches chose their input levels by testing the supply value, so a crossed corner (1.71 V with fast devices) would have got the slow corner's levels, and the levels were estimates. The front end as built gives the pair a gate common mode of 0.80 V at tt and 0.79 V at ss_hot, where 0.905 and 0.955 V had been set, and an sfth gives the comparator an input common mode of 0.91, 0.82 and 1.04 V at tt, ss_hot and ff_hot, where 1.09, 0.93 and 1.26 V had been set. The folder and pair testbenches now drive their pairs from the front track-and-hold and ladder, and the comparator testbench drives its comparator from an sfth fed by a folder output level. Over 30 samples the pair's sigma, now referred to the converter input, went from 3.25 to 3.57 mV at tt and from 3.57 to 4.17 mV at ff_hot, and the comparator's from 5.31 to 4.32 mV at tt and from 6.07 to 5.00 mV at ff_hot.
+
+Crossing search in ngspice control
+   The folder testbench took 3.2 minutes at tt, most of it in a control-language loop over every point of the sixteen folding signals. The record is now written with wrdata and measured by a Python post script, and a run takes 39 s with the front end and ladder added.
+
+Save list in a variable
+   A save command given a variable that held the list of vectors saved none of them, so the record's columns were missing after the transient. The folder testbench issues its save commands in a loop, one for each pair of vectors.
 
 Simulation time
    The first latency run (176 ns of the whole converter) took 15.5 minutes, with the Sparse solver and a 20 ps maximum step. KLU and a 100 ps maximum step bring it to about 4 minutes, and the sine (720 ns) to about 18 minutes, because most steps are set by the local truncation error around the clock edges anyway.
