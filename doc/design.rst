@@ -3,7 +3,7 @@ Lodex design
 
 Lodex converts a differential input of 0.8 V full scale into a 6-bit offset-binary code at 200 MS/s. The code of the sample taken at rising clock edge n leaves the IP at rising edge n+2. The converter folds by four and interpolates by two, and a switched source-follower track-and-hold (sfth) after each folding signal gives the comparators a half period of their own to settle while the front end takes the next sample. This is the distributed interstage track-and-hold of "A Single-Channel 10b 1GS/s ADC with 1-cycle Latency using Pipelined Cascaded Folding" (section III), carried to 1.8 V CMOS with one folding stage.
 
-Every figure in this manual names the run that made it. Figures marked schematic come from ngspice on the schematic netlists, with estimated wire loads, at the corner named.
+Every figure in this manual names the run that made it. Figures marked schematic come from ngspice on the schematic netlists of every block but the folder array, with estimated wire loads, at the corner named; the folder array is simulated as its extracted layout in every whole-converter testbench.
 
 Pins
 ----
