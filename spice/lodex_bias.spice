@@ -54,20 +54,20 @@ XDLAD VBN_LAD VBN_LAD VSS VSS sky130_fd_pr__nfet_01v8 W=30 L=0.5 nf=2 ad=8.7 as=
 XDF1 VBN_FOLD VBN_FOLD SF1 VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ three folder tail units
 XDF2 VBN_FOLD VBN_FOLD SF2 VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 XDF3 VBN_FOLD VBN_FOLD SF3 VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XRF1 SF1 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.2 $ 1.0 kohm
-XRF2 SF2 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.2
-XRF3 SF3 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.2
+XRF1 SF1 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.1 $ 1.0 kohm
+XRF2 SF2 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.1
+XRF3 SF3 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.1
 
 XDS1 VBN_SFTH VBN_SFTH SS1 VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ three sfth source units, the third for the settling time after a boost
 XDS2 VBN_SFTH VBN_SFTH SS2 VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XRS1 SS1 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=4.1 $ 1.25 kohm
-XRS2 SS2 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=4.1
+XRS1 SS1 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=4.2 $ 1.25 kohm
+XRS2 SS2 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=4.2
 XDS3 VBN_SFTH VBN_SFTH SS3 VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XRS3 SS3 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=4.1
+XRS3 SS3 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=4.2
 
 XDP1 VBN_PRE VBN_PRE VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 6 uA/um
 
-XDTHA VBP_THA VBP_THA VDDA VDDA sky130_fd_pr__pfet_01v8 W=24 L=0.35 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16 $ 1/25 of a follower source
+XDTHA VBP_THA VBP_THA VDDA VDDA sky130_fd_pr__pfet_01v8 W=24 L=0.35 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16 $ 1/33 of a follower source
 
 * power-down clamps
 XKNM NM PDI VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -112,41 +112,41 @@ XW5N BOOSTB BOOST VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=2 ad=4.64 as=4.
 XBFS FEED_FOLD BOOSTB VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=80 L=0.15 nf=4 ad=23.2 as=23.2 pd=162.3 ps=162.3
 XBFR FEED_FOLD CELL_FOLD VSS sky130_fd_pr__res_high_po W=5.73 L=12.23 $ 0.7 kohm, 1.35 mA at the line value
 XBFD0 CELL_FOLD CELL_FOLD DEG_FOLD0 VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ six times the line diode
-XBFG0 DEG_FOLD0 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.2
+XBFG0 DEG_FOLD0 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.1
 XBFD1 CELL_FOLD CELL_FOLD DEG_FOLD1 VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XBFG1 DEG_FOLD1 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.2
+XBFG1 DEG_FOLD1 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.1
 XBFD2 CELL_FOLD CELL_FOLD DEG_FOLD2 VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XBFG2 DEG_FOLD2 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.2
+XBFG2 DEG_FOLD2 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.1
 XBFD3 CELL_FOLD CELL_FOLD DEG_FOLD3 VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XBFG3 DEG_FOLD3 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.2
+XBFG3 DEG_FOLD3 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.1
 XBFD4 CELL_FOLD CELL_FOLD DEG_FOLD4 VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XBFG4 DEG_FOLD4 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.2
+XBFG4 DEG_FOLD4 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.1
 XBFD5 CELL_FOLD CELL_FOLD DEG_FOLD5 VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XBFG5 DEG_FOLD5 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.2
+XBFG5 DEG_FOLD5 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.1
 XBFD6 CELL_FOLD CELL_FOLD DEG_FOLD6 VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XBFG6 DEG_FOLD6 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.2
+XBFG6 DEG_FOLD6 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.1
 XBFD7 CELL_FOLD CELL_FOLD DEG_FOLD7 VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XBFG7 DEG_FOLD7 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.2
+XBFG7 DEG_FOLD7 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.1
 XBFD8 CELL_FOLD CELL_FOLD DEG_FOLD8 VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XBFG8 DEG_FOLD8 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.2
+XBFG8 DEG_FOLD8 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.1
 XBFD9 CELL_FOLD CELL_FOLD DEG_FOLD9 VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XBFG9 DEG_FOLD9 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.2
+XBFG9 DEG_FOLD9 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.1
 XBFD10 CELL_FOLD CELL_FOLD DEG_FOLD10 VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XBFG10 DEG_FOLD10 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.2
+XBFG10 DEG_FOLD10 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.1
 XBFD11 CELL_FOLD CELL_FOLD DEG_FOLD11 VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XBFG11 DEG_FOLD11 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.2
+XBFG11 DEG_FOLD11 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.1
 XBFD12 CELL_FOLD CELL_FOLD DEG_FOLD12 VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XBFG12 DEG_FOLD12 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.2
+XBFG12 DEG_FOLD12 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.1
 XBFD13 CELL_FOLD CELL_FOLD DEG_FOLD13 VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XBFG13 DEG_FOLD13 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.2
+XBFG13 DEG_FOLD13 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.1
 XBFD14 CELL_FOLD CELL_FOLD DEG_FOLD14 VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XBFG14 DEG_FOLD14 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.2
+XBFG14 DEG_FOLD14 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.1
 XBFD15 CELL_FOLD CELL_FOLD DEG_FOLD15 VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XBFG15 DEG_FOLD15 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.2
+XBFG15 DEG_FOLD15 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.1
 XBFD16 CELL_FOLD CELL_FOLD DEG_FOLD16 VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XBFG16 DEG_FOLD16 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.2
+XBFG16 DEG_FOLD16 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.1
 XBFD17 CELL_FOLD CELL_FOLD DEG_FOLD17 VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XBFG17 DEG_FOLD17 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.2
+XBFG17 DEG_FOLD17 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.1
 XBFP VBN_FOLD BOOST CELL_FOLD VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.15 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XBFM VBN_FOLD BOOSTB VBN_FOLD VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XBFK CELL_FOLD PDI VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -155,29 +155,29 @@ XBFK CELL_FOLD PDI VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.
 XBSS FEED_SFTH BOOSTB VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=40 L=0.15 nf=2 ad=11.6 as=11.6 pd=81.16 ps=81.16
 XBSR FEED_SFTH CELL_SFTH VSS sky130_fd_pr__res_high_po W=2.85 L=11.01 $ 1.3 kohm, 0.74 mA
 XBSD0 CELL_SFTH CELL_SFTH DEG_SFTH0 VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ four times the line diode
-XBSG0 DEG_SFTH0 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=4.1
+XBSG0 DEG_SFTH0 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=4.2
 XBSD1 CELL_SFTH CELL_SFTH DEG_SFTH1 VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XBSG1 DEG_SFTH1 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=4.1
+XBSG1 DEG_SFTH1 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=4.2
 XBSD2 CELL_SFTH CELL_SFTH DEG_SFTH2 VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XBSG2 DEG_SFTH2 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=4.1
+XBSG2 DEG_SFTH2 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=4.2
 XBSD3 CELL_SFTH CELL_SFTH DEG_SFTH3 VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XBSG3 DEG_SFTH3 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=4.1
+XBSG3 DEG_SFTH3 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=4.2
 XBSD4 CELL_SFTH CELL_SFTH DEG_SFTH4 VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XBSG4 DEG_SFTH4 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=4.1
+XBSG4 DEG_SFTH4 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=4.2
 XBSD5 CELL_SFTH CELL_SFTH DEG_SFTH5 VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XBSG5 DEG_SFTH5 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=4.1
+XBSG5 DEG_SFTH5 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=4.2
 XBSD6 CELL_SFTH CELL_SFTH DEG_SFTH6 VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XBSG6 DEG_SFTH6 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=4.1
+XBSG6 DEG_SFTH6 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=4.2
 XBSD7 CELL_SFTH CELL_SFTH DEG_SFTH7 VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XBSG7 DEG_SFTH7 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=4.1
+XBSG7 DEG_SFTH7 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=4.2
 XBSD8 CELL_SFTH CELL_SFTH DEG_SFTH8 VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XBSG8 DEG_SFTH8 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=4.1
+XBSG8 DEG_SFTH8 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=4.2
 XBSD9 CELL_SFTH CELL_SFTH DEG_SFTH9 VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XBSG9 DEG_SFTH9 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=4.1
+XBSG9 DEG_SFTH9 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=4.2
 XBSD10 CELL_SFTH CELL_SFTH DEG_SFTH10 VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XBSG10 DEG_SFTH10 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=4.1
+XBSG10 DEG_SFTH10 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=4.2
 XBSD11 CELL_SFTH CELL_SFTH DEG_SFTH11 VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XBSG11 DEG_SFTH11 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=4.1
+XBSG11 DEG_SFTH11 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=4.2
 XBSP VBN_SFTH BOOST CELL_SFTH VSS sky130_fd_pr__nfet_01v8_lvt W=30 L=0.15 nf=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 XBSM VBN_SFTH BOOSTB VBN_SFTH VSS sky130_fd_pr__nfet_01v8_lvt W=15 L=0.15 nf=1 ad=4.35 as=4.35 pd=30.58 ps=30.58
 XBSK CELL_SFTH PDI VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

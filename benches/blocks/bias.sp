@@ -38,7 +38,7 @@ XLAD op on vbnlad P0 P1 P2 P3 P4 P5 P6 P7 P8 P9 P10 P11 P12 P13 P14 P15 P16 P17 
 CLOADP P39 0 1.5p
 CLOADN N39 0 1.5p
 
-* follower source replica at 1/25 scale on its own supply, for the VBP_THA current
+* follower source replica at 1/33 scale on its own supply, for the VBP_THA current
 VDDR vddr 0 {vdd}
 VDTHA dtha 0 1.0
 XTHAM dtha vbp vddr vddr sky130_fd_pr__pfet_01v8 W=24 L=0.35 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16
@@ -89,46 +89,46 @@ XFOLD36 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7
 XFOLD37 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 XFOLD38 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 XFOLD39 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XFOLDR0 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.2
-XFOLDR1 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.2
-XFOLDR2 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.2
-XFOLDR3 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.2
-XFOLDR4 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.2
-XFOLDR5 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.2
-XFOLDR6 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.2
-XFOLDR7 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.2
-XFOLDR8 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.2
-XFOLDR9 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.2
-XFOLDR10 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.2
-XFOLDR11 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.2
-XFOLDR12 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.2
-XFOLDR13 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.2
-XFOLDR14 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.2
-XFOLDR15 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.2
-XFOLDR16 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.2
-XFOLDR17 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.2
-XFOLDR18 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.2
-XFOLDR19 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.2
-XFOLDR20 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.2
-XFOLDR21 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.2
-XFOLDR22 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.2
-XFOLDR23 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.2
-XFOLDR24 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.2
-XFOLDR25 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.2
-XFOLDR26 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.2
-XFOLDR27 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.2
-XFOLDR28 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.2
-XFOLDR29 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.2
-XFOLDR30 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.2
-XFOLDR31 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.2
-XFOLDR32 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.2
-XFOLDR33 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.2
-XFOLDR34 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.2
-XFOLDR35 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.2
-XFOLDR36 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.2
-XFOLDR37 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.2
-XFOLDR38 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.2
-XFOLDR39 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.2
+XFOLDR0 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
+XFOLDR1 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
+XFOLDR2 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
+XFOLDR3 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
+XFOLDR4 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
+XFOLDR5 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
+XFOLDR6 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
+XFOLDR7 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
+XFOLDR8 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
+XFOLDR9 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
+XFOLDR10 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
+XFOLDR11 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
+XFOLDR12 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
+XFOLDR13 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
+XFOLDR14 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
+XFOLDR15 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
+XFOLDR16 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
+XFOLDR17 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
+XFOLDR18 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
+XFOLDR19 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
+XFOLDR20 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
+XFOLDR21 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
+XFOLDR22 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
+XFOLDR23 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
+XFOLDR24 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
+XFOLDR25 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
+XFOLDR26 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
+XFOLDR27 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
+XFOLDR28 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
+XFOLDR29 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
+XFOLDR30 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
+XFOLDR31 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
+XFOLDR32 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
+XFOLDR33 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
+XFOLDR34 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
+XFOLDR35 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
+XFOLDR36 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
+XFOLDR37 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
+XFOLDR38 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
+XFOLDR39 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
 VDSFTH dsfth 0 0.8
 XSFTH0 dsfth vbnsfth ssfth 0 sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XSFTH1 dsfth vbnsfth ssfth 0 sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -162,38 +162,38 @@ XSFTH28 dsfth vbnsfth ssfth 0 sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.
 XSFTH29 dsfth vbnsfth ssfth 0 sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XSFTH30 dsfth vbnsfth ssfth 0 sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XSFTH31 dsfth vbnsfth ssfth 0 sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XSFTHR0 ssfth 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.1
-XSFTHR1 ssfth 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.1
-XSFTHR2 ssfth 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.1
-XSFTHR3 ssfth 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.1
-XSFTHR4 ssfth 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.1
-XSFTHR5 ssfth 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.1
-XSFTHR6 ssfth 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.1
-XSFTHR7 ssfth 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.1
-XSFTHR8 ssfth 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.1
-XSFTHR9 ssfth 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.1
-XSFTHR10 ssfth 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.1
-XSFTHR11 ssfth 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.1
-XSFTHR12 ssfth 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.1
-XSFTHR13 ssfth 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.1
-XSFTHR14 ssfth 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.1
-XSFTHR15 ssfth 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.1
-XSFTHR16 ssfth 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.1
-XSFTHR17 ssfth 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.1
-XSFTHR18 ssfth 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.1
-XSFTHR19 ssfth 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.1
-XSFTHR20 ssfth 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.1
-XSFTHR21 ssfth 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.1
-XSFTHR22 ssfth 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.1
-XSFTHR23 ssfth 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.1
-XSFTHR24 ssfth 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.1
-XSFTHR25 ssfth 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.1
-XSFTHR26 ssfth 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.1
-XSFTHR27 ssfth 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.1
-XSFTHR28 ssfth 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.1
-XSFTHR29 ssfth 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.1
-XSFTHR30 ssfth 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.1
-XSFTHR31 ssfth 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.1
+XSFTHR0 ssfth 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.2
+XSFTHR1 ssfth 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.2
+XSFTHR2 ssfth 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.2
+XSFTHR3 ssfth 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.2
+XSFTHR4 ssfth 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.2
+XSFTHR5 ssfth 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.2
+XSFTHR6 ssfth 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.2
+XSFTHR7 ssfth 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.2
+XSFTHR8 ssfth 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.2
+XSFTHR9 ssfth 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.2
+XSFTHR10 ssfth 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.2
+XSFTHR11 ssfth 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.2
+XSFTHR12 ssfth 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.2
+XSFTHR13 ssfth 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.2
+XSFTHR14 ssfth 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.2
+XSFTHR15 ssfth 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.2
+XSFTHR16 ssfth 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.2
+XSFTHR17 ssfth 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.2
+XSFTHR18 ssfth 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.2
+XSFTHR19 ssfth 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.2
+XSFTHR20 ssfth 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.2
+XSFTHR21 ssfth 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.2
+XSFTHR22 ssfth 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.2
+XSFTHR23 ssfth 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.2
+XSFTHR24 ssfth 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.2
+XSFTHR25 ssfth 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.2
+XSFTHR26 ssfth 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.2
+XSFTHR27 ssfth 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.2
+XSFTHR28 ssfth 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.2
+XSFTHR29 ssfth 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.2
+XSFTHR30 ssfth 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.2
+XSFTHR31 ssfth 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.2
 VDPRE dpre 0 0.3
 XPRE0 dpre vbnpre 0 0 sky130_fd_pr__nfet_01v8 W=16.7 L=0.5 nf=1 ad=4.84 as=4.84 pd=33.98 ps=33.98
 XPRE1 dpre vbnpre 0 0 sky130_fd_pr__nfet_01v8 W=16.7 L=0.5 nf=1 ad=4.84 as=4.84 pd=33.98 ps=33.98
