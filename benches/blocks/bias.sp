@@ -277,13 +277,5 @@ let wake_pre_ns = (tpre-160.05e-9)*1e9
 let wake_tha_ns = (ttha-160.05e-9)*1e9
 let boost_ns = (tboost-160.05e-9)*1e9
 print wake_tha_ns wake_lad_ns wake_fold_ns wake_sfth_ns wake_pre_ns boost_ns
-
-* slowest line
-let wake_lines_ns = wake_tha_ns
-let wake_lines_ns = (wake_lad_ns gt wake_lines_ns) * wake_lad_ns + (wake_lad_ns le wake_lines_ns) * wake_lines_ns
-let wake_lines_ns = (wake_fold_ns gt wake_lines_ns) * wake_fold_ns + (wake_fold_ns le wake_lines_ns) * wake_lines_ns
-let wake_lines_ns = (wake_sfth_ns gt wake_lines_ns) * wake_sfth_ns + (wake_sfth_ns le wake_lines_ns) * wake_lines_ns
-let wake_lines_ns = (wake_pre_ns gt wake_lines_ns) * wake_pre_ns + (wake_pre_ns le wake_lines_ns) * wake_lines_ns
-print wake_lines_ns
 .endc
 .end
