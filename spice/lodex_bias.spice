@@ -11,6 +11,7 @@ XPD2N PDI PDB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd
 * clock gating, CKG = CLK and not PD, CKGB = not CLK and not PD
 * CKG has one gate more than CKGB, so it lags by about one gate delay
 * CLK is gated in its first gate, so nothing on VDDA toggles in power-down
+* the CKG, CKGB and BOOST pull-ups are hvt, because all three outputs sit low through power-down
 XC0P CLKB CLK VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XC1P CLKB PDB VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XC0N CLKB CLK C0 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -22,7 +23,7 @@ XG1N GN CLKB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=
 XG2N GN PDI VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XG3P GD GN VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
 XG3N GD GN VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XG4P CKG GD VDDA VDDA sky130_fd_pr__pfet_01v8 W=48 L=0.15 nf=8 ad=13.92 as=13.92 pd=100.64 ps=100.64 $ 0.6 pF in about 100 ps
+XG4P CKG GD VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=64 L=0.15 nf=8 ad=18.56 as=18.56 pd=132.64 ps=132.64 $ 0.6 pF in about 100 ps
 XG4N CKG GD VSS VSS sky130_fd_pr__nfet_01v8 W=24 L=0.15 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32
 
 XB1P B1 PDI VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -31,7 +32,7 @@ XB1N BN CLK VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4
 XB2N BN PDI VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XB3P BD BN VDDA VDDA sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XB3N BD BN VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XB4P CKGB BD VDDA VDDA sky130_fd_pr__pfet_01v8 W=24 L=0.15 nf=4 ad=6.96 as=6.96 pd=50.32 ps=50.32 $ 0.3 pF in about 100 ps
+XB4P CKGB BD VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=32 L=0.15 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32 $ 0.3 pF in about 100 ps
 XB4N CKGB BD VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
 
 * reference input, opened in power-down
@@ -97,7 +98,7 @@ XW1N WAKE PDI VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd
 XW2N WAKE RAMP_D VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XW3P WAKE_B WAKE VDDA VDDA sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XW3N WAKE_B WAKE VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XW4P BOOST WAKE_B VDDA VDDA sky130_fd_pr__pfet_01v8 W=16 L=0.15 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+XW4P BOOST WAKE_B VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=20 L=0.15 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 XW4N BOOST WAKE_B VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XW5P BOOSTB BOOST VDDA VDDA sky130_fd_pr__pfet_01v8 W=32 L=0.15 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
 XW5N BOOSTB BOOST VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
