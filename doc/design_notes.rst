@@ -67,6 +67,12 @@ Wake boost
 IREF switch cut off at ss_cold
    The series switch on IREF (nfet_01v8 with its gate at VDDA) cut off at ss_cold, the pin rose to 1.65 V and the system's PMOS mirror went into triode, so the IP drew 14.8 uA instead of about 18 uA. The switch is now an nfet_01v8_lvt, W = 4 um, L = 0.5 um.
 
+Power-down reading held a charge current
+   The pd bench read 3.65 uA at tt 50 ns after PD. Floating nodes keep charging from VDDA below threshold, so that current falls as 1/t (about 180 uA·ns at tt) and not exponentially. The bench now reads four periods from 200 ns after PD and prints a window from 100 ns beside it (0.92 and 1.84 uA at tt, 12.6 and 13.6 uA at ff_hot, schematic), so the difference of the two readings shows the part that is still charging. A reading settled to the leakage alone, a few tens of nA at tt, would take far longer than CI allows, because the running clock sets the time steps.
+
+Driver pull-ups leaked in power-down
+   At ff_hot the bias block drew 3.35 uA in power-down, 2.9 uA of it through the regular-Vt pull-ups of the CKG, CKGB and BOOST drivers, whose outputs sit low through power-down. They are now hvt and slightly wider (W = 64, 32 and 20 um), which brings the block to 0.44 uA at ff_hot and delays the three edges by about 15 ps at ss_hot and ff_hot. The leakage of the other blocks at ff_hot (about 12 uA in all) is not split by block yet, because the runs with an ammeter per block failed (time step too small in the encoder cells, and a run that did not end in 20 CPU minutes).
+
 Power-down leakage of the boost
    Power-down current at ff_hot reached 9.7 uA with wide regular-Vt top switches and a power-down clamp across the VBP_THA boost cell. High-Vt switches and no clamp bring it to 3.4 uA.
 

@@ -115,10 +115,6 @@ let err_top_mv = (p0_r-n0_r-p0_f+n0_f)*1e3
 let err_hold_mv = (hp_r-hn_r-hp_f+hn_f)*1e3
 print step_lead_ns err_p39_mv err_n39_mv err_pair39_mv err_pair0_mv err_top_mv err_hold_mv
 
-* worse of the two end pairs
-let err_pair_worst_mv = (abs(err_pair39_mv) gt abs(err_pair0_mv)) * abs(err_pair39_mv) + (abs(err_pair39_mv) le abs(err_pair0_mv)) * abs(err_pair0_mv)
-print err_pair_worst_mv
-
 * ladder bottoms and sink headroom, lowest inputs on each side
 meas tran p39_low find v(P39) at=10n
 meas tran vdsat_p find @m.xlad.xmp.msky130_fd_pr__nfet_01v8[vdsat] at=10n

@@ -1,4 +1,4 @@
-"""Bias bench: wake time of the slowest bias line, from the per-line wake times that the deck prints."""
+"""Worst of several figures that a deck prints, as one figure: the slowest bias line, the worse end pair."""
 import argparse
 import math
 import os
@@ -8,8 +8,8 @@ from pathlib import Path
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
-def line_times(text, names):
-    """Wake time of each named line, read from lines of the form 'name = number'."""
+def figures(text, names, nonnegative=False):
+    """Value of each named figure, read from lines of the form 'name = number'."""
     wanted = {name.lower() for name in names}
     found = {}
     for line in text.splitlines():
@@ -25,9 +25,9 @@ def line_times(text, names):
             raise ValueError(f"{name}: unreadable value {match.group(2)!r}") from None
         if not math.isfinite(value):
             raise ValueError(f"{name}: value {match.group(2)!r} is not finite")
-        # a negative time means that the measure found its crossing before PD fell
-        if value < 0:
-            raise ValueError(f"{name}: negative wake time {value}")
+        # a negative wake time means that the measure found its crossing before PD fell
+        if nonnegative and value < 0:
+            raise ValueError(f"{name}: negative value {value}")
         found[name] = value
     missing = sorted(wanted - found.keys())
     if missing:
@@ -35,22 +35,26 @@ def line_times(text, names):
     return found
 
 
-def slowest(times):
-    if not times:
-        raise ValueError("no line times")
-    return max(times.values())
+def worst(values, magnitude=False):
+    """Largest value, or largest magnitude."""
+    if not values:
+        raise ValueError("no figures")
+    return max(abs(value) if magnitude else value for value in values.values())
 
 
 def main(arguments=None):
     parser = argparse.ArgumentParser()
+    parser.add_argument("output")
     parser.add_argument("names", nargs="+")
+    parser.add_argument("--magnitude", action="store_true")
+    parser.add_argument("--nonnegative", action="store_true")
     parser.add_argument("--log", default="run.log")
     options = parser.parse_args(arguments)
     path = Path(os.environ.get("SIGNOFF_DIR", ".")) / options.log
     if not path.is_file():
         raise SystemExit(f"{path}: no such log")
-    times = line_times(path.read_text(errors="replace"), options.names)
-    print(f"wake_lines_ns = {slowest(times):.3f}")
+    values = figures(path.read_text(errors="replace"), options.names, options.nonnegative)
+    print(f"{options.output} = {worst(values, options.magnitude):.4g}")
 
 
 if __name__ == "__main__":
