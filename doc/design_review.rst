@@ -130,5 +130,5 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - T10
      - The pd figure was read 50 ns after PD, before the supply current had settled, so it held the decay of the bias and hold nodes.
      - Medium
-     - The current is read once settled, and two windows are printed to show it.
-     - pd at tt and ff_hot.
+     - The current is read over four periods from 200 ns after PD, and a second window from 100 ns is printed beside it, so the part still charging can be seen. At tt it still falls as 1/t, and a reading of the leakage alone would take far longer than CI allows.
+     - pd at tt and ff_hot (idd_ua, idd_early_ua).
