@@ -1,7 +1,7 @@
 Lodex wake-up from power-down, whole converter, encoder as kit cells
 .include clock.spice
 .param pd_phase=0
-.param tpd={tclk+4*tper+pd_phase*tper} tstop={tpd+70n}
+.param tpd={tclk+4*tper+pd_phase*tper} tstop={tpd+55n}
 
 .include ../spice/lodex.spice
 .include $ROOT/build/encoder/lodex_encoder_cells.spice

@@ -145,6 +145,9 @@ Step placed against the clock source
 Charge tolerance
    The sine at tt took 31.8 CPU minutes in four segments with the default charge tolerance of 1e-14 C, most of its time steps set by the truncation error of small capacitors. With chgtol = 1e-13 C it took 19.2 CPU minutes and read 36.06 dB against 35.94 dB (sine at tt, schematic, the second run also without the folder's estimated wire loads). The same tolerance with the extracted folder array in the latency bench left the comparators deciding at random: a mid-scale input read codes 0 and 63 in turn, where the default tolerance reads 32. The charge error allowed in a step is then a sizeable part of the charge on a latch's internal nodes, so the tolerance stays at its default. Raising the cosimulation's trtol from the 1 that ngspice forces for XSPICE devices back to 7 (set xtrtol=7) left the sine's codes meaningless as well (0.2 dB), so trtol stays at 1.
 
+Cost of the extracted folder array
+   The sine at tt took 44 CPU minutes with the extracted folder array against 31.8 minutes on its schematic, because every pair is extracted as four devices and the array brings about 2,900 wiring capacitors. It read 36.02 dB. To keep CI within its limit, the wake bench ends 55 ns after PD instead of 70 ns, still 14 ns after the slowest wake-up.
+
 Ramp time-out
    The ramp (1550 ns) ran 39 minutes at tt in one ngspice run and exceeded its 40-minute limit at ss_cold. The ramp command now runs it as three segments of 100 samples, each with its own warm-up, at the same time and one thread each.
 
