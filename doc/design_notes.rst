@@ -106,6 +106,18 @@ Folder pairs on a shorter segment
 Folder tails out of saturation at ff_hot
    Driven from the front end and ladder as built, every folder tail sits 31 to 34 mV below saturation at ff_hot (least Vds - Vdsat -33.8 mV), against 28.7 mV above it at tt and 21.2 mV at ss_hot. The pair gate common mode there is about 0.67 V. The systematic crossing error follows an S-shape over the input range, largest at the full-scale edges, and grows as the headroom shrinks: 2.1, 3.9 and 7.2 mV rms and 3.6, 6.2 and 11.0 mV at most at tt, ss_hot and ff_hot. The ladder tops stay linear to 0.4 mV over the same ramp at ff_hot, so the error comes from the folder. This agrees with the tail_headroom miss of the ramp and is still open.
 
+Offset budget taken per pair
+   The folder pair deck gave 3.25 mV of sigma at tt against the 1.6 mV budget (30 samples, schematic). The kit applies its Vth mismatch coefficient to each device, so a pair of W·L = 11.6 um2 comes to 2.27 mV between its two devices where the plan took 1.6 mV, and the contact heads of the res_high_po loads and tail resistors add 1.5 to 1.7 mV. Runs with one mismatched group at a time gave 2.65 mV for the pair, 1.46 mV for its loads and 1.65 mV for the steered tails. The resizing is open.
+
+Comparator offset set by the latch
+   The comparator deck gave 5.31 mV of sigma at tt against 1.2 mV. The minimum-size StrongARM pairs mismatch by several mV each (3.41 mV input-referred for the cross-coupled nfet_01v8 pair of W·L = 0.45 um2, 2.55 mV for the latch input pair), and the preamp's gain of 2.8 divides them too little; the preamp pair adds 2.67 mV. Meeting 1.2 mV needs a preamp gain near 10 with a larger pair and larger latch pairs, which is open.
+
+Comparator flip point and the time step
+   At the project's reltol of 1e-3 the comparator deck's flip point moved by 1.7 mV between 10 ps and 100 ps of maximum step. The deck sets reltol = 1e-4, which agrees with 1e-5 to one bisection step.
+
+Operating points of the offset decks
+   A DC sweep of the pair took 64 s, because the idle boost cells of lodex_bias leave nodes held only by devices that are off and every point needed gmin stepping. A secant search of a few op steps takes 3 s. Each op opens a new plot, so the search keeps its state in variables. Runs outside the sign-off folder miss its start-up file (ngbehavior=hsa) and draw different mismatch from the same seed, so analysis runs must use that file.
+
 Folder array layout
 -------------------
 
