@@ -47,6 +47,8 @@ Late full-scale step
         - −54.4 mV
         - against 3.75 mV (0.3 LSB)
 
+   At ss_hot with 45% and 55% CLK duty, the ends of the pin table's range, the latency bench misses 20 of 26 levels at both, and reads one static miss at 45% and none at 55% (latency, schematic with the extracted folder array). The ladder testbench reads its end pairs 2.5 ns after the edge whatever the duty (54.1 mV at both), although at 45% duty the sfth holds 0.25 ns sooner, where the error is larger.
+
    Reaching 3.75 mV at ss_hot needs the error cut about fifteen times. That needs the time constant of the tops and the string roughly halved and the sample taken with the tops at rest, which points to a front end whose follower has twice the gm on a lighter string, a hold edge at least 1 ns later, or both. With 28.2 mW of the 30 mW budget spent at tt and 18 mV of tail headroom at ss_cold, neither fits the present design, so the latency row and late_step_ladder stay open with their figures.
 
 Clock inverter active in power-down
