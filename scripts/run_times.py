@@ -6,7 +6,8 @@ from pathlib import Path
 
 def run_minutes(spec_folder):
     """{(bench, corner): minutes}, summed over the ngspice runs of each bench run (a command's segments too).
-    A run starts when signoff writes its command line and ends when its log was last written."""
+    A run starts when signoff writes its command line and ends when its log was last written; a command that runs
+    no ngspice counts from its command line to the end of its own log."""
     spec_folder = Path(spec_folder)
     if not spec_folder.is_dir():
         raise ValueError(f"{spec_folder}: no such folder")
@@ -15,7 +16,8 @@ def run_minutes(spec_folder):
         commands = list(run.glob("*.log.cmd"))
         if not commands:
             continue
-        logs = list(run.rglob("run.log"))
+        # a command that runs no ngspice (the encoder's bench and flow) ends with its own log
+        logs = list(run.rglob("run.log")) or list(run.glob("command.log"))
         if not logs:
             raise ValueError(f"{run}: no run log")
         start = min(command.stat().st_mtime for command in commands)

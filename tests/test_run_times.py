@@ -28,6 +28,15 @@ def test_minutes_by_bench_and_corner_add_up_segments_and_samples(tmp_path):
                      ("cmp_offset", "tt"): pytest.approx(1.5)}
 
 
+def test_a_command_without_ngspice_counts_its_own_log(tmp_path):
+    place = tmp_path / "encoder_tb" / "tt"
+    place.mkdir(parents=True)
+    for name, moment in (("command.log.cmd", 1000), ("command.log", 1120)):
+        (place / name).write_text("x\n")
+        os.utime(place / name, (moment, moment))
+    assert run_times.run_minutes(tmp_path) == {("encoder_tb", "tt"): pytest.approx(2)}
+
+
 def test_a_missing_folder_or_log_fails(tmp_path):
     with pytest.raises(ValueError, match="no such"):
         run_times.run_minutes(tmp_path / "absent")
