@@ -48,29 +48,48 @@ The clock period and the clock timing of every testbench are set once, in benche
 
 ## Results
 
-Figures come from `signoff run` in CI (`.ci/run` on a clean clone), on the schematic of every analog block, with the encoder as kit cells (latency, wake, power, pd) or as its gate-level netlist in cosimulation (ramp, sine). The folder array is drawn, but the whole-converter benches still simulate its schematic, so only the row array_missing_codes below comes from an extracted layout. The model is not built, so no figure comes from it. The rows are the specification's, and the last two are the project's own rows for cases S1 and S2 of the design review. Open rows and their reasons are listed in signoff/pending. The CI run ended SIGNOFF OPEN in 3951 s on 8 cores, with the planted fault caught. These whole-converter figures were taken while the folder schematic still carried its estimated wire loads (15 fF on each folding output, 5 fF on each ladder tap), which it has since lost, and have not been rerun.
+Figures come from one run of `.ci/run` on a clean clone of this tree (8 cores, 5465 s of wall time, SIGNOFF OPEN for signoff/lodex.toml and SIGNOFF PASS for signoff/lodex_folder.toml, the planted faults of both caught). Every block is simulated as its schematic except the folder array, which every whole-converter testbench simulates as its extracted layout, and the encoder, which runs as kit cells (latency, wake, power, pd) or as its gate-level netlist in cosimulation (ramp, sine). The model is not built, so no figure comes from it. The rows are the specification's, and the project's own rows follow them. Open rows and their reasons are listed in signoff/pending.
 
-| Row | Limit | Figure (schematic) | Bench | State |
+| Row | Limit | Figure | Bench | State |
 |---|---|---|---|---|
-| no_missing_codes | 0 codes | 0 at every corner | ramp | met on the schematic; the extracted folder array is not built |
-| latency | 0 samples | 18 (tt), 20 (ss_cold), 20 (ss_hot), 11 (ff_hot) of 28 | latency | missed, pending |
-| wake | at most 40 ns | 28.6 ns worst (ss_cold, PD at phase 0.75) | wake | met |
-| active_power | at most 30 mW | 28.17 mW (tt) | power | met |
-| pd_current | at most 5 uA | 3.65 uA (tt) | pd | met |
+| no_missing_codes | 0 codes | 0 at every corner, extracted folder array | ramp | met |
+| latency | 0 samples | 20 (tt), 20 (ss_cold), 20 (ss_hot), 17 (ff_hot) of 26 levels late | latency | missed, pending |
+| wake | at most 40 ns | 28.5 ns worst (ss_cold, PD at phase 0.75) | wake | met |
+| active_power | at most 30 mW | 28.15 mW (tt) | power | met |
+| pd_current | at most 5 uA | 0.92 uA (tt, 200 ns after PD; 1.84 uA from 100 ns) | pd | met |
 | sndr | at least 34 dB | not measured | model | pending, the model is not built |
 | model_agreement_share, model_agreement_size | 25%, 1 LSB | not measured | ramp | pending, the model is not built |
-| tail_headroom | at least 0 mV | 24.0 (tt), 18.1 (ss_cold), 16.4 (ss_hot), -42.6 mV (ff_hot, a folder tail) | ramp | missed at ff_hot, pending |
-| convert_typical | at least 34 dB | 35.94 dB (tt), SFDR 39.8 dB, ENOB 5.68 | sine | met |
-| convert | at least 34 dB | 35.94 (tt), 37.12 (ss_cold), 33.88 (ss_hot), 30.09 dB (ff_hot) | sine | missed at ss_hot and ff_hot, pending |
+| tail_headroom | at least 0 mV | 26.0 (tt), 20.4 (ss_cold), 18.1 (ss_hot), -40.0 mV (ff_hot, a folder tail) | ramp | missed at ff_hot, pending |
+| convert_typical | at least 34 dB | 36.02 dB (tt), SFDR 40.1 dB, ENOB 5.69 | sine | met |
+| convert | at least 34 dB | 36.02 (tt), 36.46 (ss_cold), 32.36 (ss_hot), 30.18 dB (ff_hot) | sine | missed at ss_hot and ff_hot, pending |
 | encoder_bench, encoder_reset | 0 | 0 failures, 0 unknown bits | encoder_tb | met |
 | encoder_setup, encoder_hold | at least 0 ns | 0.061 ns, 0.262 ns (slow and fast Liberty, 5% derate) | encoder_flow | met |
 | encoder_route | 0 violations | 0 | encoder_flow | met |
 | sndr_nyquist (stretch) | at least 33 dB | not measured | model | not built |
-| pd_current_hot (stretch) | at most 10 uA | 18.7 uA (ff_hot) | pd | missed, gates nothing |
-| bias_wake_lines (own, case S2) | at most 20 ns | 15.4 (tt), 18.2 (ss_cold), 19.7 (ss_hot), 9.2 ns (ff_hot) | bias_block | met, 0.3 ns to spare at ss_hot |
-| late_step_ladder (own, case S1) | at most 3.75 mV | 18.6 (tt), 38.7 (ss_cold), 48.6 (ss_hot), 14.7 mV (ff_hot) | ladder_block | missed, pending |
+| pd_current_hot (stretch) | at most 10 uA | 12.58 uA (ff_hot) | pd | missed, gates nothing |
+| array_missing_codes | 0 codes | 0 at every corner | folder_array | met, extracted folder array alone |
+| bias_wake_lines (own, case S2) | at most 20 ns | 15.4 (tt), 18.2 (ss_cold), 19.7 (ss_hot), 9.3 ns (ff_hot) | bias_block | met, 0.3 ns to spare at ss_hot |
+| late_step_ladder (own, case S1) | at most 3.75 mV | 18.1 (tt), 42.9 (ss_cold), 54.1 (ss_hot), 15.4 mV (ff_hot) | ladder_block | missed, pending |
+| folder_pair_offset (own) | sigma at most 1.6 mV | 4.91 (tt), 5.52 mV (ff_hot), 30 samples, input-referred | pair_offset | missed, pending |
+| comparator_offset (own) | sigma at most 1.2 mV | 4.76 (tt), 5.46 mV (ff_hot), 30 samples | cmp_offset | missed, pending |
 
-The ramp at tt shows every code: missing_codes = 0, DNL 0.28 LSB, INL 0.59 LSB (ramp at tt, schematic, encoder in cosimulation, 4.2 samples per LSB). DNL and INL reach 0.50 and 1.47 LSB at ff_hot, where the front end's gain differs most from the tt match of the ladder segment.
+The ramp shows every code at every corner. DNL and INL are 0.28 and 0.59 LSB at tt, 0.18 and 0.28 at ss_cold, 0.27 and 0.82 at ss_hot, and 0.50 and 1.47 LSB at ff_hot, with gain errors of -0.75%, -2.18%, -0.53% and +1.20% and offsets under 0.03 LSB. The front end's gain therefore does not explain the INL at ff_hot. There the folder tails are out of saturation, and the folder testbench, driven by the front end as built, gives 7.2 mV rms of systematic crossing error, 11 mV at the full-scale edges. The sine at ff_hot is limited by the same distortion (SFDR 31.5 dB), and the sine at ss_hot by the late settling of the ladder (SFDR 34.7 dB).
+
+Wall minutes of each testbench in that run, its ngspice runs added up (eight simulations share the cores at a time, and the ramp and the sine run four segments each, so these are not CPU minutes):
+
+| Bench | tt | ss_cold | ss_hot | ff_hot |
+|---|---|---|---|---|
+| ramp | 214.6 | 221.4 | 220.4 | 207.9 |
+| sine | 103.3 | 106.4 | 110.3 | 97.0 |
+| latency | 32.8 | 31.8 | 43.4 | 30.2 |
+| wake, four phases | 39.3 | 32.2 | 19.4 | 19.4 |
+| power | 13.1 | | | |
+| pd | 9.2 | | | 10.3 |
+| bias_block | 4.7 | 4.4 | 4.4 | 4.6 |
+| ladder_block | 2.7 | 2.9 | 2.5 | 2.6 |
+| pair_offset, 30 samples | 3.8 | | | 2.9 |
+| cmp_offset, 30 samples | 24.6 | | | 14.2 |
+| encoder_tb, encoder_flow | 0.1, 6.6 | | | |
 
 ## Folder array layout
 
