@@ -96,7 +96,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - Folder-tail headroom was never measured at the ends of the input common-mode range, although the row of R4 says so.
      - Medium
      - The ramp and the sine take the input common mode as the parameter vcm, and the make target sweep-cm runs both at 0.375 V and 0.425 V at ss_cold and ff_hot.
-     - make sweep-cm, whose results are recorded in the design notes.
+     - make sweep-cm, which is built but has not been run yet (listed as open with the long runs).
    * - T4
      - DNL and INL are normalised to the mean code width, so a gain error does not show in them.
      - Medium
@@ -106,7 +106,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - folder_block drove the folder from an ideal 12.5 ohm ladder whose common mode was looked up by supply, so it could not show the tail saturation at ff_hot.
      - Medium
      - folder_block drives the folder from lodex_tha and lodex_ladder as built, and no bench picks levels by testing the supply value.
-     - folder_block at ff_hot (tail_margin_mv).
+     - folder_block at ff_hot (tail_margin_mv, -33.8 mV, schematic).
    * - T6
      - The delay-trim capacitors of lodex_tha (CD1 to CD3) were ideal, yet they set the track-return lag.
      - Low
