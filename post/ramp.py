@@ -57,9 +57,7 @@ def main(arguments=None):
     if common_mode is not None:
         parts = [part | {"vcm": float(common_mode)} for part in parts]
     deck = options.deck.resolve()
-    places = [folder / f"segment{index}" for index in range(len(parts))]
-    for place in places:
-        place.mkdir(exist_ok=True)
+    places = segments.places(folder, len(parts))
     segments.run(folder, [deck_text(deck, place, root, probe_list, parameters) for place, parameters in zip(places, parts)])
 
     codes, margins = [], []

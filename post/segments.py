@@ -48,12 +48,18 @@ def deck_text(body, deck_name, parameters):
     return f"* {deck_name} at {os.environ.get('SIGNOFF_CORNER', '')}\n.include \"{header}\"\n.include \"{netlist}\"\n{body}\n"
 
 
+def places(folder, count):
+    """Run folders segment0 .. segment(count-1) under folder, made if missing."""
+    made = [folder / f"segment{index}" for index in range(count)]
+    for place in made:
+        place.mkdir(exist_ok=True)
+    return made
+
+
 def run(folder, decks):
     """Run each deck text in folder/segmentN at the same time, one thread each; any error of a run raises."""
     started = []
-    for index, text in enumerate(decks):
-        place = folder / f"segment{index}"
-        place.mkdir(exist_ok=True)
+    for place, text in zip(places(folder, len(decks)), decks):
         (place / "run.sp").write_text(text)
         log = open(place / "run.log", "w")
         started.append((place, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT)))
@@ -67,7 +73,7 @@ def run(folder, decks):
             problems.append(f"{place.name}: {problem[0] if problem else f'exit code {process.returncode}'}")
     if problems:
         raise RuntimeError(f"ngspice failed ({'; '.join(problems)}); see the logs in {folder}")
-    return [folder / f"segment{index}" for index in range(len(decks))]
+    return [place for place, _, _ in started]
 
 
 def split(count, segments):

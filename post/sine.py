@@ -38,9 +38,7 @@ def main(arguments=None):
     parts = segment_parameters(options.first, options.count, options.segments)
     if "SIGNOFF_VCM" in os.environ:
         parts = [part | {"vcm": float(os.environ["SIGNOFF_VCM"])} for part in parts]
-    places = [folder / f"segment{index}" for index in range(len(parts))]
-    for place in places:
-        place.mkdir(exist_ok=True)
+    places = segments.places(folder, len(parts))
     segments.run(folder, [segments.deck_text(segments.expand(deck, root, place), deck.name, parameters)
                           for place, parameters in zip(places, parts)])
 

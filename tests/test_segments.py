@@ -57,3 +57,10 @@ def test_a_failing_run_raises(tmp_path, monkeypatch):
         segments.run(tmp_path, ["* ok\n.end\n", "* bad\n.end\n"])
     assert "segment0" not in str(raised.value)
     assert segments.run(tmp_path, ["* ok\n.end\n"]) == [tmp_path / "segment0"]
+
+
+def test_places_are_made_once_and_in_order(tmp_path):
+    made = segments.places(tmp_path, 3)
+    assert made == [tmp_path / "segment0", tmp_path / "segment1", tmp_path / "segment2"]
+    assert all(place.is_dir() for place in made)
+    assert segments.places(tmp_path, 3) == made
