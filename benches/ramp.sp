@@ -1,13 +1,13 @@
 Lodex slow full-scale ramp, whole converter, encoder in cosimulation
 .include clock.spice
-.param first=4 samples=300 vstart=-0.45 vstop=0.45 vcm=0.4
+.param first=4 samples=288 vstart=-0.45 vstop=0.45 vcm=0.4
 .param tstart={tclk+first*tper} tend={tstart+samples*tper} tstop={tend+4*tper}
 
 .include ../spice/lodex.spice
 .include $ROOT/build/encoder/lodex_encoder_cosim.spice
 .include system.spice
 
-* 3 mV a period over -0.45 V to +0.45 V differential, about 4 samples per LSB; the ramp command
+* 3.125 mV a period over -0.45 V to +0.45 V differential, 4 samples per LSB; the ramp command
 * may run it as segments, each with its own vstart, vstop and samples
 vsrcp srcp 0 pwl(0 {vcm+vstart/2} {tstart} {vcm+vstart/2} {tend} {vcm+vstop/2})
 vsrcn srcn 0 pwl(0 {vcm-vstart/2} {tstart} {vcm-vstart/2} {tend} {vcm-vstop/2})
@@ -18,6 +18,10 @@ vpd pd 0 0
 .tran 100p {tstop}
 
 .control
+* a command bench gets no init lines from the sign-off configuration
+set num_threads=1
+* ngspice drops trtol to 1 when XSPICE devices are present; 7 is its default in every other bench
+set xtrtol=7
 run
 set wr_singlescale
 set wr_vecnames

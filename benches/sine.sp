@@ -18,6 +18,10 @@ vpd pd 0 0
 .tran 100p {tstop}
 
 .control
+* a command bench gets no init lines from the sign-off configuration
+set num_threads=1
+* ngspice drops trtol to 1 when XSPICE devices are present; 7 is its default in every other bench
+set xtrtol=7
 run
 set wr_singlescale
 set wr_vecnames

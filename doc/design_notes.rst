@@ -157,7 +157,12 @@ Step placed against the clock source
    The first latency and ladder testbenches placed their steps against the clock source, 0.37 ns (tt) to 0.44 ns (ss_hot) ahead of the CKG edge that samples them, which shortened the test. Both now measure the CKG edge in a short first run and move their steps by it with alterparam. A control-language vector is lost when the next analysis opens a new plot, so the delay is kept in a variable.
 
 Charge tolerance
-   The sine at tt took 31.8 CPU minutes in four segments with the default charge tolerance of 1e-14 C, most of its time steps set by the truncation error of small capacitors. With chgtol = 1e-13 C it took 19.2 CPU minutes and read 36.06 dB against 35.94 dB (sine at tt, schematic, the second run also without the folder's estimated wire loads). The same tolerance with the extracted folder array in the latency bench left the comparators deciding at random: a mid-scale input read codes 0 and 63 in turn, where the default tolerance reads 32. The charge error allowed in a step is then a sizeable part of the charge on a latch's internal nodes, so the tolerance stays at its default. Raising the cosimulation's trtol from the 1 that ngspice forces for XSPICE devices back to 7 (set xtrtol=7) left the sine's codes meaningless as well (0.2 dB), so trtol stays at 1.
+   The sine at tt took 31.8 CPU minutes in four segments with the default charge tolerance of 1e-14 C, most of its time steps set by the truncation error of small capacitors. With chgtol = 1e-13 C it took 19.2 CPU minutes and read 36.06 dB against 35.94 dB (sine at tt, schematic, the second run also without the folder's estimated wire loads). The same tolerance with the extracted folder array in the latency bench left the comparators deciding at random: a mid-scale input read codes 0 and 63 in turn, where the default tolerance reads 32. The charge error allowed in a step is then a sizeable part of the charge on a latch's internal nodes, so the tolerance stays at its default. An earlier trial that raised the cosimulation's trtol in the same runs also read meaningless codes (0.2 dB), and was withdrawn with the charge tolerance; the note below on the truncation tolerance takes it up again on its own.
+
+Threads and truncation tolerance
+   The CI run with the extracted folder array took 5465 s. Its ngspice runs used two OpenMP threads each, the kit's default, and the ramp and sine ran with trtol = 1, which ngspice sets whenever XSPICE devices (the encoder's d_cosim and its bridges) are present. On a ramp segment of 12 periods at tt, one thread took 183 CPU seconds against 231 with two, with the same codes. Setting xtrtol = 7, the default truncation tolerance of every other testbench, halved the time points of a ramp segment near mid-scale (3382 to 1686) and of a sine segment (4854 to 2415), with every code the same in both, and cut the transient's CPU time by about 40%. The whole sine at tt then read 35.94 dB against 36.02 dB with trtol = 1 (sine at tt, schematic with the extracted folder array). Every run now has one thread (the configuration's init line, and the ramp and sine decks, which signoff's init does not reach), and the ramp and sine set xtrtol = 7. The ramp takes 288 samples, exactly 4 a LSB.
+
+   Merging the extracted array's parallel fingers and grounding its coupling capacitors under 0.5 fF (884 lines in place of 3273) saved only 7% on the same ramp segment, with the same codes, so the benches keep Magic's netlist as it is.
 
 Cost of the extracted folder array
    The sine at tt took 44 CPU minutes with the extracted folder array against 31.8 minutes on its schematic, because every pair is extracted as four devices and the array brings about 2,900 wiring capacitors. It read 36.02 dB. To keep CI within its limit, the wake bench ends 55 ns after PD instead of 70 ns, still 14 ns after the slowest wake-up.

@@ -221,7 +221,6 @@ CWSFTH vbnsfth 0 0.5p
 CWPRE vbnpre 0 0.3p
 
 .control
-set num_threads=1
 save vdda vbp vbnlad vbnfold vbnsfth vbnpre xdut.boost i(vdda) i(viref) i(vdlad) i(vdfold) i(vdsfth) i(vdpre) i(vdtha)
 tran 20p 300n
 

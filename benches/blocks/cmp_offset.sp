@@ -74,7 +74,6 @@ cqb qb 0 5f
 .option reltol=1e-4
 
 .control
-set num_threads=1
 save q qb vdda hp hn
 
 * bisection on the trial input, one decision at the first clock edge a step, 128 mV down to 62.5 uV

@@ -175,7 +175,6 @@ cpa15 an15 0 20f
 cpb15 ap15 0 20f
 
 .control
-set num_threads=1
 
 * folding signals, tail drops and the Vdsat of a folder tail unit in the bias block, which runs the
 * same device at the same current

@@ -66,7 +66,6 @@ xs15 f15p f15n track hold vbnsfth h15p h15n vdda 0 lodex_sfth
 + v(f12p) v(f12n) v(f13p) v(f13n) v(f14p) v(f14n) v(f15p) v(f15n)
 
 .control
-set num_threads=1
 * tran takes no parameters here: tsettle + tramp and tsettle as numbers
 tran 2n 2.2u 0.2u 4n
 let f00 = v(f00p) - v(f00n)

@@ -76,7 +76,6 @@ CF15P F15P 0 20f
 CF15N F15N 0 20f
 
 .control
-set num_threads=1
 tran 10p 4n
 let half = v(vdda)[0] / 2
 meas tran tckg when v(ckg)=$&half rise=1

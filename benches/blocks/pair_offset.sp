@@ -59,7 +59,6 @@ xrt28 deg28 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
 * so the ring carries no current into F08 and does not move its zero.
 
 .control
-set num_threads=1
 
 * secant search on the pair output over the converter input, one operating point a step
 * A dc sweep takes a gmin-stepped operating point at every step here because of the bias block's

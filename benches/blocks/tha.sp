@@ -120,7 +120,6 @@ CLN39 N39 0 16f
 CWFOLD vbnfold 0 5p
 
 .control
-set num_threads=1
 save inp inn ckg vdda xtha.hp xtha.hn xtha.trk op on @m.xtha.xip.msky130_fd_pr__pfet_01v8[vdsat]
 tran 10p 60n
 
