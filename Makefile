@@ -3,9 +3,9 @@ CONFIG := signoff/lodex.toml
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all sim sim-sine sim-ramp test pytest signoff pending clean sweep-cm layout picture
+.PHONY: all sim sim-sine sim-ramp test pytest signoff pending clean sweep-cm layout picture extracted
 
-all: encoder layout
+all: encoder layout extracted
 
 include rtl/encoder.mk
 
@@ -19,6 +19,14 @@ build/layout/lodex_folder.gds: layout/lodex_folder.tcl
 	@mkdir -p build/layout
 	$(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/lodex_folder.tcl > build/layout/lodex_folder.log 2>&1
 	@test -s $@
+
+# folder array for the whole-converter testbenches: Magic's netlist with its fingers merged and couplings
+# under 0.5 fF grounded, which parses in two thirds of the time
+extracted: build/extracted/lodex_folder_merged.spice
+
+build/extracted/lodex_folder_merged.spice: build/layout/lodex_folder.gds scripts/merge_extracted.py
+	$(SIGNOFF) extract signoff/lodex_folder.toml lodex_folder > build/layout/lodex_folder_extract.log
+	$(PYTHON) scripts/merge_extracted.py build/extracted/lodex_folder.spice $@ --threshold-ff 0.5
 
 # doc/folder_layout.png is committed; remake it after a layout change
 picture: layout

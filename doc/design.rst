@@ -131,7 +131,7 @@ The forty pairs stand in one row in ladder order, so pair k lies under its taps 
      - ground rail along the lower edge, tied to every tap row
 
 
-signoff/lodex_folder.toml signs the array off alone (kind analog): Magic and KLayout DRC, LVS with netgen, and the row array_missing_codes on the extracted netlist. Its testbench (folder_array) drives the extracted array from the ladder as built, fed by the front track-and-hold and the bias block, with CLK held low so that the track-and-hold tracks a slow ramp from -0.45 V to +0.45 V differential. Each folding signal is loaded by its sfth, held in track. post/folding.py assigns each zero crossing of F00..F15 to the nearest code edge that its signal serves, in the order of the fine comparators (edge e comes from F((e+7) mod 16)), and counts the codes lost to missing, merged or out-of-order edges. An edge counts only if its first crossing has the direction that its comparator needs.
+signoff/lodex_folder.toml signs the array off alone (kind analog): Magic and KLayout DRC, LVS with netgen, and the row array_missing_codes on the extracted netlist. The whole-converter testbenches take the same netlist with the fingers that share every net merged into one instance and the coupling capacitors under 0.5 fF grounded at both nets, which keeps each net's capacitance and cuts the time to read the netlist by a third (scripts/merge_extracted.py, run by make extracted). Its testbench (folder_array) drives the extracted array from the ladder as built, fed by the front track-and-hold and the bias block, with CLK held low so that the track-and-hold tracks a slow ramp from -0.45 V to +0.45 V differential. Each folding signal is loaded by its sfth, held in track. post/folding.py assigns each zero crossing of F00..F15 to the nearest code edge that its signal serves, in the order of the fine comparators (edge e comes from F((e+7) mod 16)), and counts the codes lost to missing, merged or out-of-order edges. An edge counts only if its first crossing has the direction that its comparator needs.
 
 .. list-table::
    :header-rows: 1

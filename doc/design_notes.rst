@@ -162,7 +162,7 @@ Charge tolerance
 Threads and truncation tolerance
    The CI run with the extracted folder array took 5465 s. Its ngspice runs used two OpenMP threads each, the kit's default, and the ramp and sine ran with trtol = 1, which ngspice sets whenever XSPICE devices (the encoder's d_cosim and its bridges) are present. On a ramp segment of 12 periods at tt, one thread took 183 CPU seconds against 231 with two, with the same codes. Setting xtrtol = 7, the default truncation tolerance of every other testbench, halved the time points of a ramp segment near mid-scale (3382 to 1686) and of a sine segment (4854 to 2415), with every code the same in both, and cut the transient's CPU time by about 40%. The whole sine at tt then read 35.94 dB against 36.02 dB with trtol = 1 (sine at tt, schematic with the extracted folder array). Every run now has one thread (the configuration's init line, and the ramp and sine decks, which signoff's init does not reach), and the ramp and sine set xtrtol = 7. The ramp takes 288 samples, exactly 4 a LSB.
 
-   Merging the extracted array's parallel fingers and grounding its coupling capacitors under 0.5 fF (884 lines in place of 3273) saved only 7% on the same ramp segment, with the same codes, so the benches keep Magic's netlist as it is.
+   Reading the netlist took most of the remaining fixed cost, about 60 s of every whole-converter run before its first time step, and it grows with the number of kit transistor instances. Magic writes each of the array's 324 pair fingers as its own instance. With the fingers that share every net merged into one instance (m and mult equal to their count) and the coupling capacitors under 0.5 fF grounded at both nets (884 lines in place of 3273, every net's total capacitance kept), the same deck set up in 51 s instead of 72 s, its operating point took 3.7 s instead of 6.2 s, and a ramp segment of 16 periods read the same codes 7% sooner. The whole-converter testbenches now take that netlist (make extracted, scripts/merge_extracted.py), and the array's own sign-off keeps Magic's netlist unchanged.
 
 Cost of the extracted folder array
    The sine at tt took 44 CPU minutes with the extracted folder array against 31.8 minutes on its schematic, because every pair is extracted as four devices and the array brings about 2,900 wiring capacitors. It read 36.02 dB. To keep CI within its limit, the wake bench ends 55 ns after PD instead of 70 ns, still 14 ns after the slowest wake-up.

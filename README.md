@@ -93,7 +93,7 @@ Wall minutes of each testbench in that run, its ngspice runs added up (eight sim
 
 ## Folder array layout
 
-The folder array and its interpolation network are drawn by one Magic script, layout/lodex_folder.tcl, from the kit's device generators, and every whole-converter testbench simulates the extracted array. signoff/lodex_folder.toml signs the array off on its own: DRC in Magic and KLayout, LVS, and the row array_missing_codes on the extracted netlist. The design manual (doc/design.rst) describes the layout and its extracted loads.
+The folder array and its interpolation network are drawn by one Magic script, layout/lodex_folder.tcl, from the kit's device generators, and every whole-converter testbench simulates the extracted array (Magic's netlist with its parallel fingers merged and its couplings under 0.5 fF grounded, built by `make extracted`). signoff/lodex_folder.toml signs the array off on its own: DRC in Magic and KLayout, LVS, and the row array_missing_codes on the extracted netlist. The design manual (doc/design.rst) describes the layout and its extracted loads.
 
 ![Folder array layout](doc/folder_layout.png)
 
