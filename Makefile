@@ -34,7 +34,7 @@ picture: layout
 
 # main job: the whole converter at typical, sine and ramp side by side, each printed as it ends
 sim: all
-	@echo "sine and ramp at tt, side by side: about 15 and 25 minutes, four ngspice runs each"
+	@echo "sine and ramp at tt, side by side: about 10 and 18 minutes, two ngspice runs each"
 	@$(MAKE) -s -j2 -O sim-sine sim-ramp
 
 sim-sine sim-ramp: sim-%:

@@ -1,7 +1,7 @@
 Lodex slow full-scale ramp, whole converter, encoder in cosimulation
 .include clock.spice
 .param first=4 samples=288 vstart=-0.45 vstop=0.45 vcm=0.4
-.param tstart={tclk+first*tper} tend={tstart+samples*tper} tstop={tend+4*tper}
+.param tstart={tclk+first*tper} tend={tstart+samples*tper} tstop={tend+3*tper}
 
 .include ../spice/lodex.spice
 .include $ROOT/build/encoder/lodex_encoder_cosim.spice

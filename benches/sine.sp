@@ -2,7 +2,7 @@ Lodex sine near fs/10, whole converter, encoder in cosimulation
 .include clock.spice
 .param fin={13/128/tper} amplitude={0.4*10**(-0.5/20)} vcm=0.4
 .param first=4 samples=128 shift=0
-.param tstop={tclk+(first+samples+4)*tper}
+.param tstop={tclk+(first+samples+3)*tper}
 
 .include ../spice/lodex.spice
 .include $ROOT/build/encoder/lodex_encoder_cosim.spice

@@ -160,7 +160,7 @@ Charge tolerance
    The sine at tt took 31.8 CPU minutes in four segments with the default charge tolerance of 1e-14 C, most of its time steps set by the truncation error of small capacitors. With chgtol = 1e-13 C it took 19.2 CPU minutes and read 36.06 dB against 35.94 dB (sine at tt, schematic, the second run also without the folder's estimated wire loads). The same tolerance with the extracted folder array in the latency bench left the comparators deciding at random: a mid-scale input read codes 0 and 63 in turn, where the default tolerance reads 32. The charge error allowed in a step is then a sizeable part of the charge on a latch's internal nodes, so the tolerance stays at its default. An earlier trial that raised the cosimulation's trtol in the same runs also read meaningless codes (0.2 dB), and was withdrawn with the charge tolerance; the note below on the truncation tolerance takes it up again on its own.
 
 Threads and truncation tolerance
-   The CI run with the extracted folder array took 5465 s. Its ngspice runs used two OpenMP threads each, the kit's default, and the ramp and sine ran with trtol = 1, which ngspice sets whenever XSPICE devices (the encoder's d_cosim and its bridges) are present. On a ramp segment of 12 periods at tt, one thread took 183 CPU seconds against 231 with two, with the same codes. Setting xtrtol = 7, the default truncation tolerance of every other testbench, halved the time points of a ramp segment near mid-scale (3382 to 1686) and of a sine segment (4854 to 2415), with every code the same in both, and cut the transient's CPU time by about 40%. The whole sine at tt then read 35.94 dB against 36.02 dB with trtol = 1 (sine at tt, schematic with the extracted folder array). Every run now has one thread (the configuration's init line, and the ramp and sine decks, which signoff's init does not reach), and the ramp and sine set xtrtol = 7. The ramp takes 288 samples, exactly 4 a LSB.
+   The CI run with the extracted folder array took 5465 s. Its ngspice runs used two OpenMP threads each, the kit's default, and the ramp and sine ran with trtol = 1, which ngspice sets whenever XSPICE devices (the encoder's d_cosim and its bridges) are present. On a ramp segment of 12 periods at tt, one thread took 183 CPU seconds against 231 with two, with the same codes. Setting xtrtol = 7, the default truncation tolerance of every other testbench, halved the time points of a ramp segment near mid-scale (3382 to 1686) and of a sine segment (4854 to 2415), with every code the same in both, and cut the transient's CPU time by about 40%. The whole sine at tt then read 35.94 dB against 36.02 dB with trtol = 1 (sine at tt, schematic with the extracted folder array). Every run now has one thread (the configuration's init line, and the ramp and sine decks, which signoff's init does not reach), and the ramp and sine set xtrtol = 7. The ramp takes 288 samples, exactly 4 a LSB. With each run this much shorter, the ramp and the sine run as two segments each instead of four, which saves two readings of the netlist and two warm-ups a corner and keeps the ngspice runs at once near the core count, and each segment ends three periods after its last sample instead of four (1.5 periods after the last reading). The sine at tt read 35.94 dB in 16.3 CPU minutes, against 44 before these changes.
 
    Reading the netlist took most of the remaining fixed cost, about 60 s of every whole-converter run before its first time step, and it grows with the number of kit transistor instances. Magic writes each of the array's 324 pair fingers as its own instance. With the fingers that share every net merged into one instance (m and mult equal to their count) and the coupling capacitors under 0.5 fF grounded at both nets (884 lines in place of 3273, every net's total capacitance kept), the same deck set up in 51 s instead of 72 s, its operating point took 3.7 s instead of 6.2 s, and a ramp segment of 16 periods read the same codes 7% sooner. The whole-converter testbenches now take that netlist (make extracted, scripts/merge_extracted.py), and the array's own sign-off keeps Magic's netlist unchanged.
 
