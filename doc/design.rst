@@ -100,7 +100,7 @@ The folder array and its interpolation network are drawn by one Magic script, la
 
    Folder array layout: the whole array, and below it the left end of the pair row and the start of the resistor arrays.
 
-The forty pairs stand in one row in ladder order, so pair k lies under its taps P(k) and N(39-k). A pair is four two-finger devices (W = 14.5 um a finger, L = 0.2 um) in the common-centroid order ABBA, where A is on P(k) and B on N(39-k). Each device shares its drain between its two fingers, as the schematic's drain areas assume, and a dummy device closes each end of the row. The tail device and degeneration resistor of each pair are placed below it in its own column, with a dummy column at both ends. The sixteen output buses run on metal2 over the fingers, the P buses in ring order and then the N buses, so that neighbouring buses carry signals close in phase. They continue to the load array (16 resistors) and the interpolation array (32 resistors), each with a dummy at both ends, whose upper terminals reach their buses on metal3. Every terminal of a dummy is tied to VSS. Substrate taps run in three rows across the pairs and tails and under the ground rail, because a 25 um tail needs a tap within 15 um of every point (LU.2).
+The forty pairs stand in one row in ladder order, so pair k lies under its taps P(k) and N(39-k). A pair is four two-finger devices (W = 14.5 um a finger, L = 0.2 um) in the common-centroid order ABBA, where A is on P(k) and B on N(39-k). Each device shares its drain between its two fingers, as the schematic's drain areas assume, and a dummy device closes each end of the row. The tail device of each pair (two fingers of 25 um with the drain between them) and its degeneration resistor are placed below the pair in its own column, and a dummy column stands at both ends of the row at the same tail pitch. The sixteen output buses run on metal2 over the fingers, the P buses in ring order and then the N buses, so that neighbouring buses carry signals close in phase. They continue to the load array (16 resistors) and the interpolation array (32 resistors), each with a dummy at both ends, whose upper terminals reach their buses on metal3. Every terminal of a dummy is tied to VSS. Substrate taps run in three rows across the pairs and tails and under the ground rail, because a tail finger of 25 um needs a tap within 15 um of every point (LU.2).
 
 .. list-table::
    :header-rows: 1
@@ -154,11 +154,11 @@ signoff/lodex_folder.toml signs the array off alone (kind analog): Magic and KLa
    * - narrowest code (LSB)
      - 0.88
      - 0.95
-     - 0.77
-     - 0.58
+     - 0.78
+     - 0.68
 
 
-DRC finds no error in either deck and LVS matches 208 devices and 115 ports. The array is 465 um by 56 um (26190 um2). The whole configuration takes about 85 s on 8 cores (3.1 CPU minutes), the planted layout fault included, which LVS catches.
+DRC finds no error in either deck and LVS matches 208 devices and 115 ports. The array is 473 um by 56 um (26619 um2). The whole configuration takes about 85 s on 8 cores (3.1 CPU minutes), the planted layout fault included, which LVS catches.
 
 .. list-table::
    :header-rows: 1
@@ -180,7 +180,7 @@ DRC finds no error in either deck and LVS matches 208 devices and 115 ports. The
      - 5 fF
 
 
-The added output capacitance lengthens the folder time constant at the F08 crossing from 0.33 ns on the schematic to 0.43 ns on the extracted array (AC analysis of the folder block testbench at tt, run on the extracted netlist), against the 0.3 ns budget of the architecture. The static ramp does not see it.
+The added output capacitance lengthens the folder time constant at the F08 crossing from 0.33 ns on the schematic to 0.42 ns on the extracted array (AC analysis of the folder block testbench at tt, run on the extracted netlist), against the 0.3 ns budget of the architecture. The static ramp does not see it.
 
 Bias lines
 ----------
@@ -202,8 +202,8 @@ Bias lines
      - 5 µA/µm
      - Two ladder sinks (W = 400 µm), 2.0 mA each
    * - VBN_FOLD
-     - three nfet_01v8 W = 25 µm, L = 1 µm with 1 kΩ degeneration, 225 µA
-     - 3 µA/µm
+     - three nfet_01v8 W = 50 µm, L = 1 µm with 0.5 kΩ degeneration, 225 µA
+     - 1.5 µA/µm
      - Forty folder tails, 75 µA each
    * - VBN_SFTH
      - three nfet_01v8 W = 20 µm, L = 1 µm with 1.25 kΩ degeneration, 180 µA

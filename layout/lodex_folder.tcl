@@ -5,6 +5,8 @@ set output build/layout/lodex_folder.gds
 # pitches and levels, um
 set device_pitch 1.54
 set pair_pitch [expr {4 * $device_pitch}]
+set tail_offset [expr {1.5 * $device_pitch}]
+set source_strip 1.29
 set track_pitch 0.8
 set first_track 1.0
 set gate_b_track 15.6
@@ -81,14 +83,15 @@ proc pair_device {x {drain_metal 0}} {
     rect m1 [expr {$x - 0.39}] 14.66 [expr {$x + 0.39}] 14.89
 }
 
+# tail strips from left to right: source, drain, source
 proc tail {x} {
     global tail_top
-    place sky130_fd_pr__nfet_01v8 {w 25 l 1 nf 1 guard 0 topc 0 botc 1} $x [expr {$tail_top - 12.655}]
+    place sky130_fd_pr__nfet_01v8 {w 25 l 1 nf 2 guard 0 topc 0 botc 1} $x [expr {$tail_top - 12.655}]
 }
 
 proc degeneration {x} {
     global degeneration_top
-    place sky130_fd_pr__res_high_po_1p41 {w 1.41 l 3.1 guard 0} $x [expr {$degeneration_top - 3.6}]
+    place sky130_fd_pr__res_high_po_2p85 {w 2.85 l 3.1 guard 0} $x [expr {$degeneration_top - 3.6}]
 }
 
 proc load_resistor {x} {
@@ -126,6 +129,7 @@ proc tap_tie {x1 x2 y} {
 # degeneration resistor below
 proc pair {k x} {
     global devices device_pitch gate_a_track gate_b_track tail_strap tail_top bias_bus degeneration_top
+    global tail_offset source_strip
     set folder [expr {$k % 8}]
     set output [format F%02d [expr {2 * $folder}]]
     if {($k / 8) % 2 == 0} {
@@ -159,29 +163,33 @@ proc pair {k x} {
         pin $gate($side) m2 [expr {$x - 0.2}] [expr {$track($side) - 0.2}] [expr {$x_last + 0.2}] [expr {$track($side) + 0.2}]
     }
 
-    set xt [expr {$x + 1.5 * $device_pitch - 0.5}]
+    set xt [expr {$x + $tail_offset}]
     tail $xt
-    rect m1 [expr {$xt - 0.76}] $tail_top [expr {$xt - 0.53}] $tail_strap
-    set xs [expr {$xt + 0.645}]
-    via1 $xs [expr {$bias_bus + 1.0}]
-    rect m2 [expr {$xs - 0.16}] [expr {$degeneration_top - 0.9}] [expr {$xs + 0.16}] [expr {$bias_bus + 1.0}]
-    via1 $xs [expr {$degeneration_top - 0.9}]
-    degeneration $xs
+    rect m1 [expr {$xt - 0.115}] $tail_top [expr {$xt + 0.115}] $tail_strap
+    set ys [expr {$bias_bus + 1.0}]
+    foreach side {-1 1} {
+        via1 [expr {$xt + $side * $source_strip}] $ys
+    }
+    rect m2 [expr {$xt - $source_strip - 0.16}] [expr {$ys - 0.16}] [expr {$xt + $source_strip + 0.16}] [expr {$ys + 0.16}]
+    rect m2 [expr {$xt - 0.16}] [expr {$degeneration_top - 0.9}] [expr {$xt + 0.16}] $ys
+    via1 $xt [expr {$degeneration_top - 0.9}]
+    degeneration $xt
 }
 
 # dummy device, tail and degeneration resistor, every terminal on metal1 tied to the end strap
-proc dummy_column {x strap_x} {
+# the dummy tail keeps the tail pitch, so it does not sit under the dummy device
+proc dummy_column {x xt strap_x} {
     global tail_strap top_tap tail_top bias_bus degeneration_top ground_rail
     pair_device $x 100
     rect m1 [expr {$x - 0.605}] [expr {$tail_strap - 0.2}] [expr {$x + 0.605}] [expr {$top_tap + 0.25}]
-    set xt $x
     tail $xt
-    rect m1 [expr {$xt - 0.76}] [expr {$bias_bus - 0.25}] [expr {$xt + 0.76}] $tail_top
+    rect m1 [expr {$xt - 1.405}] [expr {$bias_bus - 0.25}] [expr {$xt + 1.405}] $tail_top
     degeneration $xt
-    rect m1 [expr {$xt - 0.655}] $ground_rail [expr {$xt + 0.655}] $degeneration_top
-    foreach y [list [expr {$top_tap - 0.25}] [expr {$tail_strap - 0.2}] -15.0] {
+    rect m1 [expr {$xt - 1.405}] $ground_rail [expr {$xt + 1.405}] $degeneration_top
+    foreach y [list [expr {$top_tap - 0.25}] [expr {$tail_strap - 0.2}]] {
         rect m1 [expr {min($x, $strap_x)}] $y [expr {max($x, $strap_x)}] [expr {$y + 0.4}]
     }
+    rect m1 [expr {min($xt, $strap_x)}] -15.0 [expr {max($xt, $strap_x)}] -14.6
 }
 
 # resistor arrays hang below the buses: tops reach their bus on metal3
@@ -205,22 +213,22 @@ load lodex_folder
 snap internal
 
 set x0 0.0
-set left_strap [expr {$x0 - $device_pitch - 2.0}]
+set first_tail [expr {$x0 + $tail_offset}]
+set last_tail [expr {$first_tail + 39 * $pair_pitch}]
+set left_strap [expr {$first_tail - $pair_pitch - 3.5}]
 set right_edge [expr {$x0 + 40 * $pair_pitch}]
-set right_strap [expr {$right_edge + 2.0}]
+set right_strap [expr {$last_tail + $pair_pitch + 3.5}]
 
 # pairs in ladder order, with dummy columns at the row ends
 for {set k 0} {$k < 40} {incr k} {
     pair $k [expr {$x0 + $k * $pair_pitch}]
 }
-dummy_column [expr {$x0 - $device_pitch}] [expr {$left_strap + 0.5}]
-dummy_column [expr {$x0 + 40 * $pair_pitch}] [expr {$right_strap - 0.5}]
+dummy_column [expr {$x0 - $device_pitch}] [expr {$first_tail - $pair_pitch}] [expr {$left_strap + 0.5}]
+dummy_column $right_edge [expr {$last_tail + $pair_pitch}] [expr {$right_strap - 0.5}]
 
 # bias bus on the tail gates
-set first_tail [expr {$x0 + 1.5 * $device_pitch - 0.5}]
-set last_tail [expr {$first_tail + 39 * $pair_pitch}]
-rect m1 [expr {$first_tail - 0.48}] [expr {$bias_bus - 0.22}] [expr {$last_tail + 0.48}] [expr {$bias_bus + 0.22}]
-pin VBN_FOLD m1 [expr {$first_tail - 0.48}] [expr {$bias_bus - 0.22}] [expr {$first_tail + 0.48}] [expr {$bias_bus + 0.22}]
+rect m1 [expr {$first_tail - 1.2}] [expr {$bias_bus - 0.22}] [expr {$last_tail + 1.2}] [expr {$bias_bus + 0.22}]
+pin VBN_FOLD m1 [expr {$first_tail - 1.2}] [expr {$bias_bus - 0.22}] [expr {$first_tail + 1.2}] [expr {$bias_bus + 0.22}]
 
 # resistor arrays: loads, then the interpolation ring, each with a dummy at both ends
 set resistor_pitch 4.0

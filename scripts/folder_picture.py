@@ -11,7 +11,7 @@ import klayout.lay as lay
 SHOWN = {(65, 20), (66, 20), (66, 13), (67, 20), (68, 20), (69, 20), (70, 20)}
 
 # details under the whole array: the left end of the pair row and the start of the resistor arrays, um
-DETAILS = [((-4.0, 22.0), 8.0), ((247.0, 330.0), 3.5)]
+DETAILS = [((-8.0, 22.0), 8.0), ((250.8, 333.8), 3.5)]
 
 
 def compose(layout, top):

@@ -52,12 +52,12 @@ XPPRE VBN_PRE PM VDDA VDDA sky130_fd_pr__pfet_01v8 W=11.6 L=0.35 nf=1 ad=3.36 as
 * line diodes
 XDLAD VBN_LAD VBN_LAD VSS VSS sky130_fd_pr__nfet_01v8 W=30 L=0.5 nf=2 ad=8.7 as=8.7 pd=61.16 ps=61.16 $ ladder sink density, 5 uA/um
 
-XDF1 VBN_FOLD VBN_FOLD SF1 VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ three folder tail units
-XDF2 VBN_FOLD VBN_FOLD SF2 VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XDF3 VBN_FOLD VBN_FOLD SF3 VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XRF1 SF1 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.1 $ 1.0 kohm
-XRF2 SF2 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.1
-XRF3 SF3 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.1
+XDF1 VBN_FOLD VBN_FOLD SF1 VSS sky130_fd_pr__nfet_01v8 W=50 L=1 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16 $ three folder tail units, the same device and resistor as a tail
+XDF2 VBN_FOLD VBN_FOLD SF2 VSS sky130_fd_pr__nfet_01v8 W=50 L=1 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+XDF3 VBN_FOLD VBN_FOLD SF3 VSS sky130_fd_pr__nfet_01v8 W=50 L=1 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+XRF1 SF1 VSS VSS sky130_fd_pr__res_high_po W=2.85 L=3.1 $ 0.5 kohm
+XRF2 SF2 VSS VSS sky130_fd_pr__res_high_po W=2.85 L=3.1
+XRF3 SF3 VSS VSS sky130_fd_pr__res_high_po W=2.85 L=3.1
 
 XDS1 VBN_SFTH VBN_SFTH SS1 VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ three sfth source units, the third for the settling time after a boost
 XDS2 VBN_SFTH VBN_SFTH SS2 VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -107,47 +107,49 @@ XW5N BOOSTB BOOST VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=2 ad=4.64 as=4.
 * Each cell is a scaled copy of its line's diode, fed from VDDA through a resistor and joined to the line by a pass switch while BOOST is high.
 * The cell node settles near the line value, so the switch carries almost no current when it opens, and the half-size dummy takes back its channel charge.
 * The resistor currents run 10 to 25% low at 1.71 V and up to 2% high at 1.89 V, and the line's own diode removes that error after the boost.
+* The VBN_FOLD feed is the exception. The folder tail gates load that line with about 11 pF, which its three diodes settle
+* slowly, so its resistor is centred between the supply ends instead (9% low at 1.71 V and -20 C, 19% high at 1.89 V and 85 C).
 * Top switches are hvt to keep power-down leakage down.
 
 * VBN_FOLD
 XBFS FEED_FOLD BOOSTB VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=80 L=0.15 nf=4 ad=23.2 as=23.2 pd=162.3 ps=162.3
-XBFR FEED_FOLD CELL_FOLD VSS sky130_fd_pr__res_high_po W=5.73 L=12.23 $ 0.7 kohm, 1.35 mA at the line value
-XBFD0 CELL_FOLD CELL_FOLD DEG_FOLD0 VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58 $ six times the line diode
-XBFG0 DEG_FOLD0 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.1
-XBFD1 CELL_FOLD CELL_FOLD DEG_FOLD1 VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XBFG1 DEG_FOLD1 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.1
-XBFD2 CELL_FOLD CELL_FOLD DEG_FOLD2 VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XBFG2 DEG_FOLD2 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.1
-XBFD3 CELL_FOLD CELL_FOLD DEG_FOLD3 VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XBFG3 DEG_FOLD3 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.1
-XBFD4 CELL_FOLD CELL_FOLD DEG_FOLD4 VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XBFG4 DEG_FOLD4 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.1
-XBFD5 CELL_FOLD CELL_FOLD DEG_FOLD5 VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XBFG5 DEG_FOLD5 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.1
-XBFD6 CELL_FOLD CELL_FOLD DEG_FOLD6 VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XBFG6 DEG_FOLD6 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.1
-XBFD7 CELL_FOLD CELL_FOLD DEG_FOLD7 VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XBFG7 DEG_FOLD7 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.1
-XBFD8 CELL_FOLD CELL_FOLD DEG_FOLD8 VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XBFG8 DEG_FOLD8 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.1
-XBFD9 CELL_FOLD CELL_FOLD DEG_FOLD9 VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XBFG9 DEG_FOLD9 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.1
-XBFD10 CELL_FOLD CELL_FOLD DEG_FOLD10 VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XBFG10 DEG_FOLD10 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.1
-XBFD11 CELL_FOLD CELL_FOLD DEG_FOLD11 VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XBFG11 DEG_FOLD11 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.1
-XBFD12 CELL_FOLD CELL_FOLD DEG_FOLD12 VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XBFG12 DEG_FOLD12 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.1
-XBFD13 CELL_FOLD CELL_FOLD DEG_FOLD13 VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XBFG13 DEG_FOLD13 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.1
-XBFD14 CELL_FOLD CELL_FOLD DEG_FOLD14 VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XBFG14 DEG_FOLD14 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.1
-XBFD15 CELL_FOLD CELL_FOLD DEG_FOLD15 VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XBFG15 DEG_FOLD15 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.1
-XBFD16 CELL_FOLD CELL_FOLD DEG_FOLD16 VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XBFG16 DEG_FOLD16 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.1
-XBFD17 CELL_FOLD CELL_FOLD DEG_FOLD17 VSS sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XBFG17 DEG_FOLD17 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=3.1
+XBFR FEED_FOLD CELL_FOLD VSS sky130_fd_pr__res_high_po W=5.73 L=10 $ 0.64 kohm
+XBFD0 CELL_FOLD CELL_FOLD DEG_FOLD0 VSS sky130_fd_pr__nfet_01v8 W=50 L=1 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16 $ six times the line diode
+XBFG0 DEG_FOLD0 VSS VSS sky130_fd_pr__res_high_po W=2.85 L=3.1
+XBFD1 CELL_FOLD CELL_FOLD DEG_FOLD1 VSS sky130_fd_pr__nfet_01v8 W=50 L=1 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+XBFG1 DEG_FOLD1 VSS VSS sky130_fd_pr__res_high_po W=2.85 L=3.1
+XBFD2 CELL_FOLD CELL_FOLD DEG_FOLD2 VSS sky130_fd_pr__nfet_01v8 W=50 L=1 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+XBFG2 DEG_FOLD2 VSS VSS sky130_fd_pr__res_high_po W=2.85 L=3.1
+XBFD3 CELL_FOLD CELL_FOLD DEG_FOLD3 VSS sky130_fd_pr__nfet_01v8 W=50 L=1 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+XBFG3 DEG_FOLD3 VSS VSS sky130_fd_pr__res_high_po W=2.85 L=3.1
+XBFD4 CELL_FOLD CELL_FOLD DEG_FOLD4 VSS sky130_fd_pr__nfet_01v8 W=50 L=1 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+XBFG4 DEG_FOLD4 VSS VSS sky130_fd_pr__res_high_po W=2.85 L=3.1
+XBFD5 CELL_FOLD CELL_FOLD DEG_FOLD5 VSS sky130_fd_pr__nfet_01v8 W=50 L=1 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+XBFG5 DEG_FOLD5 VSS VSS sky130_fd_pr__res_high_po W=2.85 L=3.1
+XBFD6 CELL_FOLD CELL_FOLD DEG_FOLD6 VSS sky130_fd_pr__nfet_01v8 W=50 L=1 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+XBFG6 DEG_FOLD6 VSS VSS sky130_fd_pr__res_high_po W=2.85 L=3.1
+XBFD7 CELL_FOLD CELL_FOLD DEG_FOLD7 VSS sky130_fd_pr__nfet_01v8 W=50 L=1 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+XBFG7 DEG_FOLD7 VSS VSS sky130_fd_pr__res_high_po W=2.85 L=3.1
+XBFD8 CELL_FOLD CELL_FOLD DEG_FOLD8 VSS sky130_fd_pr__nfet_01v8 W=50 L=1 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+XBFG8 DEG_FOLD8 VSS VSS sky130_fd_pr__res_high_po W=2.85 L=3.1
+XBFD9 CELL_FOLD CELL_FOLD DEG_FOLD9 VSS sky130_fd_pr__nfet_01v8 W=50 L=1 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+XBFG9 DEG_FOLD9 VSS VSS sky130_fd_pr__res_high_po W=2.85 L=3.1
+XBFD10 CELL_FOLD CELL_FOLD DEG_FOLD10 VSS sky130_fd_pr__nfet_01v8 W=50 L=1 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+XBFG10 DEG_FOLD10 VSS VSS sky130_fd_pr__res_high_po W=2.85 L=3.1
+XBFD11 CELL_FOLD CELL_FOLD DEG_FOLD11 VSS sky130_fd_pr__nfet_01v8 W=50 L=1 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+XBFG11 DEG_FOLD11 VSS VSS sky130_fd_pr__res_high_po W=2.85 L=3.1
+XBFD12 CELL_FOLD CELL_FOLD DEG_FOLD12 VSS sky130_fd_pr__nfet_01v8 W=50 L=1 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+XBFG12 DEG_FOLD12 VSS VSS sky130_fd_pr__res_high_po W=2.85 L=3.1
+XBFD13 CELL_FOLD CELL_FOLD DEG_FOLD13 VSS sky130_fd_pr__nfet_01v8 W=50 L=1 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+XBFG13 DEG_FOLD13 VSS VSS sky130_fd_pr__res_high_po W=2.85 L=3.1
+XBFD14 CELL_FOLD CELL_FOLD DEG_FOLD14 VSS sky130_fd_pr__nfet_01v8 W=50 L=1 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+XBFG14 DEG_FOLD14 VSS VSS sky130_fd_pr__res_high_po W=2.85 L=3.1
+XBFD15 CELL_FOLD CELL_FOLD DEG_FOLD15 VSS sky130_fd_pr__nfet_01v8 W=50 L=1 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+XBFG15 DEG_FOLD15 VSS VSS sky130_fd_pr__res_high_po W=2.85 L=3.1
+XBFD16 CELL_FOLD CELL_FOLD DEG_FOLD16 VSS sky130_fd_pr__nfet_01v8 W=50 L=1 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+XBFG16 DEG_FOLD16 VSS VSS sky130_fd_pr__res_high_po W=2.85 L=3.1
+XBFD17 CELL_FOLD CELL_FOLD DEG_FOLD17 VSS sky130_fd_pr__nfet_01v8 W=50 L=1 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+XBFG17 DEG_FOLD17 VSS VSS sky130_fd_pr__res_high_po W=2.85 L=3.1
 XBFP VBN_FOLD BOOST CELL_FOLD VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.15 nf=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XBFM VBN_FOLD BOOSTB VBN_FOLD VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XBFK CELL_FOLD PDI VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -49,86 +49,86 @@ XLADM dlad vbnlad 0 0 sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=1 ad=5.8 as=5.8 pd=4
 
 * line loads, transistor stand-ins for the consumers
 VDFOLD dfold 0 1.4
-XFOLD0 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XFOLD1 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XFOLD2 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XFOLD3 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XFOLD4 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XFOLD5 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XFOLD6 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XFOLD7 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XFOLD8 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XFOLD9 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XFOLD10 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XFOLD11 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XFOLD12 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XFOLD13 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XFOLD14 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XFOLD15 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XFOLD16 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XFOLD17 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XFOLD18 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XFOLD19 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XFOLD20 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XFOLD21 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XFOLD22 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XFOLD23 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XFOLD24 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XFOLD25 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XFOLD26 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XFOLD27 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XFOLD28 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XFOLD29 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XFOLD30 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XFOLD31 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XFOLD32 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XFOLD33 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XFOLD34 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XFOLD35 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XFOLD36 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XFOLD37 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XFOLD38 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XFOLD39 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XFOLDR0 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
-XFOLDR1 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
-XFOLDR2 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
-XFOLDR3 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
-XFOLDR4 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
-XFOLDR5 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
-XFOLDR6 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
-XFOLDR7 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
-XFOLDR8 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
-XFOLDR9 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
-XFOLDR10 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
-XFOLDR11 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
-XFOLDR12 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
-XFOLDR13 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
-XFOLDR14 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
-XFOLDR15 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
-XFOLDR16 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
-XFOLDR17 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
-XFOLDR18 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
-XFOLDR19 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
-XFOLDR20 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
-XFOLDR21 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
-XFOLDR22 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
-XFOLDR23 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
-XFOLDR24 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
-XFOLDR25 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
-XFOLDR26 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
-XFOLDR27 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
-XFOLDR28 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
-XFOLDR29 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
-XFOLDR30 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
-XFOLDR31 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
-XFOLDR32 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
-XFOLDR33 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
-XFOLDR34 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
-XFOLDR35 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
-XFOLDR36 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
-XFOLDR37 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
-XFOLDR38 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
-XFOLDR39 sfold 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
+XFOLD0 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=50 L=1 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+XFOLD1 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=50 L=1 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+XFOLD2 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=50 L=1 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+XFOLD3 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=50 L=1 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+XFOLD4 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=50 L=1 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+XFOLD5 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=50 L=1 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+XFOLD6 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=50 L=1 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+XFOLD7 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=50 L=1 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+XFOLD8 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=50 L=1 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+XFOLD9 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=50 L=1 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+XFOLD10 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=50 L=1 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+XFOLD11 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=50 L=1 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+XFOLD12 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=50 L=1 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+XFOLD13 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=50 L=1 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+XFOLD14 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=50 L=1 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+XFOLD15 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=50 L=1 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+XFOLD16 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=50 L=1 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+XFOLD17 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=50 L=1 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+XFOLD18 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=50 L=1 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+XFOLD19 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=50 L=1 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+XFOLD20 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=50 L=1 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+XFOLD21 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=50 L=1 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+XFOLD22 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=50 L=1 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+XFOLD23 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=50 L=1 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+XFOLD24 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=50 L=1 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+XFOLD25 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=50 L=1 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+XFOLD26 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=50 L=1 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+XFOLD27 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=50 L=1 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+XFOLD28 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=50 L=1 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+XFOLD29 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=50 L=1 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+XFOLD30 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=50 L=1 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+XFOLD31 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=50 L=1 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+XFOLD32 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=50 L=1 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+XFOLD33 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=50 L=1 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+XFOLD34 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=50 L=1 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+XFOLD35 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=50 L=1 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+XFOLD36 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=50 L=1 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+XFOLD37 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=50 L=1 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+XFOLD38 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=50 L=1 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+XFOLD39 dfold vbnfold sfold 0 sky130_fd_pr__nfet_01v8 W=50 L=1 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+XFOLDR0 sfold 0 0 sky130_fd_pr__res_high_po W=2.85 L=3.1
+XFOLDR1 sfold 0 0 sky130_fd_pr__res_high_po W=2.85 L=3.1
+XFOLDR2 sfold 0 0 sky130_fd_pr__res_high_po W=2.85 L=3.1
+XFOLDR3 sfold 0 0 sky130_fd_pr__res_high_po W=2.85 L=3.1
+XFOLDR4 sfold 0 0 sky130_fd_pr__res_high_po W=2.85 L=3.1
+XFOLDR5 sfold 0 0 sky130_fd_pr__res_high_po W=2.85 L=3.1
+XFOLDR6 sfold 0 0 sky130_fd_pr__res_high_po W=2.85 L=3.1
+XFOLDR7 sfold 0 0 sky130_fd_pr__res_high_po W=2.85 L=3.1
+XFOLDR8 sfold 0 0 sky130_fd_pr__res_high_po W=2.85 L=3.1
+XFOLDR9 sfold 0 0 sky130_fd_pr__res_high_po W=2.85 L=3.1
+XFOLDR10 sfold 0 0 sky130_fd_pr__res_high_po W=2.85 L=3.1
+XFOLDR11 sfold 0 0 sky130_fd_pr__res_high_po W=2.85 L=3.1
+XFOLDR12 sfold 0 0 sky130_fd_pr__res_high_po W=2.85 L=3.1
+XFOLDR13 sfold 0 0 sky130_fd_pr__res_high_po W=2.85 L=3.1
+XFOLDR14 sfold 0 0 sky130_fd_pr__res_high_po W=2.85 L=3.1
+XFOLDR15 sfold 0 0 sky130_fd_pr__res_high_po W=2.85 L=3.1
+XFOLDR16 sfold 0 0 sky130_fd_pr__res_high_po W=2.85 L=3.1
+XFOLDR17 sfold 0 0 sky130_fd_pr__res_high_po W=2.85 L=3.1
+XFOLDR18 sfold 0 0 sky130_fd_pr__res_high_po W=2.85 L=3.1
+XFOLDR19 sfold 0 0 sky130_fd_pr__res_high_po W=2.85 L=3.1
+XFOLDR20 sfold 0 0 sky130_fd_pr__res_high_po W=2.85 L=3.1
+XFOLDR21 sfold 0 0 sky130_fd_pr__res_high_po W=2.85 L=3.1
+XFOLDR22 sfold 0 0 sky130_fd_pr__res_high_po W=2.85 L=3.1
+XFOLDR23 sfold 0 0 sky130_fd_pr__res_high_po W=2.85 L=3.1
+XFOLDR24 sfold 0 0 sky130_fd_pr__res_high_po W=2.85 L=3.1
+XFOLDR25 sfold 0 0 sky130_fd_pr__res_high_po W=2.85 L=3.1
+XFOLDR26 sfold 0 0 sky130_fd_pr__res_high_po W=2.85 L=3.1
+XFOLDR27 sfold 0 0 sky130_fd_pr__res_high_po W=2.85 L=3.1
+XFOLDR28 sfold 0 0 sky130_fd_pr__res_high_po W=2.85 L=3.1
+XFOLDR29 sfold 0 0 sky130_fd_pr__res_high_po W=2.85 L=3.1
+XFOLDR30 sfold 0 0 sky130_fd_pr__res_high_po W=2.85 L=3.1
+XFOLDR31 sfold 0 0 sky130_fd_pr__res_high_po W=2.85 L=3.1
+XFOLDR32 sfold 0 0 sky130_fd_pr__res_high_po W=2.85 L=3.1
+XFOLDR33 sfold 0 0 sky130_fd_pr__res_high_po W=2.85 L=3.1
+XFOLDR34 sfold 0 0 sky130_fd_pr__res_high_po W=2.85 L=3.1
+XFOLDR35 sfold 0 0 sky130_fd_pr__res_high_po W=2.85 L=3.1
+XFOLDR36 sfold 0 0 sky130_fd_pr__res_high_po W=2.85 L=3.1
+XFOLDR37 sfold 0 0 sky130_fd_pr__res_high_po W=2.85 L=3.1
+XFOLDR38 sfold 0 0 sky130_fd_pr__res_high_po W=2.85 L=3.1
+XFOLDR39 sfold 0 0 sky130_fd_pr__res_high_po W=2.85 L=3.1
 VDSFTH dsfth 0 0.8
 XSFTH0 dsfth vbnsfth ssfth 0 sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XSFTH1 dsfth vbnsfth ssfth 0 sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58

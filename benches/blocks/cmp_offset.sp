@@ -37,16 +37,16 @@ xrlp vdda fp 0 sky130_fd_pr__res_high_po W=2.85 L=12.7
 xrln vdda fn 0 sky130_fd_pr__res_high_po W=2.85 L=12.7
 xma fn vdda tail 0 sky130_fd_pr__nfet_01v8_lvt W=58 L=0.2 nf=4 ad=8.41 as=12.615 pd=59.16 ps=88.74
 xmb fp vdda tail 0 sky130_fd_pr__nfet_01v8_lvt W=58 L=0.2 nf=4 ad=8.41 as=12.615 pd=59.16 ps=88.74
-xmt tail vbn_fold deg 0 sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xrt deg 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
-xmtp1 fp vbn_fold degp1 0 sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xrtp1 degp1 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
-xmtp2 fp vbn_fold degp2 0 sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xrtp2 degp2 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
-xmtn1 fn vbn_fold degn1 0 sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xrtn1 degn1 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
-xmtn2 fn vbn_fold degn2 0 sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xrtn2 degn2 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
+xmt tail vbn_fold deg 0 sky130_fd_pr__nfet_01v8 W=50 L=1 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+xrt deg 0 0 sky130_fd_pr__res_high_po W=2.85 L=3.1
+xmtp1 fp vbn_fold degp1 0 sky130_fd_pr__nfet_01v8 W=50 L=1 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+xrtp1 degp1 0 0 sky130_fd_pr__res_high_po W=2.85 L=3.1
+xmtp2 fp vbn_fold degp2 0 sky130_fd_pr__nfet_01v8 W=50 L=1 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+xrtp2 degp2 0 0 sky130_fd_pr__res_high_po W=2.85 L=3.1
+xmtn1 fn vbn_fold degn1 0 sky130_fd_pr__nfet_01v8 W=50 L=1 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+xrtn1 degn1 0 0 sky130_fd_pr__res_high_po W=2.85 L=3.1
+xmtn2 fn vbn_fold degn2 0 sky130_fd_pr__nfet_01v8 W=50 L=1 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+xrtn2 degn2 0 0 sky130_fd_pr__res_high_po W=2.85 L=3.1
 
 * trial input in series with the folder outputs
 vtp sp fp {vtrial / 2}

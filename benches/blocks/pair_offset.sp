@@ -37,8 +37,8 @@ xlad op on vbn_lad p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 p16 p17
 * pair 20 of folder 4 as built, reading P20 against N19
 xma f08n p20 tail 0 sky130_fd_pr__nfet_01v8_lvt W=58 L=0.2 nf=4 ad=8.41 as=12.615 pd=59.16 ps=88.74
 xmb f08p n19 tail 0 sky130_fd_pr__nfet_01v8_lvt W=58 L=0.2 nf=4 ad=8.41 as=12.615 pd=59.16 ps=88.74
-xmt tail vbn_fold deg 0 sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xrt deg 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
+xmt tail vbn_fold deg 0 sky130_fd_pr__nfet_01v8 W=50 L=1 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+xrt deg 0 0 sky130_fd_pr__res_high_po W=2.85 L=3.1
 
 * loads
 xrlp vdda f08p 0 sky130_fd_pr__res_high_po W=2.85 L=12.7
@@ -46,14 +46,14 @@ xrln vdda f08n 0 sky130_fd_pr__res_high_po W=2.85 L=12.7
 
 * the four other pairs of folder 4 are fully steered at this crossing, so only their tails are kept:
 * pairs 12 and 36 sink into F08P, pairs 4 and 28 into F08N
-xmt12 f08p vbn_fold deg12 0 sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xrt12 deg12 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
-xmt36 f08p vbn_fold deg36 0 sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xrt36 deg36 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
-xmt4 f08n vbn_fold deg4 0 sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xrt4 deg4 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
-xmt28 f08n vbn_fold deg28 0 sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xrt28 deg28 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
+xmt12 f08p vbn_fold deg12 0 sky130_fd_pr__nfet_01v8 W=50 L=1 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+xrt12 deg12 0 0 sky130_fd_pr__res_high_po W=2.85 L=3.1
+xmt36 f08p vbn_fold deg36 0 sky130_fd_pr__nfet_01v8 W=50 L=1 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+xrt36 deg36 0 0 sky130_fd_pr__res_high_po W=2.85 L=3.1
+xmt4 f08n vbn_fold deg4 0 sky130_fd_pr__nfet_01v8 W=50 L=1 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+xrt4 deg4 0 0 sky130_fd_pr__res_high_po W=2.85 L=3.1
+xmt28 f08n vbn_fold deg28 0 sky130_fd_pr__nfet_01v8 W=50 L=1 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+xrt28 deg28 0 0 sky130_fd_pr__res_high_po W=2.85 L=3.1
 
 * The interpolation ring is left out. At this crossing F06 and F10 sit symmetrically about F08,
 * so the ring carries no current into F08 and does not move its zero.

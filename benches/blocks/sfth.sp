@@ -6,8 +6,8 @@ vdda vdda 0 {vdd}
 
 * bias diodes, one contract unit each
 ifold vdda vbn_fold 75u
-xmfold vbn_fold vbn_fold fdeg 0 sky130_fd_pr__nfet_01v8 W=25 L=1 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-xrfold fdeg 0 0 sky130_fd_pr__res_high_po W=1.41 L=3.1
+xmfold vbn_fold vbn_fold fdeg 0 sky130_fd_pr__nfet_01v8 W=50 L=1 nf=2 ad=7.25 as=14.5 pd=50.58 ps=101.16
+xrfold fdeg 0 0 sky130_fd_pr__res_high_po W=2.85 L=3.1
 isfth vdda vbn_sfth 60u
 xmsfth vbn_sfth vbn_sfth sdeg 0 sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.80 as=5.80 pd=40.58 ps=40.58
 xrsfth sdeg 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.2

@@ -40,7 +40,7 @@ lodex_bias mirrors IREF into one diode per line. Each line's current is set in l
 |---|---|---|---|
 | VBP_THA | 100 µA (pfet_01v8, W = 24 µm, L = 0.35 µm) | 4.2 µA/µm | two follower sources of lodex_tha, 3.3 mA each |
 | VBN_LAD | 150 µA (nfet_01v8, W = 30 µm, L = 0.5 µm) | 5 µA/µm | two ladder sinks, 2.0 mA each |
-| VBN_FOLD | 225 µA (three nfet_01v8 of W = 25 µm, L = 1 µm on 1 kΩ) | 3 µA/µm | forty folder tails, 75 µA each |
+| VBN_FOLD | 225 µA (three nfet_01v8 of W = 50 µm, L = 1 µm on 0.5 kΩ) | 1.5 µA/µm | forty folder tails, 75 µA each |
 | VBN_SFTH | 180 µA (three nfet_01v8 of W = 20 µm, L = 1 µm on 1.25 kΩ) | 3 µA/µm | thirty-two sfth sources, 60 µA each while tracking |
 | VBN_PRE | 60 µA (nfet_01v8, W = 10 µm, L = 0.5 µm) | 6 µA/µm | twenty preamp tails, 100 µA each |
 
