@@ -3,7 +3,7 @@ CONFIG := signoff/lodex.toml
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all sim sim-sine sim-ramp test pytest signoff pending clean sweep-cm layout picture extracted
+.PHONY: all sim sim-sine sim-ramp test pytest signoff pending clean sweep-cm crossed layout picture extracted
 
 all: encoder layout extracted
 
@@ -70,3 +70,7 @@ sweep-cm: all
 	$(SIGNOFF) sim $(CONFIG) ramp --corner ff_hot --at vcm=0.375,0.425
 	$(SIGNOFF) sim $(CONFIG) sine --corner ss_cold --at vcm=0.375,0.425
 	$(SIGNOFF) sim $(CONFIG) sine --corner ff_hot --at vcm=0.375,0.425
+
+# block testbenches at the crossed corners of the supply, temperature and passives ranges, outside CI
+crossed: layout
+	SIGNOFF=$(SIGNOFF) scripts/crossed.sh signoff/crossed/runs

@@ -213,3 +213,157 @@ Bias lines
      - nfet_01v8 W = 10 µm, L = 0.5 µm, 60 µA
      - 6 µA/µm
      - Twenty preamp tails (W = 16.7 µm), 100 µA each
+
+Crossed corners
+---------------
+
+The four corners of the sign-off pair slow transistors with high resistors and capacitors and the low supply, and fast transistors with low passives and the high supply. The specification allows any supply from 1.71 V to 1.89 V and any temperature from -20 C to 85 C, and the passives vary apart from the transistors, so every block testbench was also run once at the crossings below. These runs are not part of CI. ``make crossed`` runs them from the list signoff/crossed/runs, one ``signoff sim`` a line and two at a time, with the locked corners first for comparison. A crossing of supply or temperature is a locked corner with ``--at``. The crossings of process against passives are the corners of signoff/crossed/lodex_crossed.toml, which includes signoff/lodex.toml, and are named by the transistor corner and the passives (tt_passives_low is tt at 1.8 V and 27 C with low resistors and capacitors, ss_hot_passives_low is ss at 1.71 V and 85 C with low ones, ff_hot_passives_high is ff at 1.89 V and 85 C with high ones).
+
+Every figure in this section comes from the schematic of each block, except the folder array, which ladder_block, folder_block and sfth_block simulate as its extracted layout. sfth_block and cmp_block choose their input levels by testing the supply, which would give ss at 1.89 V the levels of ff, and ff at 1.71 V those of ss. Every run of these two testbenches therefore sets its levels with ``--at`` from the front end at the same corner, the locked corners included. top gives the folder pairs the gate common mode that tha_block and ladder_block show there (0.80 V at tt, set as top = 1.044 V because the stand-in ladder has 12.5 mV segments), and hcm is the lowest hold level that sfth_block prints. The list gives each value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Figures in the table
+     - The block works when
+   * - tha_block
+     - track_return_ns, src_margin_mv
+     - it samples, returns to track before the next edge, and its source keeps a positive margin
+   * - ladder_block
+     - err_pair_worst_mv
+     - the taps settle with both sinks in saturation, and the row late_step_ladder (at most 3.75 mV) holds
+   * - bias_block
+     - wake_lines_ns
+     - every line wakes, and the row bias_wake_lines (at most 20 ns) holds
+   * - folder_block
+     - tail_margin_mv, err_max_mv
+     - all 65 crossings are found, and every tail keeps a positive margin over the ramp
+   * - sfth_block
+     - chain_errors
+     - all 16 bits of all 12 samples are right
+   * - cmp_block
+     - decide_ns
+     - the latch resolves 1 mV of either sign in each of three cycles and resets to the rail
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - ``--at``
+     - tha_block
+     - ladder_block
+     - bias_block
+     - folder_block
+     - sfth_block
+     - cmp_block
+   * - tt
+     -
+     - 0.41 ns, 402 mV, pass
+     - 18.1 mV, fail
+     - 15.4 ns, pass
+     - 30.0 mV, 3.6 mV, pass
+     - 2, fail
+     - 0.25 ns, pass
+   * - ss_cold
+     -
+     - 0.59 ns, 201 mV, pass
+     - 42.9 mV, fail
+     - 18.2 ns, pass
+     - 98.0 mV, 1.5 mV, pass
+     - 2, fail
+     - 0.35 ns, pass
+   * - ss_hot
+     -
+     - 0.57 ns, 307 mV, pass
+     - 54.1 mV, fail
+     - 19.7 ns, pass
+     - 22.1 mV, 6.2 mV, pass
+     - 2, fail
+     - 0.32 ns, pass
+   * - ff_hot
+     -
+     - 0.30 ns, 599 mV, pass
+     - 15.4 mV, fail
+     - 9.3 ns, pass
+     - -32.4 mV, 10.8 mV, fail
+     - 3, fail
+     - 0.21 ns, pass
+   * - ss_cold
+     - vdd=1.89
+     - 0.47 ns, 369 mV, pass
+     - 37.3 mV, fail
+     - 15.5 ns, pass
+     - 91.1 mV, 1.4 mV, pass
+     - 3, fail
+     - 0.26 ns, pass
+   * - ff_hot
+     - vdd=1.71
+     - 0.36 ns, 431 mV, pass
+     - 12.1 mV, fail
+     - 15.5 ns, pass
+     - -30.2 mV, 12.6 mV, fail
+     - 4, fail
+     - 0.24 ns, pass
+   * - ff_hot
+     - temp=-20
+     - 0.30 ns, 506 mV, pass
+     - 15.4 mV, fail
+     - 11.6 ns, pass
+     - 29.8 mV, 2.3 mV, pass
+     - 0, pass
+     - 0.20 ns, pass
+   * - ff_hot
+     - temp=-20, vdd=1.71
+     - 0.37 ns, 339 mV, pass
+     - 12.8 mV, fail
+     - 14.7 ns, pass
+     - 34.3 mV, 2.6 mV, pass
+     - 0, pass
+     - 0.24 ns, pass
+   * - tt_passives_low
+     -
+     - 0.38 ns, 366 mV, pass
+     - 12.8 mV, fail
+     - 14.5 ns, pass
+     - 35.2 mV, 3.6 mV, pass
+     - 1, fail
+     - 0.25 ns, pass
+   * - tt_passives_high
+     -
+     - 0.44 ns, 429 mV, pass
+     - 41.7 mV, fail
+     - 16.3 ns, pass
+     - 25.3 mV, 3.5 mV, pass
+     - 2, fail
+     - 0.24 ns, pass
+   * - ss_cold_passives_low
+     -
+     - 0.51 ns, 149 mV, pass
+     - 6.5 mV, fail
+     - 15.6 ns, pass
+     - 115.8 mV, 1.7 mV, pass
+     - 2, fail
+     - 0.36 ns, pass
+   * - ss_hot_passives_low
+     -
+     - 0.49 ns, 241 mV, pass
+     - 6.8 mV, fail
+     - 17.3 ns, pass
+     - 31.1 mV, 6.4 mV, pass
+     - 3, fail
+     - 0.33 ns, pass
+   * - ff_hot_passives_high
+     -
+     - 0.35 ns, 669 mV, pass
+     - 42.2 mV, fail
+     - 9.8 ns, pass
+     - -40.7 mV, 11.7 mV, fail
+     - 4, fail
+     - 0.20 ns, pass
+
+The front track-and-hold, the bias block and the comparator work at every crossing. bias_wake_lines holds everywhere, and the slowest crossing, ss_hot_passives_low at 17.3 ns, stays below ss_hot. late_step_ladder fails at every run, as at the locked corners. Its error follows the passives rather than the transistors: high passives leave the end pair 37.3 to 54.1 mV short, and low passives leave 6.5 to 15.4 mV, least with ss transistors. No crossing is worse than ss_hot.
+
+The folder tails leave saturation at every fast run at 85 C, whatever the supply or passives: -30.2 mV at 1.71 V and -40.7 mV with high passives, against -32.4 mV at ff_hot. The folder still makes all 65 crossings, but its largest crossing error reaches 12.6 mV (1 LSB). The cause is that of the tail_headroom row, and so is the cure, a wider tail. At -20 C the fast runs keep 29.8 mV and 34.3 mV of margin.
+
+sfth_block reads one to four bits wrong at every run except fast and cold, and the locked corners are no exception (2 or 3 with the testbench's own levels as well). Each wrong bit belongs to a sample 0.24 to 0.5 LSB from its threshold in the outer part of the range (-0.3063, -0.197, 0.197, 0.2938, 0.3063 or 0.3563 V). The sfth itself follows and holds. At tt its held difference is within 0.3 mV of the folding signal at the hold edge for each failing sample, so the error is already on the folding signal. A slow ramp at tt (top = 1.044 V) with every sfth held in track gives F04 -4.3 mV at 0.3563 V (sample 7) and F00 -5.7 mV at 0.3063 V (sample 8), both of the right sign, but the clocked testbench reads +3.2 mV and +0.6 mV at the hold edge. The return to track after each rising CKG edge dumps the gate charge of every follower onto the folding outputs (a dip of 0.11 V on each side), and the differential part of it, which depends on the sample held before, has not died out at the hold edge about 2.2 ns later. A copy of the testbench whose stand-in ladder has the 5.2 ohm segments and 2 mA of the ladder as built (top = 1.003 V) still reads a wrong bit at tt, so the stand-in is not the cause. A cure would change the switching or the timing of the sfth, which is beyond a local fix, and the chain check stays failed.

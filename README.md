@@ -104,6 +104,7 @@ The PDK (sky130A under `$PDK_ROOT`), ngspice, Yosys, Icarus Verilog, OpenROAD wi
 ```
 make sim     # whole converter at typical: sine (SNDR) and ramp (missing codes, DNL, INL, gain, offset) side by side
 make test    # what CI runs: unit tests, then signoff run on every configuration
+make crossed # block testbenches at the crossed corners of supply, temperature and passives, outside CI
 ```
 
 `signoff` is the project's sign-off command, and the project needs it. It runs the benches at every corner named in signoff/lodex.toml and holds each figure to the specification. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items in signoff/pending, which CI prints.
@@ -118,7 +119,7 @@ make test    # what CI runs: unit tests, then signoff run on every configuration
 | post/ | Measurement code that reads the benches' records |
 | tb/ | Self-checking encoder testbench |
 | flow/ | Encoder place and route on the kit's stock OpenROAD flow |
-| signoff/ | Sign-off configuration, the locked limits and the open items |
+| signoff/ | Sign-off configuration, the locked limits, the open items, and in signoff/crossed/ the crossed corners that CI does not run |
 | tests/ | Unit tests of the measurement and netlist code, their cases, and planted faults |
 | layout/ | Magic script of the folder array |
 | scripts/ | Netlist conversion for the encoder, the layout picture and the CI run-time table |
