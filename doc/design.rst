@@ -219,7 +219,7 @@ Crossed corners
 
 The four corners of the sign-off pair slow transistors with high resistors and capacitors and the low supply, and fast transistors with low passives and the high supply. The specification allows any supply from 1.71 V to 1.89 V and any temperature from -20 C to 85 C, and the passives vary apart from the transistors, so every block testbench was also run once at the crossings below. These runs are not part of CI. ``make crossed`` runs them from the list signoff/crossed/runs, one ``signoff sim`` a line and two at a time, with the locked corners first for comparison. A crossing of supply or temperature is a locked corner with ``--at``. The crossings of process against passives are the corners of signoff/crossed/lodex_crossed.toml, which includes signoff/lodex.toml, and are named by the transistor corner and the passives (tt_passives_low is tt at 1.8 V and 27 C with low resistors and capacitors, ss_hot_passives_low is ss at 1.71 V and 85 C with low ones, ff_hot_passives_high is ff at 1.89 V and 85 C with high ones).
 
-Every figure in this section comes from the schematic of each block, except the folder array, which ladder_block, folder_block and sfth_block simulate as its extracted layout. sfth_block and cmp_block choose their input levels by testing the supply, which would give ss at 1.89 V the levels of ff, and ff at 1.71 V those of ss. Every run of these two testbenches therefore sets its levels with ``--at`` from the front end at the same corner, the locked corners included. top gives the folder pairs the gate common mode that tha_block and ladder_block show there (0.80 V at tt, set as top = 1.044 V because the stand-in ladder has 12.5 mV segments), and hcm is the lowest hold level that sfth_block prints. The list gives each value.
+Every figure in this section comes from the schematic of each block, except the folder array, which ladder_block, folder_block and sfth_block simulate as its extracted layout. sfth_block and cmp_block chose their input levels by testing the supply when these runs were made, which would have given ss at 1.89 V the levels of ff, and ff at 1.71 V those of ss. Every run of these two testbenches therefore set its levels with ``--at`` from the front end at the same corner, the locked corners included. The two testbenches now take the levels as parameters with the tt values as defaults. top gives the folder pairs the gate common mode that tha_block and ladder_block show there (0.80 V at tt, set as top = 1.044 V because the stand-in ladder has 12.5 mV segments), and hcm is the lowest hold level that sfth_block prints. The list gives each value.
 
 .. list-table::
    :header-rows: 1

@@ -1,5 +1,6 @@
 lodex_cmp block testbench
-.param hcm = {vdd < 1.75 ? 0.86 : (vdd > 1.85 ? 1.23 : 1.04)}
+* lowest hold level of sfth_block at tt; at another corner pass its value there (--at hcm=...)
+.param hcm = 1.022
 .param vd = 0
 
 vdda vdda 0 {vdd}

@@ -1,6 +1,7 @@
 lodex_sfth block testbench, in the chain from folder to comparators at 200 MS/s
-* ladder top common mode from the level table, keyed on the supply of each corner
-.param top = {vdd < 1.75 ? 1.20 : (vdd > 1.85 ? 0.905 : 1.15)}
+* ladder top common mode that the front end gives the folder pairs at tt; at another corner pass the value that
+* tha_block and ladder_block show there (--at top=...), as the crossed-corner list does
+.param top = 1.044
 
 vdda vdda 0 {vdd}
 
