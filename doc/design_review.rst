@@ -106,7 +106,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - folder_block drove the folder from an ideal 12.5 ohm ladder whose common mode was looked up by supply, so it could not show the tail saturation at ff_hot.
      - Medium
      - folder_block drives the folder from lodex_tha and lodex_ladder as built, and no bench picks levels by testing the supply value.
-     - folder_block at ff_hot (tail_margin_mv, -33.8 mV, schematic).
+     - folder_block at ff_hot (tail_margin_mv, -33.8 mV, schematic). sfth_block and cmp_block still keyed their levels on the supply until the crossed-corner runs found it; they now take them as parameters.
    * - T6
      - The delay-trim capacitors of lodex_tha (CD1 to CD3) were ideal, yet they set the track-return lag.
      - Low
