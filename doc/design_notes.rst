@@ -108,6 +108,9 @@ Folder pairs on a shorter segment
 Folder tails out of saturation at ff_hot
    Driven from the front end and ladder as built, every folder tail sits 31 to 34 mV below saturation at ff_hot (least Vds - Vdsat -33.8 mV), against 28.7 mV above it at tt and 21.2 mV at ss_hot. The pair gate common mode there is about 0.67 V. The systematic crossing error follows an S-shape over the input range, largest at the full-scale edges, and grows as the headroom shrinks: 2.1, 3.9 and 7.2 mV rms and 3.6, 6.2 and 11.0 mV at most at tt, ss_hot and ff_hot. The ladder tops stay linear to 0.4 mV over the same ramp at ff_hot, so the error comes from the folder. This agrees with the tail_headroom miss of the ramp and is still open.
 
+Return to track of the sfth
+   sfth_block reads one to four of its 192 bits wrong at every locked corner and at every crossed corner except the fast and cold ones (crossed-corner runs, schematic with the extracted folder array). Every wrong bit belongs to a sample 0.24 to 0.5 LSB from its threshold in the outer part of the range. The sfth itself follows and holds, within 0.3 mV of the folding signal at the hold edge. When the sfth returns to track after a rising CKG edge, the gate charge of every follower is dumped onto the folding outputs, a dip of 0.11 V on each side, and its differential part, which depends on the sample held before, has not died out at the hold edge about 2.2 ns later. Held in track on a slow ramp at tt, F04 and F00 read -4.3 and -5.7 mV at two failing samples, and clocked they read +3.2 and +0.6 mV. The cure changes the switching or the timing of the sfth and is still open.
+
 Offset budget taken per pair
    The folder pair deck gave 3.25 mV of sigma at tt against the 1.6 mV budget (30 samples, schematic). The kit applies its Vth mismatch coefficient to each device, so a pair of W·L = 11.6 um2 comes to 2.27 mV between its two devices where the plan took 1.6 mV, and the contact heads of the res_high_po loads and tail resistors add 1.5 to 1.7 mV. Runs with one mismatched group at a time gave 2.65 mV for the pair, 1.46 mV for its loads and 1.65 mV for the steered tails. The resizing is open.
 
@@ -142,7 +145,7 @@ Testbenches
 -----------
 
 Levels keyed on the supply
-   The folder, folder pair and comparator testbenches chose their input levels by testing the supply value, so a crossed corner (1.71 V with fast devices) would have got the slow corner's levels, and the levels were estimates. The front end as built gives the pair a gate common mode of 0.80 V at tt and 0.79 V at ss_hot, where 0.905 and 0.955 V had been set, and an sfth gives the comparator an input common mode of 0.91, 0.82 and 1.04 V at tt, ss_hot and ff_hot, where 1.09, 0.93 and 1.26 V had been set. The folder and pair testbenches now drive their pairs from the front track-and-hold and ladder, and the comparator testbench drives its comparator from an sfth fed by a folder output level. Over 30 samples the pair's sigma, now referred to the converter input, went from 3.25 to 3.57 mV at tt and from 3.57 to 4.17 mV at ff_hot, and the comparator's from 5.31 to 4.32 mV at tt and from 6.07 to 5.00 mV at ff_hot.
+   The folder, folder pair and comparator testbenches chose their input levels by testing the supply value, so a crossed corner (1.71 V with fast devices) would have got the slow corner's levels, and the levels were estimates. The front end as built gives the pair a gate common mode of 0.80 V at tt and 0.79 V at ss_hot, where 0.905 and 0.955 V had been set, and an sfth gives the comparator an input common mode of 0.91, 0.82 and 1.04 V at tt, ss_hot and ff_hot, where 1.09, 0.93 and 1.26 V had been set. The folder and pair testbenches now drive their pairs from the front track-and-hold and ladder, and the comparator testbench drives its comparator from an sfth fed by a folder output level. Over 30 samples the pair's sigma, now referred to the converter input, went from 3.25 to 3.57 mV at tt and from 3.57 to 4.17 mV at ff_hot, and the comparator's from 5.31 to 4.32 mV at tt and from 6.07 to 5.00 mV at ff_hot. The sfth and comparator block testbenches, which carry no row, kept their supply-keyed levels until the crossed-corner runs showed it. They now take the levels as parameters with the tt values as defaults, and the crossed-corner list gives each run the front end's values at its corner.
 
 Crossing search in ngspice control
    The folder testbench took 3.2 minutes at tt, most of it in a control-language loop over every point of the sixteen folding signals. The record is now written with wrdata and measured by a Python post script, and a run takes 39 s with the front end and ladder added.
