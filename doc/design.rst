@@ -367,3 +367,96 @@ The front track-and-hold, the bias block and the comparator work at every crossi
 The folder tails leave saturation at every fast run at 85 C, whatever the supply or passives: -30.2 mV at 1.71 V and -40.7 mV with high passives, against -32.4 mV at ff_hot. The folder still makes all 65 crossings, but its largest crossing error reaches 12.6 mV (1 LSB). The cause is that of the tail_headroom row, and so is the cure, a wider tail. The front end gives the pairs a gate common mode of 0.68 V at ff_hot and at 1.71 V, and 0.64 V with high passives, where the low reference current of the high resistors lowers the follower's source-gate drop (tha_block and ladder_block at the same corners). At -20 C the fast runs keep 29.8 mV and 34.3 mV of margin. These folder figures come from the tails as they were before they were widened (W = 25 um on 1.0 kohm). With the tails now in the tree (W = 50 um on 0.5 kohm), folder_block keeps 36.8 mV of tail margin at ff_hot, 36.7 mV at ff_hot with 1.71 V, 22.1 mV at ff_hot_passives_high and 157.0 mV at ss_cold with 1.89 V, with worst crossing errors of 8.6, 10.1, 8.8 and 1.5 mV (folder_block at each of those corners, extracted array).
 
 sfth_block reads one to four bits wrong at every run except fast and cold, and the locked corners are no exception (2 or 3 with the testbench's own levels as well). Each wrong bit belongs to a sample 0.24 to 0.5 LSB from its threshold in the outer part of the range (-0.3063, -0.197, 0.197, 0.2938, 0.3063 or 0.3563 V). The sfth itself follows and holds. At tt its held difference is within 0.3 mV of the folding signal at the hold edge for each failing sample, so the error is already on the folding signal. A slow ramp at tt (top = 1.044 V) with every sfth held in track gives F04 -4.3 mV at 0.3563 V (sample 7) and F00 -5.7 mV at 0.3063 V (sample 8), both of the right sign, but the clocked testbench reads +3.2 mV and +0.6 mV at the hold edge. The return to track after each rising CKG edge dumps the gate charge of every follower onto the folding outputs (a dip of 0.11 V on each side), and the differential part of it, which depends on the sample held before, has not died out at the hold edge about 2.2 ns later. A copy of the testbench whose stand-in ladder has the 5.2 ohm segments and 2 mA of the ladder as built (top = 1.003 V) still reads a wrong bit at tt, so the stand-in is not the cause. A cure would change the switching or the timing of the sfth, which is beyond a local fix, and the chain check stays failed.
+
+Power-down
+----------
+
+While PD is high, lodex_bias opens the IREF switch, pulls every bias line to its off rail and holds CKG and CKGB low. The front track-and-hold then tracks with its sources off, the folder outputs rest at VDDA through their loads, every sfth holds with its source off, and every comparator stays in reset with both tails off while its set-reset latch keeps the last decision. The encoder is reset and its clock is still. CLK may keep running, but it stops at the first gate of lodex_bias.
+
+What remains is leakage and the charging of floating nodes, which decays as 1/t. At ff_hot the kit's pfet_01v8 at L = 0.15 µm leaks about 40 nA per µm of width with its gate at the source, against 0.6 nA/µm at L = 0.18 µm and 0.01 nA/µm for pfet_01v8_hvt at L = 0.15 µm (operating point of a single device of W = 2 µm with 1.89 V from source to drain). At tt it leaks 0.2 nA/µm, so the reading at tt is mostly charging current. For this reason the pull-ups whose outputs sit low through power-down are hvt in the CKG, CKGB and BOOST drivers of lodex_bias and, in each comparator, in the CKL driver, the first output buffers and the set-reset latch.
+
+The table gives the supply current of each block from the leakage testbench, a copy of the pd testbench with an ammeter on the analog supply of each block (schematic, with the extracted folder array, CLK running). Each figure is the mean over four periods from 200 ns after PD, as in the pd testbench, and the figure in parentheses is the same mean from 100 ns, so the difference of the two shows the part that is still charging. lodex_ladder has no supply pin, because it carries the current of the front followers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Block (µA)
+     - ff_hot
+     - tt
+     - Main path at ff_hot
+   * - lodex_bias
+     - 0.47 (0.51)
+     - 0.03 (0.06)
+     - regular-Vt pull-ups of the PD inverter and the boost timer, off
+   * - lodex_tha
+     - 0.44 (0.56)
+     - 0.12 (0.24)
+     - pull-ups of the track-return delay and of the TRKB inverter, off
+   * - lodex_folder
+     - 0.94 (1.65)
+     - 0.51 (1.07)
+     - mostly charging
+   * - lodex_sfth, sixteen
+     - 1.21 (1.20)
+     - −0.01 (−0.03)
+     - pull-up of each TRACK driver (W = 2 µm), off with TRACK low
+   * - lodex_cmp, sixteen fine
+     - 0.20 (0.41)
+     - 0.19 (0.38)
+     - charging of inner nodes
+   * - lodex_cmp, four coarse
+     - 0.04 (0.08)
+     - 0.03 (0.06)
+     - charging of inner nodes
+   * - lodex_encoder, on VDDD
+     - 0.01
+     - 0.002
+     - kit cells
+   * - Total (pd testbench, idd_ua)
+     - 3.32 (4.42)
+     - 0.87 (1.79)
+     -
+
+The main paths of lodex_bias, lodex_tha and lodex_sfth are estimates from the leakage per µm above and the devices that sit off, not readings of device currents. At tt the sfth return a little charge to VDDA, so their reading is negative.
+
+Within a comparator the settled leakage is read by the cmp_leakage testbench, which holds lodex_cmp alone in its power-down state (CK and VBN_PRE at 0 V, both inputs at 1.23 V, Q low) for 2 µs and reads the current of the devices between each stage and VDDA (schematic). The preamplifier is read at its tail, whose current its loads carry.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Stage of one comparator (nA)
+     - ff_hot
+     - ss_hot
+     - tt
+   * - Clock buffer
+     - 0.14
+     - 0.007
+     - 0.002
+   * - Preamplifier
+     - 0.06
+     - 0.03
+     - 0.002
+   * - StrongARM latch and its resets
+     - 0.48
+     - 0.07
+     - 0.02
+   * - Output buffers
+     - 0.20
+     - 0.007
+     - 0.004
+   * - Set-reset latch
+     - 0.12
+     - 0.01
+     - 0.005
+   * - Not read at a device
+     - 0.06
+     - 0.05
+     - 0.02
+   * - Comparator, at its ammeter
+     - 1.08
+     - 0.18
+     - 0.06
+
+The twenty comparators therefore leak about 0.02 µA at ff_hot once settled, and the 0.25 µA that the leakage testbench reads on them 200 ns after PD is charging current.

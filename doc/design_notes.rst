@@ -73,7 +73,7 @@ Power-down reading held a charge current
    The pd bench read 3.65 uA at tt 50 ns after PD. Floating nodes keep charging from VDDA below threshold, so that current falls as 1/t (about 180 uA·ns at tt) and not exponentially. The bench now reads four periods from 200 ns after PD and prints a window from 100 ns beside it (0.92 and 1.84 uA at tt, 12.6 and 13.6 uA at ff_hot, schematic), so the difference of the two readings shows the part that is still charging. A reading settled to the leakage alone, a few tens of nA at tt, would take far longer than CI allows, because the running clock sets the time steps.
 
 Driver pull-ups leaked in power-down
-   At ff_hot the bias block drew 3.35 uA in power-down, 2.9 uA of it through the regular-Vt pull-ups of the CKG, CKGB and BOOST drivers, whose outputs sit low through power-down. They are now hvt and slightly wider (W = 64, 32 and 20 um), which brings the block to 0.44 uA at ff_hot and delays the three edges by about 15 ps at ss_hot and ff_hot. The leakage of the other blocks at ff_hot (about 12 uA in all) is not split by block yet, because the runs with an ammeter per block failed (time step too small in the encoder cells, and a run that did not end in 20 CPU minutes).
+   At ff_hot the bias block drew 3.35 uA in power-down, 2.9 uA of it through the regular-Vt pull-ups of the CKG, CKGB and BOOST drivers, whose outputs sit low through power-down. They are now hvt and slightly wider (W = 64, 32 and 20 um), which brings the block to 0.44 uA at ff_hot and delays the three edges by about 15 ps at ss_hot and ff_hot. The leakage of the other blocks at ff_hot (about 12 uA in all) was split by block later (comparator pull-ups leaked in power-down).
 
 Power-down leakage of the boost
    Power-down current at ff_hot reached 9.7 uA with wide regular-Vt top switches and a power-down clamp across the VBP_THA boost cell. High-Vt switches and no clamp bring it to 3.4 uA.
@@ -122,6 +122,13 @@ Comparator flip point and the time step
 
 Operating points of the offset decks
    A DC sweep of the pair took 64 s, because the idle boost cells of lodex_bias leave nodes held only by devices that are off and every point needed gmin stepping. A secant search of a few op steps takes 3 s. Each op opens a new plot, so the search keeps its state in variables. Runs outside the sign-off folder miss its start-up file (ngbehavior=hsa) and draw different mismatch from the same seed, so analysis runs must use that file.
+
+Comparator pull-ups leaked in power-down
+   The pd testbench read 12.58 uA at ff_hot against the 10 uA of the stretch row pd_current_hot (schematic with the extracted folder array, 200 ns after PD). The leakage testbench, which puts an ammeter on the analog supply of each block, gave 7.62 uA to the sixteen fine comparators and 1.90 uA to the four coarse ones, about 0.47 uA each, against 1.21 uA for the sixteen sfth, 0.94 uA for lodex_folder, 0.47 uA for lodex_bias and 0.44 uA for lodex_tha. In the cmp_leakage testbench one comparator drew 464 nA at ff_hot. Of that, 242 nA went through the pull-up of the CKL driver (XMB2P, W = 8 um), 159 nA through the two set-reset latch pull-ups on the low output and 63 nA through the pull-ups of the first output buffers. All seven are pfet_01v8 of L = 0.15 um that sit off with their drain low, and that device leaks about 40 nA/um at ff_hot. They are now hvt, and XMB2P is 12 um wide to keep its drive at ss, -20 C. A comparator then draws 1.08 nA at ff_hot.
+
+   The pd testbench now reads 3.32 uA at ff_hot (4.42 uA from 100 ns, against 13.69 uA before) and 0.87 uA at tt (0.92 uA before). The comparator testbench (cmp_block, schematic) puts the decision 6 ps (tt) to 10 ps (ff_hot) later and Q 53 to 89 ps later, at 0.46, 0.64, 0.60 and 0.38 ns after the clock edge at tt, ss_cold, ss_hot and ff_hot, still inside the 0.3 to 1.0 ns that the encoder's constraints allow for the fine latch outputs. Wake-up takes 28.57 ns at worst (ss_cold, PD at phase 0.75, against 28.53 ns before) and 24.49, 27.28 and 24.40 ns at worst at tt, ss_hot and ff_hot (wake, four phases a corner, schematic with the extracted folder array). Active power at tt rises from 28.15 to 28.22 mW (power, same netlists), most likely through the larger gate of XMB2P on the comparator clock. lodex_bias is unchanged and its testbench holds no comparator, so bias_block still reads 19.7 ns at ss_hot.
+
+   What remains at ff_hot is the sixteen sfth (1.21 uA, about what the pull-up of each TRACK driver leaks at W = 2 um), lodex_folder (0.94 uA, most of it still charging), lodex_bias (0.47 uA) and lodex_tha (0.44 uA, pull-ups in the track-return delay and the TRKB inverter). hvt pull-ups there would leave roughly 1.5 uA by the same leakage per um, which was not simulated. The sfth and front-end pull-ups sit on timed edges (the sfth return to track and the track-return delay of the front track-and-hold), and the stretch row is met without them, so they stay as they are.
 
 Folder array layout
 -------------------
@@ -172,6 +179,9 @@ Cost of the extracted folder array
 
 Ramp time-out
    The ramp (1550 ns) ran 39 minutes at tt in one ngspice run and exceeded its 40-minute limit at ss_cold. The ramp command now runs it as three segments of 100 samples, each with its own warm-up, at the same time and one thread each.
+
+Ammeters in a measure
+   The first leakage testbench measured each block ammeter as par('i(...)*1e6'). ngspice makes every par() expression a B source, and with one on each of the six ammeters the operating point failed gmin and source stepping at ff_hot and fell back to a transient operating point, which had not ended after 15 minutes. The block currents are now measured directly and scaled in a second measure. With no par() at all, however, the transient ran more than four times slower (the first 62 ns at ff_hot had not ended after 8 minutes, against 115 s with one par() on the supply total), so the total keeps the par() of the pd testbench. Neither effect is understood.
 
 Encoder
 -------
