@@ -106,7 +106,106 @@ Folder pairs on a shorter segment
    With the ladder's segment cut to about 10.4 mV, the pairs of one folder sit closer together, and their neighbours' leftover current grows at the last in-range crossings. A copy of the folder testbench with 10.4 ohm segments gave 2.4 mV rms systematic error, up to 6 mV at the outermost crossings. The folder testbench now drives the folder from the ladder as built and shows the same at tt (2.1 mV rms, 3.6 mV at most). A larger follower gm, which would let the segment return towards 12.5 mV, is the likely cure. This is still open.
 
 Folder tails out of saturation at ff_hot
-   Driven from the front end and ladder as built, every folder tail sits 31 to 34 mV below saturation at ff_hot (least Vds - Vdsat -33.8 mV), against 28.7 mV above it at tt and 21.2 mV at ss_hot. The pair gate common mode there is about 0.67 V. The systematic crossing error follows an S-shape over the input range, largest at the full-scale edges, and grows as the headroom shrinks: 2.1, 3.9 and 7.2 mV rms and 3.6, 6.2 and 11.0 mV at most at tt, ss_hot and ff_hot. The ladder tops stay linear to 0.4 mV over the same ramp at ff_hot, so the error comes from the folder. This agrees with the tail_headroom miss of the ramp and is still open.
+   Driven from the front end and ladder as built, every folder tail sat below saturation at ff_hot. The folder testbench read a least Vds - Vdsat of -32.4 mV (folder_block, ff_hot, extracted array) and the ramp -40.0 mV (ramp, ff_hot, extracted array). The pair gate common mode there is about 0.66 V, and the lvt pair needs about 0.46 V of Vgs at 37.5 uA a side with 0.2 V of source-to-body bias, so the tail node sat near 0.21 V. The old tail (nfet_01v8, W = 25 um, L = 1 um) dropped 66 mV in its 1.0 kohm degeneration resistor (res_high_po, W = 1.41 um, L = 3.1 um) and kept 0.142 V of Vds against a Vdsat of 0.174 V. The systematic crossing error follows an S-shape over the input range, largest at the full-scale edges, and grew as the headroom shrank: 2.1, 3.9 and 7.0 mV rms and 3.6, 6.2 and 10.8 mV at most at tt, ss_hot and ff_hot (folder_block, extracted array). The ladder tops stay linear to 0.4 mV over the same ramp at ff_hot, so the error comes from the folder.
+
+   Four tails were compared on the schematic, each with its bias units in lodex_bias changed alike. The current mismatch is the sigma of 200 mirrored units with the kit's mismatch models (operating point at tt, schematic), and the gate capacitance is that of one unit at ff_hot.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 22 16 14 12 12 12 12
+
+      * - Tail and degeneration
+        - Least Vds - Vdsat, ff_hot
+        - Crossing error rms, ff_hot
+        - Folder time constant, ff_hot
+        - Current mismatch
+        - Gate capacitance
+        - VBN_FOLD wake, ss_hot
+      * - W = 25 um, 1.0 kohm (W = 1.41 um)
+        - -32.8 mV
+        - 7.05 mV
+        - 0.315 ns
+        - 0.83%
+        - 0.14 pF
+        - 17.5 ns
+      * - W = 75 um, 1.0 kohm (W = 1.41 um)
+        - 19.3 mV
+        - 5.21 mV
+        - 0.356 ns
+        - 0.86%
+        - 0.38 pF
+        - not run
+      * - W = 75 um, 0.5 kohm (W = 2.85 um)
+        - 53.9 mV
+        - 5.28 mV
+        - 0.330 ns
+        - 0.59%
+        - 0.38 pF
+        - 31.6 ns
+      * - W = 50 um, 0.5 kohm (W = 2.85 um)
+        - 36.4 mV
+        - 5.48 mV
+        - 0.310 ns
+        - 0.62%
+        - 0.26 pF
+        - 20.2 ns
+
+   The figures in the first three columns come from folder_block at ff_hot and the wake from bias_block at ss_hot, both on the schematic, with the boost cell as it then was. Three times the W/L brings Vdsat to 0.110 V, but the two drain strips of a three-finger tail load the tail node and slow the folder, and its gate load on VBN_FOLD nearly triples. The 0.5 kohm resistor of W = 2.85 um gives back 33 mV of Vds at ff_hot and matches better than the 1.0 kohm resistor of W = 1.41 um, whose contact heads set most of the tail's mismatch. The tail is now W = 50 um, L = 1 um in two fingers with the drain between them, on 0.5 kohm (res_high_po, W = 2.85 um, L = 3.1 um). XDF1 to XDF3 and the eighteen units of the VBN_FOLD boost cell are the same device and resistor, so the mirror ratio is unchanged.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 40 20 20 20
+
+      * - Figure (extracted array unless marked)
+        - Bench and corner
+        - Before
+        - After
+      * - Least Vds - Vdsat of a folder tail
+        - folder_block, tt, ss_cold, ss_hot, ff_hot
+        - 30.0, 98.0, 22.1, -32.4 mV
+        - 98.8, 162.2, 93.9, 38.4 mV
+      * - Least Vds and Vdsat of a folder tail
+        - folder_block, ff_hot
+        - 0.142 V, 0.174 V
+        - 0.171 V, 0.132 V
+      * - Crossing error rms
+        - folder_block, tt, ss_cold, ss_hot, ff_hot
+        - 2.10, 0.84, 3.86, 7.02 mV
+        - 2.04, 0.94, 3.69, 5.45 mV
+      * - Crossing error at most
+        - folder_block, tt, ss_cold, ss_hot, ff_hot
+        - 3.56, 1.47, 6.21, 10.82 mV
+        - 3.46, 1.60, 5.96, 8.55 mV
+      * - Folder time constant at the F08 crossing
+        - folder_block, tt, ss_cold, ss_hot, ff_hot
+        - 0.415, 0.454, 0.538, 0.402 ns
+        - 0.420, 0.462, 0.543, 0.394 ns
+      * - Tail output resistance at a tail node of 0.209 V, with its resistor (schematic)
+        - operating point, ff_hot
+        - 11.1 kohm
+        - 33.8 kohm
+      * - Extracted wiring on a tail node
+        - lodex_folder extraction
+        - 27.3 fF
+        - 28.3 fF
+      * - Folder pair offset, sigma of 30 samples (schematic)
+        - pair_offset, tt and ff_hot
+        - 4.91 mV, 5.52 mV
+        - 4.68 mV, 5.14 mV
+      * - Slowest bias line (schematic)
+        - bias_block, tt, ss_cold, ss_hot, ff_hot
+        - 15.4, 18.2, 19.7, 9.3 ns
+        - 15.4, 18.2, 19.7, 16.4 ns
+
+   The tail node keeps one drain strip of 25 um, so only the doubled gate overlap adds to it, and the folder time constant moves by less than 2% at every corner.
+
+   The VBN_FOLD line now sits 94 mV lower (0.72 V at tt), which raised the current of the PMOS that feeds it (XPFLD) by 1.2% through its output conductance (operating point, tt, schematic). The folder outputs fell by 3.5 to 4.6 mV, and the fine comparators' preamp tails, fed through the sfth, lost 2.5 mV of margin at ss_cold (17.9 against 20.4 mV in the ramp at ss_cold, extracted array). Making XPFLD 0.5 um narrower (W = 40.5 um) brought the line current back to within 0.1% of its old value at tt and the folder outputs to within 1.1 mV at every corner (folder_block, extracted array), and the ramp at ss_cold then read 20.5 mV, again on a fine comparator's preamp tail. That trim was tried in a copy and is not in this tree.
+
+   The gate load of VBN_FOLD grew from about 6 pF to about 11 pF (43 units), and with the old boost cell the line came within 2% only after 20.2 ns at ss_hot and 20.5 ns at ss_cold (bias_block, schematic). The line's three diodes settle the error that the boost leaves with a time constant of about 5 ns, so the feed resistor of the fold boost cell was shortened from L = 12.23 um to 10 um (0.77 to 0.64 kohm at 1 mA, tt), which centres the cell current between the supply ends. At the end of the boost the line current now stands 8% low at ss_cold, 7% high at tt, 2% high at ss_hot and 20% high at ff_hot, and VBN_FOLD settles within 2% in 11.8, 15.5, 9.6 and 16.4 ns at tt, ss_cold, ss_hot and ff_hot (bias_block, schematic). VBP_THA stays the slowest line at tt, ss_cold and ss_hot, and VBN_FOLD is now the slowest at ff_hot.
+
+   In the whole converter the folder tails now keep at least 36.0 mV at ff_hot, where they read -40.0 mV before, and the ramp's INL and DNL at ff_hot fell from 1.47 and 0.50 LSB to 1.11 and 0.26 LSB (ramp, ff_hot, extracted array). The row tail_headroom still misses at ff_hot, at -30.1 mV, on the preamp tail of a coarse comparator, which the folder tails had hidden. The coarse comparators read the ladder at the same common mode as the folder pairs, and their preamp tail (nfet_01v8, W = 16.7 um, L = 0.5 um, 100 uA) falls to 0.126 V of Vds against a Vdsat of 0.169 V, also near their own thresholds. The fine comparators use the same cell but read the sfth outputs, and keep 274 mV. This is still open.
+
+   With the folder tails saturated over the whole ramp at every corner, the folder testbench's crossing error at ff_hot fell only from 7.0 to 5.5 mV rms. The tail of W = 75 um on 0.5 kohm, with 17 mV more margin, leaves the same error on the schematic, so the rest has another cause, which is still open.
 
 Return to track of the sfth
    sfth_block reads one to four of its 192 bits wrong at every locked corner and at every crossed corner except the fast and cold ones (crossed-corner runs, schematic with the extracted folder array). Every wrong bit belongs to a sample 0.24 to 0.5 LSB from its threshold in the outer part of the range. The sfth itself follows and holds, within 0.3 mV of the folding signal at the hold edge. When the sfth returns to track after a rising CKG edge, the gate charge of every follower is dumped onto the folding outputs, a dip of 0.11 V on each side, and its differential part, which depends on the sample held before, has not died out at the hold edge about 2.2 ns later. Held in track on a slow ramp at tt, F04 and F00 read -4.3 and -5.7 mV at two failing samples, and clocked they read +3.2 and +0.6 mV. The cure changes the switching or the timing of the sfth and is still open.

@@ -53,13 +53,13 @@ Figures come from one run of `.ci/run` on a clean clone of this tree (8 cores, 5
 | Row | Limit | Figure | Bench | State |
 |---|---|---|---|---|
 | no_missing_codes | 0 codes | 0 at every corner, extracted folder array | ramp | met |
-| latency | 0 samples | 20 (tt), 20 (ss_cold), 20 (ss_hot), 17 (ff_hot) of 26 levels late | latency | missed, pending |
+| latency | 0 samples | 20 (tt), 20 (ss_cold), 20 (ss_hot), 16 (ff_hot) of 26 levels late | latency | missed, pending |
 | wake | at most 40 ns | 28.5 ns worst (ss_cold, PD at phase 0.75) | wake | met |
 | active_power | at most 30 mW | 28.15 mW (tt) | power | met |
 | pd_current | at most 5 uA | 0.92 uA (tt, 200 ns after PD; 1.84 uA from 100 ns) | pd | met |
 | sndr | at least 34 dB | not measured | model | pending, the model is not built |
 | model_agreement_share, model_agreement_size | 25%, 1 LSB | not measured | ramp | pending, the model is not built |
-| tail_headroom | at least 0 mV | 26.0 (tt), 20.4 (ss_cold), 18.1 (ss_hot), -40.0 mV (ff_hot, a folder tail) | ramp | missed at ff_hot, pending |
+| tail_headroom | at least 0 mV | 58.2 (tt), 16.6 (ss_cold), 43.6 (ss_hot), -30.1 mV (ff_hot, the preamp tail of a coarse comparator) | ramp | missed at ff_hot, pending |
 | convert_typical | at least 34 dB | 36.02 dB (tt), SFDR 40.1 dB, ENOB 5.69 | sine | met |
 | convert | at least 34 dB | 36.02 (tt), 36.46 (ss_cold), 32.36 (ss_hot), 30.18 dB (ff_hot) | sine | missed at ss_hot and ff_hot, pending |
 | encoder_bench, encoder_reset | 0 | 0 failures, 0 unknown bits | encoder_tb | met |
@@ -73,7 +73,7 @@ Figures come from one run of `.ci/run` on a clean clone of this tree (8 cores, 5
 | folder_pair_offset (own) | sigma at most 1.6 mV | 4.91 (tt), 5.52 mV (ff_hot), 30 samples, input-referred | pair_offset | missed, pending |
 | comparator_offset (own) | sigma at most 1.2 mV | 4.76 (tt), 5.46 mV (ff_hot), 30 samples | cmp_offset | missed, pending |
 
-The ramp shows every code at every corner. DNL and INL are 0.28 and 0.59 LSB at tt, 0.18 and 0.28 at ss_cold, 0.27 and 0.82 at ss_hot, and 0.50 and 1.47 LSB at ff_hot, with gain errors of -0.75%, -2.18%, -0.53% and +1.20% and offsets under 0.03 LSB. The front end's gain therefore does not explain the INL at ff_hot. There the folder tails are out of saturation, and the folder testbench, driven by the front end as built, gives 7.2 mV rms of systematic crossing error, 11 mV at the full-scale edges. The sine at ff_hot is limited by the same distortion (SFDR 31.5 dB), and the sine at ss_hot by the late settling of the ladder (SFDR 34.7 dB).
+The ramp shows every code at every corner. DNL and INL are 0.26 and 0.47 LSB at tt, 0.26 and 0.26 at ss_cold, 0.27 and 0.90 at ss_hot, and 0.29 and 1.25 LSB at ff_hot, with gain errors of -0.83%, -2.26%, -0.59% and +0.77% and offsets under 0.04 LSB. The folder tails, now W = 50 um on 0.5 kohm, keep their margin at every corner, and the least tail margin at ff_hot is now that of a coarse comparator's preamp. The folder testbench at ff_hot still gives 5.5 mV rms of systematic crossing error, 8.6 mV at the full-scale edges, whose remaining cause is open.
 
 Wall minutes of each testbench in that run, its ngspice runs added up (eight simulations share the cores at a time, and the ramp and the sine run four segments each, so these are not CPU minutes):
 
@@ -122,5 +122,5 @@ make crossed # block testbenches at the crossed corners of supply, temperature a
 | signoff/ | Sign-off configuration, the locked limits, the open items, and in signoff/crossed/ the crossed corners that CI does not run |
 | tests/ | Unit tests of the measurement and netlist code, their cases, and planted faults |
 | layout/ | Magic script of the folder array |
-| scripts/ | Netlist conversion for the encoder, the layout picture and the CI run-time table |
+| scripts/ | Netlist conversion for the encoder, the merge of the drawn array's extracted netlist, the layout picture, the crossed-corner runs and the CI run-time table |
 | doc/ | Design manual, design review, design notes and the layout picture |
