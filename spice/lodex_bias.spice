@@ -66,7 +66,7 @@ XRS2 SS2 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=4.2
 XDS3 VBN_SFTH VBN_SFTH SS3 VSS sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XRS3 SS3 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=4.2
 
-XDP1 VBN_PRE VBN_PRE VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 6 uA/um
+XDP1 VBN_PRE VBN_PRE VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 3 uA/um
 
 XDTHA VBP_THA VBP_THA VDDA VDDA sky130_fd_pr__pfet_01v8 W=24 L=0.35 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16 $ 1/33 of a follower source
 
@@ -188,7 +188,7 @@ XBSK CELL_SFTH PDI VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.
 * VBN_PRE
 XBPS FEED_PRE BOOSTB VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=20 L=0.15 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XBPR FEED_PRE CELL_PRE VSS sky130_fd_pr__res_high_po W=1.41 L=10.77 $ 2.6 kohm, 0.39 mA
-XBPD CELL_PRE CELL_PRE VSS VSS sky130_fd_pr__nfet_01v8 W=60 L=0.5 nf=6 ad=17.4 as=17.4 pd=123.5 ps=123.5 $ six times the line diode
+XBPD CELL_PRE CELL_PRE VSS VSS sky130_fd_pr__nfet_01v8 W=120 L=0.5 nf=12 ad=17.4 as=20.3 pd=123.48 ps=144.06 $ six times the line diode
 XBPP VBN_PRE BOOST CELL_PRE VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XBPM VBN_PRE BOOSTB VBN_PRE VSS sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XBPK CELL_PRE PDI VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -8,9 +8,9 @@ XMB2N CKL CKB VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd
 XMB2P CKL CKB VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=12 L=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 $ 1.5 times the width of a regular device for its drive
 
 * preamp
-XMPA AN IP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=24 L=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ W L = 12 um2 for offset, wide for a low Vgs and tail headroom
-XMPB AP IN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=24 L=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-XMPT TAIL VBN_PRE VSS VSS sky130_fd_pr__nfet_01v8 W=16.7 L=0.5 nf=1 ad=4.84 as=4.84 pd=33.98 ps=33.98 $ 100 uA at 6 uA/um
+XMPA AN IP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=48 L=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ W L = 24 um2 for offset, wide so its Vgs leaves the tail saturated at a 0.65 V input common mode
+XMPB AP IN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=48 L=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+XMPT TAIL VBN_PRE VSS VSS sky130_fd_pr__nfet_01v8 W=33.4 L=0.5 nf=2 ad=4.84 as=9.69 pd=33.98 ps=67.96 $ 100 uA at 3 uA/um, for a Vdsat near 0.12 V at ff, 85 C
 XRPA VDDA AN VSS sky130_fd_pr__res_high_po W=1.41 L=14 $ 3.5 k keeps both outputs above 1.3 V at 1.71 V
 XRPB VDDA AP VSS sky130_fd_pr__res_high_po W=1.41 L=14
 

@@ -195,26 +195,26 @@ XSFTHR29 ssfth 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.2
 XSFTHR30 ssfth 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.2
 XSFTHR31 ssfth 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.2
 VDPRE dpre 0 0.3
-XPRE0 dpre vbnpre 0 0 sky130_fd_pr__nfet_01v8 W=16.7 L=0.5 nf=1 ad=4.84 as=4.84 pd=33.98 ps=33.98
-XPRE1 dpre vbnpre 0 0 sky130_fd_pr__nfet_01v8 W=16.7 L=0.5 nf=1 ad=4.84 as=4.84 pd=33.98 ps=33.98
-XPRE2 dpre vbnpre 0 0 sky130_fd_pr__nfet_01v8 W=16.7 L=0.5 nf=1 ad=4.84 as=4.84 pd=33.98 ps=33.98
-XPRE3 dpre vbnpre 0 0 sky130_fd_pr__nfet_01v8 W=16.7 L=0.5 nf=1 ad=4.84 as=4.84 pd=33.98 ps=33.98
-XPRE4 dpre vbnpre 0 0 sky130_fd_pr__nfet_01v8 W=16.7 L=0.5 nf=1 ad=4.84 as=4.84 pd=33.98 ps=33.98
-XPRE5 dpre vbnpre 0 0 sky130_fd_pr__nfet_01v8 W=16.7 L=0.5 nf=1 ad=4.84 as=4.84 pd=33.98 ps=33.98
-XPRE6 dpre vbnpre 0 0 sky130_fd_pr__nfet_01v8 W=16.7 L=0.5 nf=1 ad=4.84 as=4.84 pd=33.98 ps=33.98
-XPRE7 dpre vbnpre 0 0 sky130_fd_pr__nfet_01v8 W=16.7 L=0.5 nf=1 ad=4.84 as=4.84 pd=33.98 ps=33.98
-XPRE8 dpre vbnpre 0 0 sky130_fd_pr__nfet_01v8 W=16.7 L=0.5 nf=1 ad=4.84 as=4.84 pd=33.98 ps=33.98
-XPRE9 dpre vbnpre 0 0 sky130_fd_pr__nfet_01v8 W=16.7 L=0.5 nf=1 ad=4.84 as=4.84 pd=33.98 ps=33.98
-XPRE10 dpre vbnpre 0 0 sky130_fd_pr__nfet_01v8 W=16.7 L=0.5 nf=1 ad=4.84 as=4.84 pd=33.98 ps=33.98
-XPRE11 dpre vbnpre 0 0 sky130_fd_pr__nfet_01v8 W=16.7 L=0.5 nf=1 ad=4.84 as=4.84 pd=33.98 ps=33.98
-XPRE12 dpre vbnpre 0 0 sky130_fd_pr__nfet_01v8 W=16.7 L=0.5 nf=1 ad=4.84 as=4.84 pd=33.98 ps=33.98
-XPRE13 dpre vbnpre 0 0 sky130_fd_pr__nfet_01v8 W=16.7 L=0.5 nf=1 ad=4.84 as=4.84 pd=33.98 ps=33.98
-XPRE14 dpre vbnpre 0 0 sky130_fd_pr__nfet_01v8 W=16.7 L=0.5 nf=1 ad=4.84 as=4.84 pd=33.98 ps=33.98
-XPRE15 dpre vbnpre 0 0 sky130_fd_pr__nfet_01v8 W=16.7 L=0.5 nf=1 ad=4.84 as=4.84 pd=33.98 ps=33.98
-XPRE16 dpre vbnpre 0 0 sky130_fd_pr__nfet_01v8 W=16.7 L=0.5 nf=1 ad=4.84 as=4.84 pd=33.98 ps=33.98
-XPRE17 dpre vbnpre 0 0 sky130_fd_pr__nfet_01v8 W=16.7 L=0.5 nf=1 ad=4.84 as=4.84 pd=33.98 ps=33.98
-XPRE18 dpre vbnpre 0 0 sky130_fd_pr__nfet_01v8 W=16.7 L=0.5 nf=1 ad=4.84 as=4.84 pd=33.98 ps=33.98
-XPRE19 dpre vbnpre 0 0 sky130_fd_pr__nfet_01v8 W=16.7 L=0.5 nf=1 ad=4.84 as=4.84 pd=33.98 ps=33.98
+XPRE0 dpre vbnpre 0 0 sky130_fd_pr__nfet_01v8 W=33.4 L=0.5 nf=2 ad=4.84 as=9.69 pd=33.98 ps=67.96
+XPRE1 dpre vbnpre 0 0 sky130_fd_pr__nfet_01v8 W=33.4 L=0.5 nf=2 ad=4.84 as=9.69 pd=33.98 ps=67.96
+XPRE2 dpre vbnpre 0 0 sky130_fd_pr__nfet_01v8 W=33.4 L=0.5 nf=2 ad=4.84 as=9.69 pd=33.98 ps=67.96
+XPRE3 dpre vbnpre 0 0 sky130_fd_pr__nfet_01v8 W=33.4 L=0.5 nf=2 ad=4.84 as=9.69 pd=33.98 ps=67.96
+XPRE4 dpre vbnpre 0 0 sky130_fd_pr__nfet_01v8 W=33.4 L=0.5 nf=2 ad=4.84 as=9.69 pd=33.98 ps=67.96
+XPRE5 dpre vbnpre 0 0 sky130_fd_pr__nfet_01v8 W=33.4 L=0.5 nf=2 ad=4.84 as=9.69 pd=33.98 ps=67.96
+XPRE6 dpre vbnpre 0 0 sky130_fd_pr__nfet_01v8 W=33.4 L=0.5 nf=2 ad=4.84 as=9.69 pd=33.98 ps=67.96
+XPRE7 dpre vbnpre 0 0 sky130_fd_pr__nfet_01v8 W=33.4 L=0.5 nf=2 ad=4.84 as=9.69 pd=33.98 ps=67.96
+XPRE8 dpre vbnpre 0 0 sky130_fd_pr__nfet_01v8 W=33.4 L=0.5 nf=2 ad=4.84 as=9.69 pd=33.98 ps=67.96
+XPRE9 dpre vbnpre 0 0 sky130_fd_pr__nfet_01v8 W=33.4 L=0.5 nf=2 ad=4.84 as=9.69 pd=33.98 ps=67.96
+XPRE10 dpre vbnpre 0 0 sky130_fd_pr__nfet_01v8 W=33.4 L=0.5 nf=2 ad=4.84 as=9.69 pd=33.98 ps=67.96
+XPRE11 dpre vbnpre 0 0 sky130_fd_pr__nfet_01v8 W=33.4 L=0.5 nf=2 ad=4.84 as=9.69 pd=33.98 ps=67.96
+XPRE12 dpre vbnpre 0 0 sky130_fd_pr__nfet_01v8 W=33.4 L=0.5 nf=2 ad=4.84 as=9.69 pd=33.98 ps=67.96
+XPRE13 dpre vbnpre 0 0 sky130_fd_pr__nfet_01v8 W=33.4 L=0.5 nf=2 ad=4.84 as=9.69 pd=33.98 ps=67.96
+XPRE14 dpre vbnpre 0 0 sky130_fd_pr__nfet_01v8 W=33.4 L=0.5 nf=2 ad=4.84 as=9.69 pd=33.98 ps=67.96
+XPRE15 dpre vbnpre 0 0 sky130_fd_pr__nfet_01v8 W=33.4 L=0.5 nf=2 ad=4.84 as=9.69 pd=33.98 ps=67.96
+XPRE16 dpre vbnpre 0 0 sky130_fd_pr__nfet_01v8 W=33.4 L=0.5 nf=2 ad=4.84 as=9.69 pd=33.98 ps=67.96
+XPRE17 dpre vbnpre 0 0 sky130_fd_pr__nfet_01v8 W=33.4 L=0.5 nf=2 ad=4.84 as=9.69 pd=33.98 ps=67.96
+XPRE18 dpre vbnpre 0 0 sky130_fd_pr__nfet_01v8 W=33.4 L=0.5 nf=2 ad=4.84 as=9.69 pd=33.98 ps=67.96
+XPRE19 dpre vbnpre 0 0 sky130_fd_pr__nfet_01v8 W=33.4 L=0.5 nf=2 ad=4.84 as=9.69 pd=33.98 ps=67.96
 * wire, estimated
 CWFOLD vbnfold 0 0.5p
 CWSFTH vbnsfth 0 0.5p

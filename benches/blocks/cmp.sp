@@ -7,7 +7,7 @@ vdda vdda 0 {vdd}
 
 * preamp bias, one contract unit
 ipre vdda vbn_pre 100u
-xmpre vbn_pre vbn_pre 0 0 sky130_fd_pr__nfet_01v8 W=16.7 L=0.5 nf=1 ad=4.84 as=4.84 pd=33.98 ps=33.98
+xmpre vbn_pre vbn_pre 0 0 sky130_fd_pr__nfet_01v8 W=33.4 L=0.5 nf=2 ad=4.84 as=9.69 pd=33.98 ps=67.96
 
 * held inputs at the lowest hold level met in the sfth bench, through the follower resistance onto the hold capacitor
 vip sp 0 dc {hcm + vd / 2} ac 0.5 pwl(0n {hcm + 0.5m} 3.5n {hcm + 0.5m} 3.6n {hcm - 0.5m} 8.5n {hcm - 0.5m} 8.6n {hcm + 0.5m} 13.5n {hcm + 0.5m} 13.6n {hcm - 0.5m} 18.5n {hcm - 0.5m} 18.6n {hcm + 0.5m})

@@ -13,7 +13,7 @@ isfth vdda vbn_sfth 60u
 xmsfth vbn_sfth vbn_sfth sdeg 0 sky130_fd_pr__nfet_01v8 W=20 L=1 nf=1 ad=5.80 as=5.80 pd=40.58 ps=40.58
 xrsfth sdeg 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.2
 ipre vdda vbn_pre 100u
-xmpre vbn_pre vbn_pre 0 0 sky130_fd_pr__nfet_01v8 W=16.7 L=0.5 nf=1 ad=4.84 as=4.84 pd=33.98 ps=33.98
+xmpre vbn_pre vbn_pre 0 0 sky130_fd_pr__nfet_01v8 W=33.4 L=0.5 nf=2 ad=4.84 as=9.69 pd=33.98 ps=67.96
 
 * clocks, 100 ps edges
 vckg ckg 0 pulse(0 {vdd} 1.95n 100p 100p 2.4n 5n)
