@@ -211,7 +211,80 @@ Return to track of the sfth
    sfth_block reads one to four of its 192 bits wrong at every locked corner and at every crossed corner except the fast and cold ones (crossed-corner runs, schematic with the extracted folder array). Every wrong bit belongs to a sample 0.24 to 0.5 LSB from its threshold in the outer part of the range. The sfth itself follows and holds, within 0.3 mV of the folding signal at the hold edge. When the sfth returns to track after a rising CKG edge, the gate charge of every follower is dumped onto the folding outputs, a dip of 0.11 V on each side, and its differential part, which depends on the sample held before, has not died out at the hold edge about 2.2 ns later. Held in track on a slow ramp at tt, F04 and F00 read -4.3 and -5.7 mV at two failing samples, and clocked they read +3.2 and +0.6 mV. The cure changes the switching or the timing of the sfth and is still open.
 
 Offset budget taken per pair
-   The folder pair deck gave 3.25 mV of sigma at tt against the 1.6 mV budget (30 samples, schematic). The kit applies its Vth mismatch coefficient to each device, so a pair of W·L = 11.6 um2 comes to 2.27 mV between its two devices where the plan took 1.6 mV, and the contact heads of the res_high_po loads and tail resistors add 1.5 to 1.7 mV. Runs with one mismatched group at a time gave 2.65 mV for the pair, 1.46 mV for its loads and 1.65 mV for the steered tails. The resizing is open.
+   The folder pair deck gave 3.25 mV of sigma at tt against the 1.6 mV budget (30 samples, schematic). The kit applies its Vth mismatch coefficient to each device, so a pair of W·L = 11.6 um2 comes to 2.27 mV between its two devices where the plan took 1.6 mV, and the contact heads of the res_high_po loads and tail resistors add 1.5 to 1.7 mV. Runs with one mismatched group at a time gave 2.65 mV for the pair, 1.46 mV for its loads and 1.65 mV for the steered tails.
+
+   Three resizings were simulated in copies of the pair testbench, each over 30 samples at tt and ff_hot (pair_offset, schematic, sigma referred to the converter input). The committed testbench and lodex_folder keep the sizes as built. Each resistor was scaled in W and L together, with L a little longer than the plain ratio, because the contact head's resistance falls as 1/W and the resistance must stay the same. The third attempt also gives the three VBN_FOLD diodes and the eighteen fold boost units of lodex_bias the new tail device and resistor, to keep the mirror ratio. Without that change the tails of L = 2 um ran 25% above 75 uA, and the figures (1.32 and 1.45 mV) owed part of their gain to the higher gm.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 10 22 20 20 16 12
+
+      * - Attempt
+        - Pair devices (nfet_01v8_lvt)
+        - Loads (res_high_po)
+        - Tail resistors (res_high_po)
+        - Tail devices (nfet_01v8)
+        - Sigma at tt, ff_hot
+      * - As built
+        - W = 58 um, L = 0.2 um, nf = 4
+        - W = 2.85 um, L = 12.7 um
+        - W = 2.85 um, L = 3.1 um
+        - W = 50 um, L = 1 um, nf = 2
+        - 4.68, 5.14 mV
+      * - 1
+        - W = 116 um, L = 0.4 um, nf = 8 (4 times the area)
+        - as built
+        - as built
+        - as built
+        - 3.31, 3.71 mV
+      * - 2
+        - as in attempt 1
+        - W = 5.7 um, L = 26.63 um (4.2 times)
+        - W = 5.7 um, L = 7.43 um (4.8 times)
+        - as built
+        - 2.56, 2.81 mV
+      * - 3
+        - W = 232 um, L = 0.8 um, nf = 16 (16 times)
+        - W = 8.55 um, L = 40.59 um (9.6 times)
+        - W = 8.55 um, L = 11.78 um (11.4 times)
+        - W = 100 um, L = 2 um, nf = 4 (4 times)
+        - 1.34, 1.47 mV
+
+   Every sample draws the same random numbers whatever the sizes, because the devices keep their order in the deck, so the offset of a sample is a sum of parts that scale with their own groups. Further copies scaled one group at a time: the pairs at 4 and 16 times the area, then the loads, the tail resistors and the tail devices in turn on top of the 4-times pairs. The pair part follows 1/sqrt(W·L) to within 0.03 mV over the three pair sizes, and the parts below predict the third attempt to within 0.03 mV (pair_offset, 30 samples, schematic).
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 60 20 20
+
+      * - Part of the offset
+        - tt
+        - ff_hot
+      * - Pair devices
+        - 3.06 mV
+        - 3.19 mV
+      * - Loads
+        - 1.56 mV
+        - 1.90 mV
+      * - Resistors of the four steered tails
+        - 0.83 mV
+        - 0.92 mV
+      * - Devices of the four steered tails
+        - 1.16 mV
+        - 1.35 mV
+      * - Remainder of the fit
+        - 0.22 mV
+        - 0.29 mV
+      * - Whole testbench as built
+        - 4.68 mV
+        - 5.14 mV
+
+   The parts do not add as a root sum of squares, because over these 30 seeds the pair part is correlated with the rest (0.62 at tt, 0.65 at ff_hot). With the loads and tails as built, the sigma stays above 2.12 mV at tt and 2.45 mV at ff_hot however large the pairs are. The earlier estimate, pairs of twelve times the area with loads and tail resistors of six times, comes to 1.89 and 2.09 mV from the same parts (predicted, not simulated), because it resized the tail resistors alone while the steered tail devices by themselves give more than 1.1 mV.
+
+   The cost falls on the ladder. Cgg of one pair device at its crossing is 46 fF as built, 184 fF in attempts 1 and 2 and 742 fF in attempt 3 (pair_offset operating points, tt, schematic). Every ladder tap drives exactly one pair gate, so each string carries 1.8, 7.4 and 29.7 pF of pair gates, against the 8 pF or so that each top carries today. With the pairs of a copy of lodex_folder resized, the ladder testbench reads 107.8 mV (pairs of attempts 1 and 2) and 279.8 mV (pairs of attempt 3) against 15.9 mV as built (ladder_block, tt, schematic folder). With the attempt 3 pairs the tops themselves are still 173 mV off 2.5 ns after the edge. With the extracted folder array as built it reads 18.2 mV (ladder_block, tt), and the limit is 3.75 mV.
+
+   The larger devices load two more nodes, estimated from the same operating points and not simulated. The drain junction of a pair device grows from 10.9 to 43.6 fF at tt, and five drains sit on each folder output, which adds about 160 fF to the 101 to 116 fF of wiring behind the folder time constant of 0.43 ns. Tail devices of four times the area raise Cgg of a tail from 255 to 1030 fF (operating point of the pair testbench, tt, schematic), so the 43 units on VBN_FOLD go from about 11 pF to about 44 pF, on a line that its three diodes already settle with a time constant near 5 ns.
+
+   The limit can be met in the pair testbench, but only with sizes that put 30 pF of gates on each ladder string and make the late-step error at tt about 18 times larger, and the 4-times pairs of attempt 1 already make it about 7 times larger. The settling budget under Late full-scale step already asks for a lighter string than today's to reach 3.75 mV, so 1.6 mV per pair is out of reach with this front end and ladder, and the pairs stay as built. The row stays open with the figures of the design as built.
 
 Comparator offset set by the latch
    The comparator deck gave 5.31 mV of sigma at tt against 1.2 mV. The minimum-size StrongARM pairs mismatch by several mV each (3.41 mV input-referred for the cross-coupled nfet_01v8 pair of W·L = 0.45 um2, 2.55 mV for the latch input pair), and the preamp's gain of 2.8 divides them too little; the preamp pair adds 2.67 mV. Meeting 1.2 mV needs a preamp gain near 10 with a larger pair and larger latch pairs, which is open.
