@@ -77,7 +77,7 @@ Ladder (lodex_ladder)
    Two res_high_po strings of 39 segments hang from the follower outputs, each sunk by a 2 mA NMOS source. A segment (lodex_ladder_segment) is 20 equal stripes of W = 5.73 µm, L = 0.63 µm in parallel, about 5.2 Ω, so the ladder current and the segment are set in one place. Pair k of the folders reads P(k) against N(39−k), whose difference crosses zero at an input of (2k−39)·ΔV/(2G), with ΔV the segment drop. The spread of the taps gives the INL of equation (1) of the cascaded-folding paper, and the far tap settles with a time constant that the follower's 1/gm and the string's distributed resistance set against the gate load of the folder pairs.
 
 Folders (lodex_folder)
-   Eight folders of five nfet_01v8_lvt pairs (W = 58 µm, L = 0.2 µm) with cross-connected outputs on res_high_po loads, 75 µA degenerated tails, and a ring of res_high_po interpolation resistors that makes the odd folding signals. The input-referred offset of a crossing is σ = A_VT/√(WL), 1.6 mV for the pair at the kit's 5.46 mV·µm, and a tail error adds 2·(σI/I)·Vov, the tail-mismatch INL of equation (2) of the cascaded-folding paper with the MOS overdrive in place of the thermal voltage.
+   Eight folders of five nfet_01v8_lvt pairs (W = 58 µm, L = 0.2 µm) with cross-connected outputs on res_high_po loads, 75 µA degenerated tails, and a ring of res_high_po interpolation resistors that makes the odd folding signals. The threshold of each pair device spreads by σ = A_VT/√(WL), 1.6 mV at the kit's 5.46 mV·µm, so the two devices of a pair differ by 2.27 mV. The loads and the four steered tails beside the pair add to that (their parts are listed in the design notes under Offset budget taken per pair), and a tail error adds 2·(σI/I)·Vov, the tail-mismatch INL of equation (2) of the cascaded-folding paper with the MOS overdrive in place of the thermal voltage.
 
 Interstage track-and-holds (lodex_sfth)
    nfet_01v8_lvt source followers (L = 0.5 µm) in deep n-well with body tied to source, on 52 fF MIM hold capacitors. In hold the follower's gate is cut from the folding signal and pulled to its source, and its 60 µA source is switched off. The isolated p-well of each follower adds its junction to the deep n-well, about 27 fF, on each hold node.
@@ -210,9 +210,9 @@ Bias lines
      - 3 µA/µm
      - Thirty-two sfth sources, 60 µA each while tracking
    * - VBN_PRE
-     - nfet_01v8 W = 10 µm, L = 0.5 µm, 60 µA
-     - 6 µA/µm
-     - Twenty preamp tails (W = 16.7 µm), 100 µA each
+     - nfet_01v8 W = 20 µm, L = 0.5 µm, 60 µA
+     - 3 µA/µm
+     - Twenty preamp tails (W = 33.4 µm), 100 µA each
 
 Crossed corners
 ---------------

@@ -6,7 +6,7 @@
 + VBN_FOLD F00P F00N F01P F01N F02P F02N F03P F03N F04P F04N F05P F05N F06P F06N F07P F07N F08P F08N
 + F09P F09N F10P F10N F11P F11N F12P F12N F13P F13N F14P F14N F15P F15N VDDA VSS
 
-* pairs: W L = 11.6 um2 for 1.6 mV sigma, W/L = 290 for weak inversion
+* pairs: W L = 11.6 um2, 1.6 mV sigma a device and 2.27 mV between the two, W/L = 290 for weak inversion
 * the end pairs of each folder see one neighbour only, and the current that neighbour leaves on its off side
 * shifts their threshold, so the pairs are made wide and short to cut that current
 * L = 0.2 rather than more area: the gate load sets the ladder's far-tap settling, and L = 0.15 loses

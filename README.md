@@ -42,7 +42,7 @@ lodex_bias mirrors IREF into one diode per line. Each line's current is set in l
 | VBN_LAD | 150 µA (nfet_01v8, W = 30 µm, L = 0.5 µm) | 5 µA/µm | two ladder sinks, 2.0 mA each |
 | VBN_FOLD | 225 µA (three nfet_01v8 of W = 50 µm, L = 1 µm on 0.5 kΩ) | 1.5 µA/µm | forty folder tails, 75 µA each |
 | VBN_SFTH | 180 µA (three nfet_01v8 of W = 20 µm, L = 1 µm on 1.25 kΩ) | 3 µA/µm | thirty-two sfth sources, 60 µA each while tracking |
-| VBN_PRE | 60 µA (nfet_01v8, W = 10 µm, L = 0.5 µm) | 6 µA/µm | twenty preamp tails, 100 µA each |
+| VBN_PRE | 60 µA (nfet_01v8, W = 20 µm, L = 0.5 µm) | 3 µA/µm | twenty preamp tails, 100 µA each |
 
 The clock period and the clock timing of every testbench are set once, in benches/clock.spice, and the measurement scripts take the period from the clock edges in each record.
 
