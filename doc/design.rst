@@ -364,9 +364,9 @@ Every figure in this section comes from the schematic of each block, except the 
 
 The front track-and-hold, the bias block and the comparator work at every crossing. bias_wake_lines holds everywhere, and the slowest crossing, ss_hot_passives_low at 17.3 ns, stays below ss_hot. late_step_ladder fails at every run, as at the locked corners. Its error follows the passives rather than the transistors: high passives leave the end pair 37.3 to 54.1 mV short, and low passives leave 6.5 to 15.4 mV, least with ss transistors. No crossing is worse than ss_hot.
 
-The folder tails leave saturation at every fast run at 85 C, whatever the supply or passives: -30.2 mV at 1.71 V and -40.7 mV with high passives, against -32.4 mV at ff_hot. The folder still makes all 65 crossings, but its largest crossing error reaches 12.6 mV (1 LSB). The cause is that of the tail_headroom row, and so is the cure, a wider tail. The front end gives the pairs a gate common mode of 0.68 V at ff_hot and at 1.71 V, and 0.64 V with high passives, where the low reference current of the high resistors lowers the follower's source-gate drop (tha_block and ladder_block at the same corners). At -20 C the fast runs keep 29.8 mV and 34.3 mV of margin. These folder figures come from the tails as they were before they were widened (W = 25 um on 1.0 kohm). With the tails now in the tree (W = 50 um on 0.5 kohm), folder_block keeps 36.8 mV of tail margin at ff_hot, 36.7 mV at ff_hot with 1.71 V, 22.1 mV at ff_hot_passives_high and 157.0 mV at ss_cold with 1.89 V, with worst crossing errors of 8.6, 10.1, 8.8 and 1.5 mV (folder_block at each of those corners, extracted array).
+The folder tails leave saturation at every fast run at 85 C, whatever the supply or passives: -30.2 mV at 1.71 V and -40.7 mV with high passives, against -32.4 mV at ff_hot. The folder still makes all 65 crossings, but its largest crossing error reaches 12.6 mV (1 LSB). The cause is that of the tail_headroom row, and so is the cure, a wider tail. The front end gives the pairs a gate common mode of 0.68 V at ff_hot and at 1.71 V, and 0.64 V with high passives, where the low reference current of the high resistors lowers the follower's source-gate drop (tha_block and ladder_block at the same corners). At -20 C the fast runs keep 29.8 mV and 34.3 mV of margin. These folder figures come from the tails as they were before they were widened (W = 25 um on 1.0 kohm). With the tails now in the tree (W = 50 um on 0.5 kohm), folder_block keeps 36.8 mV of tail margin at ff_hot, 36.7 mV at ff_hot with 1.71 V, 22.1 mV at ff_hot_passives_high and 157.0 mV at ss_cold with 1.89 V, with worst crossing errors of 8.6, 10.1, 8.8 and 1.5 mV (folder_block at each of those corners, extracted array). Most of what remains at the fast, hot runs comes from the end pairs of each folder, which have a neighbour on one side only (Design notes, crossing error at the ends of the folders).
 
-sfth_block reads one to four bits wrong at every run except fast and cold, and the locked corners are no exception (2 or 3 with the testbench's own levels as well). Each wrong bit belongs to a sample 0.24 to 0.5 LSB from its threshold in the outer part of the range (-0.3063, -0.197, 0.197, 0.2938, 0.3063 or 0.3563 V). The sfth itself follows and holds. At tt its held difference is within 0.3 mV of the folding signal at the hold edge for each failing sample, so the error is already on the folding signal. A slow ramp at tt (top = 1.044 V) with every sfth held in track gives F04 -4.3 mV at 0.3563 V (sample 7) and F00 -5.7 mV at 0.3063 V (sample 8), both of the right sign, but the clocked testbench reads +3.2 mV and +0.6 mV at the hold edge. The return to track after each rising CKG edge dumps the gate charge of every follower onto the folding outputs (a dip of 0.11 V on each side), and the differential part of it, which depends on the sample held before, has not died out at the hold edge about 2.2 ns later. A copy of the testbench whose stand-in ladder has the 5.2 ohm segments and 2 mA of the ladder as built (top = 1.003 V) still reads a wrong bit at tt, so the stand-in is not the cause. A cure would change the switching or the timing of the sfth, which is beyond a local fix, and the chain check stays failed.
+sfth_block reads one to four bits wrong at every run except fast and cold, and the locked corners are no exception (2 or 3 with the testbench's own levels as well). Each wrong bit belongs to a sample 0.24 to 0.5 LSB from its threshold in the outer part of the range (-0.3063, -0.197, 0.197, 0.2938, 0.3063 or 0.3563 V). The sfth itself follows and holds. At tt its held difference is within 0.3 mV of the folding signal at the hold edge for each failing sample, so the error is already on the folding signal. A slow ramp at tt (top = 1.044 V) with every sfth held in track gives F04 -4.3 mV at 0.3563 V (sample 7) and F00 -5.7 mV at 0.3063 V (sample 8), both of the right sign, but the clocked testbench reads +3.2 mV and +0.6 mV at the hold edge. The return to track after each rising CKG edge dumps the gate charge of every follower onto the folding outputs (a dip of 0.11 V on each side), and the differential part of it, which depends on the sample held before, has not died out at the hold edge about 2.2 ns later. A copy of the testbench whose stand-in ladder has the 5.2 ohm segments and 2 mA of the ladder as built (top = 1.003 V) still reads a wrong bit at tt, so the stand-in is not the cause. A cure would change the switching or the timing of the sfth, which is beyond a local fix, and the chain check stays failed. At ff_hot the failing samples sit beside crossings of folder end pairs, which take most of their margin before the sfth disturbs them (Design notes, return to track of the sfth).
 
 Power-down
 ----------

@@ -103,7 +103,7 @@ Comparison in ngspice control
    A greater-than sign inside let is a file redirect in ngspice's control language, so the chain testbench's checks read false errors. It uses gt.
 
 Folder pairs on a shorter segment
-   With the ladder's segment cut to about 10.4 mV, the pairs of one folder sit closer together, and their neighbours' leftover current grows at the last in-range crossings. A copy of the folder testbench with 10.4 ohm segments gave 2.4 mV rms systematic error, up to 6 mV at the outermost crossings. The folder testbench now drives the folder from the ladder as built and shows the same at tt (2.1 mV rms, 3.6 mV at most). A larger follower gm, which would let the segment return towards 12.5 mV, is the likely cure. This is still open.
+   With the ladder's segment cut to about 10.4 mV, the pairs of one folder sit closer together, and their neighbours' leftover current grows at the last in-range crossings. A copy of the folder testbench with 10.4 ohm segments gave 2.4 mV rms systematic error, up to 6 mV at the outermost crossings. The folder testbench now drives the folder from the ladder as built and shows the same at tt (2.1 mV rms, 3.6 mV at most). A larger follower gm, which would let the segment return towards 12.5 mV, is the likely cure. It is a partial one: at ff_hot a front-end gain of 0.92 instead of 0.835, with the segment scaled to match, leaves 3.83 mV rms instead of 5.34 mV (folder testbench with ideal taps, below). This is still open.
 
 Folder tails out of saturation at ff_hot
    Driven from the front end and ladder as built, every folder tail sat below saturation at ff_hot. The folder testbench read a least Vds - Vdsat of -32.4 mV (folder_block, ff_hot, extracted array) and the ramp -40.0 mV (ramp, ff_hot, extracted array). The pair gate common mode there is about 0.66 V, and the lvt pair needs about 0.46 V of Vgs at 37.5 uA a side with 0.2 V of source-to-body bias, so the tail node sat near 0.21 V. The old tail (nfet_01v8, W = 25 um, L = 1 um) dropped 66 mV in its 1.0 kohm degeneration resistor (res_high_po, W = 1.41 um, L = 3.1 um) and kept 0.142 V of Vds against a Vdsat of 0.174 V. The systematic crossing error follows an S-shape over the input range, largest at the full-scale edges, and grew as the headroom shrank: 2.1, 3.9 and 7.0 mV rms and 3.6, 6.2 and 10.8 mV at most at tt, ss_hot and ff_hot (folder_block, extracted array). The ladder tops stay linear to 0.4 mV over the same ramp at ff_hot, so the error comes from the folder.
@@ -205,10 +205,113 @@ Folder tails out of saturation at ff_hot
 
    In the whole converter the folder tails now keep at least 36.0 mV at ff_hot, where they read -40.0 mV before, and the ramp's INL and DNL at ff_hot fell from 1.47 and 0.50 LSB to 1.11 and 0.26 LSB (ramp, ff_hot, extracted array). The row tail_headroom still misses at ff_hot, at -30.1 mV, on the preamp tail of a coarse comparator, which the folder tails had hidden. The coarse comparators read the ladder at the same common mode as the folder pairs, and their preamp tail (nfet_01v8, W = 16.7 um, L = 0.5 um, 100 uA) falls to 0.126 V of Vds against a Vdsat of 0.169 V, also near their own thresholds. The fine comparators use the same cell but read the sfth outputs, and keep 274 mV. This is still open.
 
-   With the folder tails saturated over the whole ramp at every corner, the folder testbench's crossing error at ff_hot fell only from 7.0 to 5.5 mV rms. The tail of W = 75 um on 0.5 kohm, with 17 mV more margin, leaves the same error on the schematic, so the rest has another cause, which is still open.
+   With the folder tails saturated over the whole ramp at every corner, the folder testbench's crossing error at ff_hot fell only from 7.0 to 5.5 mV rms. The tail of W = 75 um on 0.5 kohm, with 17 mV more margin, leaves the same error on the schematic, so the rest has another cause. It lies at the ends of the folders (crossing error at the ends of the folders, below).
+
+Crossing error at the ends of the folders
+   At ff_hot the folder testbench reads 5.48 mV rms of crossing error and 8.59 mV at most, at +400 mV, on the extracted array and on the folder schematic alike (folder_block, ff_hot). The error is not spread over the range. Against the zero crossings of the pair gates, P(k) - N(39-k), the crossings of pairs 4 to 7 lie 16.8, 15.8, 13.7 and 9.7 mV high and those of pairs 35 to 32 as much low, while every pair from 8 to 31 lies within 2.3 mV (input-referred, a copy of folder_block at ff_hot that saves every tap, folder schematic). Pairs 4 to 7 are the first pairs of folders 4 to 7 and pairs 32 to 35 the last pairs of folders 0 to 3, which have a neighbour on one side only. The straight-line fit of the post script spreads their shift into the S-shape over the whole range. Pair 4 is shifted by 2.7, 6.1, 11.6 and 16.8 mV at ss_cold, tt, ss_hot and ff_hot, the same order as the rms error (0.94, 2.04, 3.70 and 5.48 mV).
+
+   The gate crossings lie on a straight line to 0.035 mV rms (0.085 mV at most) at every corner, and the ladder tops are linear to 0.33 mV over the range at ff_hot, so the front end and the ladder add little, whatever their gain (0.835 at ff_hot) and common mode: ideal taps at the same values leave 5.34 mV rms against 5.48 mV. The parts of the error were split by copies of the folder testbench at ff_hot with the folder schematic, in which ideal sources replace the front end and the ladder at the values that the front end gives there: tops at 0.874 V, gain 0.835, segment 10.24 mV, pair gate common mode 0.675 V.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 58 14 14 14
+
+      * - folder_block at ff_hot
+        - rms (mV)
+        - Most (mV)
+        - SNDR estimate (dB)
+      * - Front end and ladder as built, extracted array
+        - 5.48
+        - 8.59
+        - 31.34
+      * - Front end and ladder as built, folder schematic
+        - 5.48
+        - 8.59
+        - 31.34
+      * - Same with high passives (ff_hot_passives_high)
+        - 5.59
+        - 8.79
+        -
+      * - Ideal taps, folder schematic
+        - 5.34
+        - 8.26
+        - 31.56
+      * - Ideal taps, every tail an ideal 75 uA source
+        - 3.63
+        - 5.85
+        - 34.67
+      * - Ideal taps, one more pair at each end of every folder (sixteen, tails as built)
+        - 1.37
+        - 2.05
+        - 36.54
+      * - Ideal taps, both
+        - 0.12
+        - 0.21
+        - 36.96
+      * - Ideal taps 60 mV higher (pair gates at 0.735 V)
+        - 4.81
+        - 7.51
+        - 31.95
+      * - Ideal taps 120 mV higher (pair gates at 0.795 V, as at tt)
+        - 4.52
+        - 7.10
+        - 32.99
+      * - Ideal taps with a front-end gain of 0.92 and the segment scaled to match
+        - 3.83
+        - 6.08
+        - 34.62
+
+   The rms and largest errors are those of post/folder.py over the 65 crossings. Each SNDR estimate is that of an ideal 6-bit quantizer whose 63 code edges are moved by the crossing errors of the run, fed with the input that the sine testbench at ff_hot applies (13 cycles in 128 samples, amplitude and phase fitted to its codes below). Ideal code edges give 36.94 dB on the same input.
+
+   Each folder output is the alternating sum of five pair currents. At a crossing the steered pairs on either side cancel in pairs, except beside an end pair, whose nearest neighbour, 16 segments (164 mV at ff_hot) away at the gates, has no partner. Two properties of a steered pair then show. Its off device still conducts, because the pairs run in weak inversion (W/L = 290 at 37.5 uA a side). Its tail current also grows as it is steered further, because its tail node follows its higher gate and the tail has finite output resistance. The uncancelled current is about 2 (I_off + ΔI_tail), which shifts the end pair by that current over its transconductance. The two parts add. With ideal tails the off current alone leaves 3.63 mV rms, and one more pair at each end of every folder cancels the off current and turns the sign of the tail part, which leaves 1.37 mV rms of the opposite sign. At ss_hot the same runs give 3.63 mV rms with ideal taps and 2.74 mV with ideal tails as well, so the tail part is 0.9 mV there against 1.7 mV at ff_hot.
+
+   The table gives one pair with its tail as built (biased by a tail unit at 75 uA, drains at 1.6 V), swept in DC at the pair gate common mode and read at the neighbour's distance of 16 segments (schematic).
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 20 16 16 16 16 16
+
+      * - Corner
+        - Gate common mode, neighbour at
+        - Transconductance at balance
+        - I_off, of about 72 uA
+        - ΔI_tail
+        - 2 (I_off + ΔI_tail) / gm, at the gates
+      * - ss_cold
+        - 0.919 V, 174.5 mV
+        - 0.966 mS
+        - 0.43 uA
+        - 0.38 uA
+        - 1.7 mV
+      * - tt
+        - 0.796 V, 169.8 mV
+        - 0.829 mS
+        - 1.10 uA
+        - 0.50 uA
+        - 3.9 mV
+      * - ss_hot
+        - 0.792 V, 170.3 mV
+        - 0.708 mS
+        - 2.12 uA
+        - 0.53 uA
+        - 7.5 mV
+      * - ff_hot
+        - 0.675 V, 163.8 mV
+        - 0.690 mS
+        - 2.56 uA
+        - 0.81 uA
+        - 9.8 mV
+
+   Referred to the input through the front-end gain, these come to 1.9, 4.5, 8.7 and 11.7 mV, each about 1.4 times below the shift of pair 4 above, so the estimate follows the corners. The error is largest at ff_hot for three reasons. At 85 C the off device carries 3.5% of the tail current at the neighbour's distance, against 1.5% at tt and 0.6% at ss_cold, which corresponds to a subthreshold slope factor of 1.6 at L = 0.2 um. At ff_hot the pair gates sit at 0.675 V against 0.79 V at ss_hot, so the tail keeps only 37 mV above saturation and its current grows by 0.81 uA against 0.53 uA. The segment is also 3.8% shorter at ff_hot (10.24 against 10.64 mV at ss_hot) and the front-end gain lower (0.835 against 0.857), which brings the neighbour closer and the error referred to the input larger. The low passives of ff_hot do not add to it, since high passives give 5.59 mV.
+
+   The sine testbench at ff_hot was run once more on this tree and again read 31.19 dB (sine, ff_hot, schematic with the extracted folder array). With the input's amplitude, phase and offset fitted, the ideal quantizer with the static code edges of folder_block at ff_hot reproduces 126 of its 128 codes, and the other two lie 0.05 LSB from an edge. The static record reads 31.34 dB against the 36.94 dB of ideal edges, so the crossing error accounts for nearly all the loss at ff_hot, and the sfth disturbance and every other dynamic error for at most 0.15 dB. The fitted amplitude is 381.5 mV against the 377.6 mV applied, a 1% gain close to the +0.77% gain error that the ramp reads at ff_hot. No record was read at the other corners, so there the estimate is averaged over the input's phase, which moves it by up to 0.9 dB. It gives 36.2, 37.1, 34.2 and 32.2 dB at tt, ss_cold, ss_hot and ff_hot (folder_block at each corner, schematic) against the sine's 35.94, 36.33, 32.36 and 31.19 dB, so about 2 dB at ss_hot has another cause, most likely the late settling of the ladder there (late full-scale step).
+
+   The cure is in the drawn array. One more pair at each end of every folder, sixteen pairs of W = 58 um, L = 0.2 um with their tails, takes every crossing inside full scale away from an end pair, and is expected to leave 1.37 mV rms and 2.05 mV at most at ff_hot with the tails as built (about 36.5 dB), and 0.12 mV rms with tails of high output resistance (a cascode), as in the table. The added pairs need taps eight segments beyond each end of both strings and 1.2 mA more (2.2 mW at 1.8 V), which neither the present ladder headroom nor the power budget (28.29 mW of 30 mW at tt) allows. A tail of high output resistance alone (a cascode) leaves the off-current part, 3.63 mV rms. Among the blocks that are not drawn, only the front end bears on the error: a higher pair gate common mode cuts the tail part, and a higher gain moves the neighbour further away, but the gain of 0.92 needed for 34.6 dB means cutting the output conductance that the follower, its source and the ladder sink put against its gm from 1.76 mS to 0.77 mS (gm 8.88 mS at ff_hot, operating point, schematic). Longer devices there would slow the settling that late_step_ladder already misses. No block was changed, and the folder change is not drawn.
 
 Return to track of the sfth
    sfth_block reads one to four of its 192 bits wrong at every locked corner and at every crossed corner except the fast and cold ones (crossed-corner runs, schematic with the extracted folder array). Every wrong bit belongs to a sample 0.24 to 0.5 LSB from its threshold in the outer part of the range. The sfth itself follows and holds, within 0.3 mV of the folding signal at the hold edge. When the sfth returns to track after a rising CKG edge, the gate charge of every follower is dumped onto the folding outputs, a dip of 0.11 V on each side, and its differential part, which depends on the sample held before, has not died out at the hold edge about 2.2 ns later. Held in track on a slow ramp at tt, F04 and F00 read -4.3 and -5.7 mV at two failing samples, and clocked they read +3.2 and +0.6 mV. The cure changes the switching or the timing of the sfth and is still open.
+
+   At ff_hot the three wrong bits belong to samples 0, 7 and 8 (sfth_block at ff_hot, top = 0.926 V, extracted array), each beside the crossing of an end pair (crossing error at the ends of the folders, above). A copy of the testbench on a slow ramp with every sfth held in track puts those crossings 3.6 to 6.3 mV inside the ideal edges: F14 at -308.7 mV for sample 0 at -306.3 mV, F04 at 356.2 mV for sample 7 at 356.3 mV, and F00 at 308.9 mV for sample 8 at 306.3 mV. Of their 6.2 mV of margin, samples 0 and 8 keep 2.4 and 2.6 mV, and sample 7 lies 0.1 mV beyond its crossing, so it is wrong from the folder alone. Clocked, the folding signals at the hold edge differ from their static values by 1.42 mV rms over all 192 signals and samples, and the held values at the decision by 2.33 mV rms (differential, at the folder outputs). For samples 0 and 8 the held values of F14 and F00 move by -2.31 and +2.95 mV against static levels of +1.75 and -1.89 mV, which turns them. The testbench places its samples against ideal thresholds, so at the hot corners it reads the end-pair error as well as the sfth. In the whole converter the disturbance costs at most 0.15 dB at ff_hot (sine, ff_hot, schematic with the extracted folder array).
 
 Offset budget taken per pair
    The folder pair deck gave 3.25 mV of sigma at tt against the 1.6 mV budget (30 samples, schematic). The kit applies its Vth mismatch coefficient to each device, so a pair of W·L = 11.6 um2 comes to 2.27 mV between its two devices where the plan took 1.6 mV, and the contact heads of the res_high_po loads and tail resistors add 1.5 to 1.7 mV. Runs with one mismatched group at a time gave 2.65 mV for the pair, 1.46 mV for its loads and 1.65 mV for the steered tails.

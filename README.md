@@ -73,7 +73,7 @@ Figures come from one run of `.ci/run` on a clean clone of this tree (8 cores, 3
 | folder_pair_offset (own) | sigma at most 1.6 mV | 4.68 (tt), 5.14 mV (ff_hot), 30 samples, input-referred | pair_offset | missed, pending |
 | comparator_offset (own) | sigma at most 1.2 mV | 4.54 (tt), 5.18 mV (ff_hot), 30 samples | cmp_offset | missed, pending |
 
-The ramp shows every code at every corner. DNL and INL are 0.26 and 0.47 LSB at tt, 0.26 and 0.26 at ss_cold, 0.27 and 0.90 at ss_hot, and 0.29 and 1.25 LSB at ff_hot, with gain errors of -0.83%, -2.26%, -0.59% and +0.77% and offsets under 0.04 LSB. The folder tails, now W = 50 um on 0.5 kohm, keep their margin at every corner, and the least tail margin at ff_hot is now that of a coarse comparator's preamp. The folder testbench at ff_hot still gives 5.5 mV rms of systematic crossing error, 8.6 mV at the full-scale edges, whose remaining cause is open.
+The ramp shows every code at every corner. DNL and INL are 0.26 and 0.47 LSB at tt, 0.26 and 0.26 at ss_cold, 0.27 and 0.90 at ss_hot, and 0.29 and 1.25 LSB at ff_hot, with gain errors of -0.83%, -2.26%, -0.59% and +0.77% and offsets under 0.04 LSB. The folder tails, now W = 50 um on 0.5 kohm, keep their margin at every corner, and the least tail margin at ff_hot is now that of a coarse comparator's preamp. The folder testbench at ff_hot still gives 5.5 mV rms of systematic crossing error, 8.6 mV at the full-scale edges. It comes from the end pairs of each folder, whose neighbour on one side only leaves its off current and the change of its tail current uncancelled, and it accounts for nearly all of the sine's loss at ff_hot (design notes, crossing error at the ends of the folders).
 
 Wall minutes of each testbench in that run, its ngspice runs added up. Every run has one thread, the ramp and the sine run two segments each, and up to sixteen runs shared the eight cores, so these overstate CPU minutes by up to about two:
 
