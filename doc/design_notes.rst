@@ -263,7 +263,7 @@ Crossing error at the ends of the folders
 
    The rms and largest errors are those of post/folder.py over the 65 crossings. Each SNDR estimate is that of an ideal 6-bit quantizer whose 63 code edges are moved by the crossing errors of the run, fed with the input that the sine testbench at ff_hot applies (13 cycles in 128 samples, amplitude and phase fitted to its codes below). Ideal code edges give 36.94 dB on the same input.
 
-   Each folder output is the alternating sum of five pair currents. At a crossing the steered pairs on either side cancel in pairs, except beside an end pair, whose nearest neighbour, 16 segments (164 mV at ff_hot) away at the gates, has no partner. Two properties of a steered pair then show. Its off device still conducts, because the pairs run in weak inversion (W/L = 290 at 37.5 uA a side). Its tail current also grows as it is steered further, because its tail node follows its higher gate and the tail has finite output resistance. The uncancelled current is about 2 (I_off + ΔI_tail), which shifts the end pair by that current over its transconductance. The two parts add. With ideal tails the off current alone leaves 3.63 mV rms, and one more pair at each end of every folder cancels the off current and turns the sign of the tail part, which leaves 1.37 mV rms of the opposite sign. At ss_hot the same runs give 3.63 mV rms with ideal taps and 2.74 mV with ideal tails as well, so the tail part is 0.9 mV there against 1.7 mV at ff_hot.
+   Each folder output is the alternating sum of five pair currents. At a crossing the steered pairs on either side cancel in pairs, except beside an end pair, whose nearest neighbour, 16 segments (164 mV at ff_hot) away at the gates, has no partner. Two properties of a steered pair then show. Its off device still conducts, because the pairs run in weak inversion (W/L = 290 at 37.5 uA a side, 29 mV below threshold at balance at ff_hot and 37 to 57 mV below at the other corners, gm/Id of 19.3 V^-1 at ff_hot, operating point of one pair, schematic). Its tail current also grows as it is steered further, because its tail node follows its higher gate and the tail has finite output resistance. The uncancelled current is about 2 (I_off + ΔI_tail), which shifts the end pair by that current over its transconductance. The two parts add. With ideal tails the off current alone leaves 3.63 mV rms, and one more pair at each end of every folder cancels the off current and turns the sign of the tail part, which leaves 1.37 mV rms of the opposite sign. At ss_hot the same runs give 3.63 mV rms with ideal taps and 2.74 mV with ideal tails as well, so the tail part is 0.9 mV there against 1.7 mV at ff_hot.
 
    The table gives one pair with its tail as built (biased by a tail unit at 75 uA, drains at 1.6 V), swept in DC at the pair gate common mode and read at the neighbour's distance of 16 segments (schematic).
 
@@ -306,7 +306,7 @@ Crossing error at the ends of the folders
 
    The sine testbench at ff_hot was run once more on this tree and again read 31.19 dB (sine, ff_hot, schematic with the extracted folder array). With the input's amplitude, phase and offset fitted, the ideal quantizer with the static code edges of folder_block at ff_hot reproduces 126 of its 128 codes, and the other two lie 0.05 LSB from an edge. The static record reads 31.34 dB against the 36.94 dB of ideal edges, so the crossing error accounts for nearly all the loss at ff_hot, and the sfth disturbance and every other dynamic error for at most 0.15 dB. The fitted amplitude is 381.5 mV against the 377.6 mV applied, a 1% gain close to the +0.77% gain error that the ramp reads at ff_hot. No record was read at the other corners, so there the estimate is averaged over the input's phase, which moves it by up to 0.9 dB. It gives 36.2, 37.1, 34.2 and 32.2 dB at tt, ss_cold, ss_hot and ff_hot (folder_block at each corner, schematic) against the sine's 35.94, 36.33, 32.36 and 31.19 dB, so about 2 dB at ss_hot has another cause, most likely the late settling of the ladder there (late full-scale step).
 
-   The cure is in the drawn array. One more pair at each end of every folder, sixteen pairs of W = 58 um, L = 0.2 um with their tails, takes every crossing inside full scale away from an end pair, and is expected to leave 1.37 mV rms and 2.05 mV at most at ff_hot with the tails as built (about 36.5 dB), and 0.12 mV rms with tails of high output resistance (a cascode), as in the table. The added pairs need taps eight segments beyond each end of both strings and 1.2 mA more (2.2 mW at 1.8 V), which neither the present ladder headroom nor the power budget (28.29 mW of 30 mW at tt) allows. A tail of high output resistance alone (a cascode) leaves the off-current part, 3.63 mV rms. Among the blocks that are not drawn, only the front end bears on the error: a higher pair gate common mode cuts the tail part, and a higher gain moves the neighbour further away, but the gain of 0.92 needed for 34.6 dB means cutting the output conductance that the follower, its source and the ladder sink put against its gm from 1.76 mS to 0.77 mS (gm 8.88 mS at ff_hot, operating point, schematic). Longer devices there would slow the settling that late_step_ladder already misses. No block was changed, and the folder change is not drawn.
+   The cure is in the drawn array. One more pair at each end of every folder, sixteen pairs of W = 58 um, L = 0.2 um with their tails, takes every crossing inside full scale away from an end pair, and is expected to leave 1.37 mV rms and 2.05 mV at most at ff_hot with the tails as built (about 36.5 dB), and 0.12 mV rms with tails of high output resistance (a cascode), as in the table. The added pairs need taps eight segments beyond each end of both strings and 1.2 mA more (2.2 mW at 1.8 V), which the power budget (28.29 mW of 30 mW at tt) does not allow. With the front end as built and both strings lengthened so, the pair gates sit 68 mV lower (0.607 V), the folder tails fall 17.0 mV below saturation and the error is 2.72 mV rms and 4.48 mV at most, about 35.1 dB (copy of the folder testbench at ff_hot, folder schematic with the sixteen pairs added), so the front end would also have to raise its outputs by that much. A tail of high output resistance alone (a cascode) leaves the off-current part, 3.63 mV rms. Among the blocks that are not drawn, only the front end bears on the error: a higher pair gate common mode cuts the tail part, and a higher gain moves the neighbour further away, but the gain of 0.92 needed for 34.6 dB means cutting the output conductance that the follower, its source and the ladder sink put against its gm from 1.76 mS to 0.77 mS (gm 8.88 mS at ff_hot, operating point, schematic). Longer devices there would slow the settling that late_step_ladder already misses. No block was changed, and the folder change is not drawn.
 
 Return to track of the sfth
    sfth_block reads one to four of its 192 bits wrong at every locked corner and at every crossed corner except the fast and cold ones (crossed-corner runs, schematic with the extracted folder array). Every wrong bit belongs to a sample 0.24 to 0.5 LSB from its threshold in the outer part of the range. The sfth itself follows and holds, within 0.3 mV of the folding signal at the hold edge. When the sfth returns to track after a rising CKG edge, the gate charge of every follower is dumped onto the folding outputs, a dip of 0.11 V on each side, and its differential part, which depends on the sample held before, has not died out at the hold edge about 2.2 ns later. Held in track on a slow ramp at tt, F04 and F00 read -4.3 and -5.7 mV at two failing samples, and clocked they read +3.2 and +0.6 mV. The cure changes the switching or the timing of the sfth and is still open.
