@@ -203,9 +203,14 @@ Folder tails out of saturation at ff_hot
 
    The gate load of VBN_FOLD grew from about 6 pF to about 11 pF (43 units), and with the old boost cell the line came within 2% only after 20.2 ns at ss_hot and 20.5 ns at ss_cold (bias_block, schematic). The line's three diodes settle the error that the boost leaves with a time constant of about 5 ns, so the feed resistor of the fold boost cell was shortened from L = 12.23 um to 10 um (0.77 to 0.64 kohm at 1 mA, tt), which centres the cell current between the supply ends. At the end of the boost the line current now stands 8% low at ss_cold, 7% high at tt, 2% high at ss_hot and 20% high at ff_hot, and VBN_FOLD settles within 2% in 11.8, 15.5, 9.6 and 16.4 ns at tt, ss_cold, ss_hot and ff_hot (bias_block, schematic). VBP_THA stays the slowest line at tt, ss_cold and ss_hot, and VBN_FOLD is now the slowest at ff_hot.
 
-   In the whole converter the folder tails now keep at least 36.0 mV at ff_hot, where they read -40.0 mV before, and the ramp's INL and DNL at ff_hot fell from 1.47 and 0.50 LSB to 1.11 and 0.26 LSB (ramp, ff_hot, extracted array). The row tail_headroom still misses at ff_hot, at -30.1 mV, on the preamp tail of a coarse comparator, which the folder tails had hidden. The coarse comparators read the ladder at the same common mode as the folder pairs, and their preamp tail (nfet_01v8, W = 16.7 um, L = 0.5 um, 100 uA) falls to 0.126 V of Vds against a Vdsat of 0.169 V, also near their own thresholds. The fine comparators use the same cell but read the sfth outputs, and keep 274 mV. This is still open.
+   In the whole converter the folder tails now keep at least 36.0 mV at ff_hot, where they read -40.0 mV before, and the ramp's INL and DNL at ff_hot fell from 1.47 and 0.50 LSB to 1.11 and 0.26 LSB (ramp, ff_hot, extracted array). The row tail_headroom still misses at ff_hot, at -30.1 mV, on the preamp tail of a coarse comparator, which the folder tails had hidden. The coarse comparators read the ladder at the same common mode as the folder pairs, and their preamp tail (nfet_01v8, W = 16.7 um, L = 0.5 um, 100 uA) falls to 0.126 V of Vds against a Vdsat of 0.169 V, also near their own thresholds. The fine comparators use the same cell but read the sfth outputs, and keep 274 mV there. The preamp was resized (preamp tails at a low common mode, below).
 
    With the folder tails saturated over the whole ramp at every corner, the folder testbench's crossing error at ff_hot fell only from 7.0 to 5.5 mV rms. The tail of W = 75 um on 0.5 kohm, with 17 mV more margin, leaves the same error on the schematic, so the rest has another cause. It lies at the ends of the folders (crossing error at the ends of the folders, below).
+
+Preamp tails at a low common mode
+   The coarse comparators' preamp tail left saturation at ff_hot (-30.1 mV, ramp, extracted array), and the fine comparators' tails kept only 16.6 mV at ss_cold, where the sfth outputs sit lowest. The tail node sits one pair Vgs below the input common mode, so both the pair's Vgs and the tail's Vdsat had to fall. An operating-point sweep of the preamp alone at ff_hot (input common mode 0.65 V, 100 uA) gave -24 mV of tail margin as built, +7 mV with the pair doubled to W = 48 um, +9 mV with the tail doubled to W = 33.4 um at the same current, and +42 mV with both. At ss_cold the same pair of changes moved the margin at 0.65 V from -57 to -14 mV. The pair is now W = 48 um (nf = 8) and the tail W = 33.4 um (nf = 2), and the VBN_PRE line runs at 3 uA/um, so its diode (XDP1) and the boost cell's diode (XBPD) doubled in width as well. The block testbenches that copy a tail or the line diode follow.
+
+   The ramp at the ends of the input common-mode range (make sweep-cm, extracted array) now reads 17.8 and 51.3 mV of least tail margin at ff_hot with vcm = 0.375 and 0.425 V, both on a folder tail, and 69.4 and 68.7 mV at ss_cold, on a fine comparator's preamp tail. The comparator testbench gives a preamp gain of 3.24, 3.84, 3.36 and 2.63 at tt, ss_cold, ss_hot and ff_hot and Q 0.45, 0.63, 0.59 and 0.38 ns after the clock edge (cmp_block, schematic), within the 0.3 to 1.0 ns that the encoder allows. The VBN_PRE line, with twice the gate area, settles within 2% in 14.6 ns at ss_hot against 13.8 ns before, and the slowest line is still VBP_THA at 19.7 ns (bias_block, schematic). The comparator offset fell from 4.54 to 3.93 mV at tt (cmp_offset, 30 samples, schematic).
 
 Crossing error at the ends of the folders
    At ff_hot the folder testbench reads 5.48 mV rms of crossing error and 8.59 mV at most, at +400 mV, on the extracted array and on the folder schematic alike (folder_block, ff_hot). The error is not spread over the range. Against the zero crossings of the pair gates, P(k) - N(39-k), the crossings of pairs 4 to 7 lie 16.8, 15.8, 13.7 and 9.7 mV high and those of pairs 35 to 32 as much low, while every pair from 8 to 31 lies within 2.3 mV (input-referred, a copy of folder_block at ff_hot that saves every tap, folder schematic). Pairs 4 to 7 are the first pairs of folders 4 to 7 and pairs 32 to 35 the last pairs of folders 0 to 3, which have a neighbour on one side only. The straight-line fit of the post script spreads their shift into the S-shape over the whole range. Pair 4 is shifted by 2.7, 6.1, 11.6 and 16.8 mV at ss_cold, tt, ss_hot and ff_hot, the same order as the rms error (0.94, 2.04, 3.70 and 5.48 mV).
