@@ -368,6 +368,47 @@ The folder tails leave saturation at every fast run at 85 C, whatever the supply
 
 sfth_block reads one to four bits wrong at every run except fast and cold, and the locked corners are no exception (2 or 3 with the testbench's own levels as well). Each wrong bit belongs to a sample 0.24 to 0.5 LSB from its threshold in the outer part of the range (-0.3063, -0.197, 0.197, 0.2938, 0.3063 or 0.3563 V). The sfth itself follows and holds. At tt its held difference is within 0.3 mV of the folding signal at the hold edge for each failing sample, so the error is already on the folding signal. A slow ramp at tt (top = 1.044 V) with every sfth held in track gives F04 -4.3 mV at 0.3563 V (sample 7) and F00 -5.7 mV at 0.3063 V (sample 8), both of the right sign, but the clocked testbench reads +3.2 mV and +0.6 mV at the hold edge. The return to track after each rising CKG edge dumps the gate charge of every follower onto the folding outputs (a dip of 0.11 V on each side), and the differential part of it, which depends on the sample held before, has not died out at the hold edge about 2.2 ns later. A copy of the testbench whose stand-in ladder has the 5.2 ohm segments and 2 mA of the ladder as built (top = 1.003 V) still reads a wrong bit at tt, so the stand-in is not the cause. A cure would change the switching or the timing of the sfth, which is beyond a local fix, and the chain check stays failed. At ff_hot the failing samples sit beside crossings of folder end pairs, which take most of their margin before the sfth disturbs them (Design notes, return to track of the sfth).
 
+Input common-mode range
+-----------------------
+
+The specification allows an input common mode of 0.40 V ± 25 mV. The ramp and the sine take it as the parameter vcm (0.40 V by default), and ``make sweep-cm`` runs both at 0.375 V and 0.425 V at ss_cold and ff_hot, the corners where the tails have least room. The target is not part of CI. The figures below come from one run of it on the tree with the resized comparator preamp (schematic with the extracted folder array, two segments a ramp or sine).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, vcm
+     - Missing codes
+     - DNL, INL (LSB)
+     - Gain error
+     - Least tail margin
+     - SNDR (SFDR)
+   * - ss_cold, 0.375 V
+     - 0
+     - 0.26, 0.38
+     - -1.85%
+     - 69.4 mV, fine comparator preamp
+     - 36.15 dB (42.5 dB)
+   * - ss_cold, 0.425 V
+     - 0
+     - 0.23, 0.28
+     - -2.45%
+     - 68.7 mV, fine comparator preamp
+     - 35.24 dB (41.1 dB)
+   * - ff_hot, 0.375 V
+     - 0
+     - 0.48, 1.22
+     - +0.91%
+     - 17.8 mV, folder tail
+     - 31.31 dB (33.1 dB)
+   * - ff_hot, 0.425 V
+     - 0
+     - 0.29, 1.03
+     - +0.64%
+     - 51.3 mV, folder tail
+     - 31.77 dB (33.8 dB)
+
+Every tail stays in saturation at both ends of the range, and every code appears. The least margin falls on a folder tail at ff_hot with the low common mode, because the folder pairs read the ladder, which follows the input common mode through the front end. At ss_cold the fine comparators' preamps, which read the sfth outputs, set it. The sine misses the convert row at ff_hot at both ends of the range, as it does at 0.40 V, because of the crossing error at the ends of the folders (Design notes, crossing error at the ends of the folders).
+
 Power-down
 ----------
 
