@@ -313,6 +313,8 @@ Crossing error at the ends of the folders
 
    The cure is in the drawn array. One more pair at each end of every folder, sixteen pairs of W = 58 um, L = 0.2 um with their tails, takes every crossing inside full scale away from an end pair, and is expected to leave 1.37 mV rms and 2.05 mV at most at ff_hot with the tails as built (about 36.5 dB), and 0.12 mV rms with tails of high output resistance (a cascode), as in the table. The added pairs need taps eight segments beyond each end of both strings and 1.2 mA more (2.2 mW at 1.8 V), which the power budget (28.29 mW of 30 mW at tt) does not allow. With the front end as built and both strings lengthened so, the pair gates sit 68 mV lower (0.607 V), the folder tails fall 17.0 mV below saturation and the error is 2.72 mV rms and 4.48 mV at most, about 35.1 dB (copy of the folder testbench at ff_hot, folder schematic with the sixteen pairs added), so the front end would also have to raise its outputs by that much. A tail of high output resistance alone (a cascode) leaves the off-current part, 3.63 mV rms. Among the blocks that are not drawn, only the front end bears on the error: a higher pair gate common mode cuts the tail part, and a higher gain moves the neighbour further away, but the gain of 0.92 needed for 34.6 dB means cutting the output conductance that the follower, its source and the ladder sink put against its gm from 1.76 mS to 0.77 mS (gm 8.88 mS at ff_hot, operating point, schematic). Longer devices there would slow the settling that late_step_ladder already misses. No block was changed, and the folder change is not drawn.
 
+   Three attempts at the convert row at ff_hot are recorded. The folder tails were widened to W = 50 um on 0.5 kohm, which left the sine at 31.19 dB (sine, ff_hot, extracted array). The comparator preamps were resized so that the coarse comparators' tails stay saturated (preamp tails at a low common mode, above), and the sine then read 31.31 and 31.77 dB at an input common mode of 0.375 and 0.425 V (make sweep-cm, ff_hot, extracted array). The added end pairs were tried only in copies of the folder testbench, with the figures above. They are not built, because they break the active-power limit and need a front end with a higher output common mode, so the row stays open at ff_hot.
+
 Return to track of the sfth
    sfth_block reads one to four of its 192 bits wrong at every locked corner and at every crossed corner except the fast and cold ones (crossed-corner runs, schematic with the extracted folder array). Every wrong bit belongs to a sample 0.24 to 0.5 LSB from its threshold in the outer part of the range. The sfth itself follows and holds, within 0.3 mV of the folding signal at the hold edge. When the sfth returns to track after a rising CKG edge, the gate charge of every follower is dumped onto the folding outputs, a dip of 0.11 V on each side, and its differential part, which depends on the sample held before, has not died out at the hold edge about 2.2 ns later. Held in track on a slow ramp at tt, F04 and F00 read -4.3 and -5.7 mV at two failing samples, and clocked they read +3.2 and +0.6 mV. The cure changes the switching or the timing of the sfth and is still open.
 
