@@ -83,7 +83,7 @@ Interstage track-and-holds (lodex_sfth)
    nfet_01v8_lvt source followers (L = 0.5 µm) in deep n-well with body tied to source, on 52 fF MIM hold capacitors. In hold the follower's gate is cut from the folding signal and pulled to its source, and its 60 µA source is switched off. The isolated p-well of each follower adds its junction to the deep n-well, about 27 fF, on each hold node.
 
 Comparators (lodex_cmp)
-   nfet_01v8_lvt preamp (L = 0.5 µm, 100 µA) with 3.5 kΩ res_high_po loads, a StrongARM latch, buffer inverters and a NAND set-reset latch. Sixteen fine comparators read the held folding signals at CKG, and four coarse comparators read the ladder at CKGB.
+   nfet_01v8_lvt preamp (L = 0.5 µm, 100 µA) with 7 kΩ res_high_po loads, a StrongARM latch, buffer inverters and a NAND set-reset latch. Sixteen fine comparators read the held folding signals at CKG, and four coarse comparators read the ladder at CKGB.
 
 Bias and clocks (lodex_bias)
    IREF enters a master diode through a power-down switch and is mirrored to one diode per bias line. A timed boost after PD falls joins a scaled, resistor-fed copy of each line's diode to its line for about 7 ns, so every line settles within 2% in under 20 ns. In power-down every line is pulled to its off rail and the clock gates hold CKG and CKGB at the reset level of the latches.

@@ -397,7 +397,118 @@ Offset budget taken per pair
    The limit can be met in the pair testbench, but only with sizes that put 30 pF of gates on each ladder string and make the late-step error at tt about 18 times larger, and the 4-times pairs of attempt 1 already make it about 7 times larger. The settling budget under Late full-scale step already asks for a lighter string than today's to reach 3.75 mV, so 1.6 mV per pair is out of reach with this front end and ladder, and the pairs stay as built. The row stays open with the figures of the design as built.
 
 Comparator offset set by the latch
-   The comparator deck gave 5.31 mV of sigma at tt against 1.2 mV. The minimum-size StrongARM pairs mismatch by several mV each (3.41 mV input-referred for the cross-coupled nfet_01v8 pair of W·L = 0.45 um2, 2.55 mV for the latch input pair), and the preamp's gain of 2.8 divides them too little; the preamp pair adds 2.67 mV. Meeting 1.2 mV needs a preamp gain near 10 with a larger pair and larger latch pairs, which is open.
+   The comparator deck gave 5.31 mV of sigma at tt against 1.2 mV. The minimum-size StrongARM pairs mismatch by several mV each (3.41 mV input-referred for the cross-coupled nfet_01v8 pair of W·L = 0.45 um2, 2.55 mV for the latch input pair), and the preamp's gain of 2.8 divides them too little; the preamp pair adds 2.67 mV. Three attempts have been made since the preamp pair was widened to W = 48 um, L = 0.5 um.
+
+   The kit gives every transistor a Vth shift alone, with a sigma of 5.456 mV·um/sqrt(W·L) for nfet_01v8_lvt and 3.356 mV·um/sqrt(W·L) for nfet_01v8. For nfet_01v8 that sigma is scaled up at short length and small width, by 1.67 at W = 3 um, L = 0.15 um and by 1.38 at W = 6 um, L = 0.2 um. The input offset is therefore a weighted sum of the shifts. Each weight was read with 10 mV in series with one gate of a pair (cmp_offset at tt without mismatch, schematic). The loads are estimated from the kit's resistor mismatch (about 0.5% sigma for each 3.5 kohm load) and the preamp's Id/gm of about 52 mV.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Pair
+        - Attempt 1 (W, L in um)
+        - Weight
+        - Sigma at the input (mV)
+        - Attempt 2 (W, L in um)
+        - Weight
+        - Sigma at the input (mV)
+      * - Preamp (XMPA, XMPB), nfet_01v8_lvt
+        - 48, 0.5
+        - 1.00
+        - 1.58
+        - 48, 0.5
+        - 1.00
+        - 1.58
+      * - Latch input (XMLA, XMLB)
+        - 6, 0.2
+        - 0.30
+        - 1.81
+        - 12, 0.4
+        - 0.17
+        - 0.41
+      * - Cross-coupled nfet (XMNA, XMNB)
+        - 3, 0.15
+        - 0.25
+        - 2.99
+        - 12, 0.15
+        - 0.080
+        - 0.41
+      * - Cross-coupled pfet (XMQA, XMQB)
+        - 2, 0.15
+        - 0.012
+        - 0.19
+        - 2, 0.15
+        - 0.006
+        - 0.09
+      * - Loads (XRPA, XRPB), estimated
+        - 3.5 kohm
+        -
+        - 0.39
+        - 7 kohm
+        -
+        - 0.27
+      * - Sum in quadrature
+        -
+        -
+        - 3.86
+        -
+        -
+        - 1.70
+
+   The attempts were each run with cmp_offset at 30 samples at tt and ff_hot, cmp_block at the four locked corners with hcm from the crossed-corner list, and sfth_block at tt and ss_cold (schematic, with the extracted folder array in sfth_block). Cgg of one preamp device and the supply current come from a copy of cmp_block at tt with an ammeter on the comparator's supply (schematic), Cgg at its operating point and the current as the average over four clock periods with 1 mV inputs.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Attempt 1
+        - Attempt 2
+        - Attempt 3
+      * - Sizes
+        - as after the wider preamp pair: 3.5 kohm loads, XMLA W = 6 um, L = 0.2 um, XMNA W = 3 um, L = 0.15 um
+        - 7 kohm loads (L = 28 um), XMLA W = 12 um, L = 0.4 um, XMNA W = 12 um, L = 0.15 um
+        - as attempt 2 with the preamp pair at W = 96 um, L = 1 um (96 um2)
+      * - cmp_offset sigma, tt and ff_hot
+        - 3.93 and 4.45 mV
+        - 1.66 and 1.70 mV
+        - 0.96 and 1.03 mV
+      * - Preamp gain, tt (ff_hot to ss_cold)
+        - 3.24 (2.70 to 3.67)
+        - 6.02 (5.04 to 6.80)
+        - 6.11 (5.15 to 6.88)
+      * - Preamp time constant, tt (worst)
+        - 0.28 ns (0.31 ns, ss_cold)
+        - 0.45 ns (0.51 ns, ss_hot)
+        - 0.89 ns (0.97 ns, ss_cold)
+      * - decide_ns at tt, ss_cold, ss_hot, ff_hot
+        - 0.25, 0.34, 0.32, 0.22
+        - 0.32, 0.42, 0.43, 0.29
+        - 0.32, 0.43, 0.42, 0.28
+      * - q_delay_ns at tt, ss_cold, ss_hot, ff_hot
+        - 0.45, 0.63, 0.59, 0.38
+        - 0.51, 0.70, 0.68, 0.42
+        - 0.50, 0.70, 0.67, 0.42
+      * - Cgg of a preamp device
+        - 104 fF
+        - 105 fF
+        - 419 fF
+      * - Supply current of one comparator
+        - 145 uA
+        - 167 uA
+        - 167 uA
+      * - sfth_block at tt: wrong bits, lowest hold level, lowest preamp tail
+        - 1, 0.992 V, 0.426 V
+        - 1, 0.988 V, 0.420 V
+        - 2, 0.878 V, 0.350 V
+      * - sfth_block at ss_cold: wrong bits, lowest hold level, lowest preamp tail
+        - 0, 0.804 V, 0.229 V
+        - 0, 0.800 V, 0.222 V
+        - 0, 0.686 V, 0.152 V
+
+   Attempt 2 is in the tree. The decision stays inside the 0.3 to 1.0 ns that the encoder allows, and the wrong bit of sfth_block at tt is the one that the tree already had (sample 7, bit 12). The preamp pair is unchanged, so the sfth outputs and the ladder taps see the same load. The static current is the same, and the larger latch adds 22 uA of switching current to each comparator, about 0.8 mW for all twenty, which would put active power near 29.1 mW against 30 mW (an estimate from the power row's 28.29 mW, not simulated). The fine preamp tails lose 7 mV at ss_cold in sfth_block, against the least tail margin of 16.6 mV that the ramp shows at ss_cold. Cross-coupled pairs of twice the width and twice the length (nfet W = 6 um, L = 0.3 um, pfet W = 4 um, L = 0.3 um) gave a q_delay_ns of 0.85 at ss_cold (cmp_block, schematic), so the nfet pair was made four times as wide at L = 0.15 um instead, and the pfet pair, whose weight is small, kept its size.
+
+   Attempt 3 meets the row, but it is not usable. Four times the gate area on each sfth output lowers the held levels by 0.11 V at tt and 0.12 V at ss_cold, takes 77 mV from the fine preamp tails at ss_cold, adds a wrong bit at tt (sample 3, bit 7), and puts a time constant of up to 0.97 ns into the 2.5 ns hold phase. The four coarse comparators would add the same capacitance to the ladder taps, whose settling already misses late_step_ladder.
+
+   The preamp pair now sets the offset. With the latch of attempt 2 the row needs the pair at 2.4 times its area (58 um2 for each device), and even a latch that added nothing would need 1.7 times. Its input capacitance grows in proportion, and the hold level and preamp tail margin fall with it, as attempt 3 shows. An nfet_01v8 pair would reach the same sigma on 0.38 times the area, but its higher Vth takes headroom from the coarse comparators' preamp tails, which already miss tail_headroom at ff_hot. The row therefore stays open at 1.66 mV (tt) and 1.70 mV (ff_hot).
 
 Comparator flip point and the time step
    At the project's reltol of 1e-3 the comparator deck's flip point moved by 1.7 mV between 10 ps and 100 ps of maximum step. The deck sets reltol = 1e-4, which agrees with 1e-5 to one bisection step.

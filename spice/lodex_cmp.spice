@@ -11,16 +11,16 @@ XMB2P CKL CKB VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=12 L=0.15 nf=2 ad=1.74 as=
 XMPA AN IP TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=48 L=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9 $ W L = 24 um2 for offset, wide so its Vgs leaves the tail saturated at a 0.65 V input common mode
 XMPB AP IN TAIL VSS sky130_fd_pr__nfet_01v8_lvt W=48 L=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 XMPT TAIL VBN_PRE VSS VSS sky130_fd_pr__nfet_01v8 W=33.4 L=0.5 nf=2 ad=4.84 as=9.69 pd=33.98 ps=67.96 $ 100 uA at 3 uA/um, for a Vdsat near 0.12 V at ff, 85 C
-XRPA VDDA AN VSS sky130_fd_pr__res_high_po W=1.41 L=14 $ 3.5 k keeps both outputs above 1.3 V at 1.71 V
-XRPB VDDA AP VSS sky130_fd_pr__res_high_po W=1.41 L=14
+XRPA VDDA AN VSS sky130_fd_pr__res_high_po W=1.41 L=28 $ 7 k for a gain near 6, which leaves the far output near 1 V at 1.71 V
+XRPB VDDA AP VSS sky130_fd_pr__res_high_po W=1.41 L=28
 
 * strongarm latch
 XMLT LT CKL VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ fast common-mode discharge
-XMLA X1 AP LT VSS sky130_fd_pr__nfet_01v8 W=6 L=0.2 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 $ offset stays near 1 mV after the preamp gain of 2.8
-XMLB X2 AN LT VSS sky130_fd_pr__nfet_01v8 W=6 L=0.2 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-XMNA S R X1 VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ regenerates 1 mV in 0.32 ns at ss, 85 C
-XMNB R S X2 VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMQA S R VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMLA X1 AP LT VSS sky130_fd_pr__nfet_01v8 W=12 L=0.4 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ W L = 4.8 um2, about 0.4 mV at the input behind the preamp gain
+XMLB X2 AN LT VSS sky130_fd_pr__nfet_01v8 W=12 L=0.4 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+XMNA S R X1 VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ W L = 1.8 um2 for offset, wide rather than long to keep the decision fast
+XMNB R S X2 VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
+XMQA S R VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum size, about 0.1 mV at the input
 XMQB R S VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRA S CKL VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ resets well inside half a period
 XMRB R CKL VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
