@@ -210,7 +210,7 @@ Folder tails out of saturation at ff_hot
 Preamp tails at a low common mode
    The coarse comparators' preamp tail left saturation at ff_hot (-30.1 mV, ramp, extracted array), and the fine comparators' tails kept only 16.6 mV at ss_cold, where the sfth outputs sit lowest. The tail node sits one pair Vgs below the input common mode, so both the pair's Vgs and the tail's Vdsat had to fall. An operating-point sweep of the preamp alone at ff_hot (input common mode 0.65 V, 100 uA) gave -24 mV of tail margin as built, +7 mV with the pair doubled to W = 48 um, +9 mV with the tail doubled to W = 33.4 um at the same current, and +42 mV with both. At ss_cold the same pair of changes moved the margin at 0.65 V from -57 to -14 mV. The pair is now W = 48 um (nf = 8) and the tail W = 33.4 um (nf = 2), and the VBN_PRE line runs at 3 uA/um, so its diode (XDP1) and the boost cell's diode (XBPD) doubled in width as well. The block testbenches that copy a tail or the line diode follow.
 
-   The ramp at the ends of the input common-mode range (make sweep-cm, extracted array) now reads 17.8 and 51.3 mV of least tail margin at ff_hot with vcm = 0.375 and 0.425 V, both on a folder tail, and 69.4 and 68.7 mV at ss_cold, on a fine comparator's preamp tail. The comparator testbench gives a preamp gain of 3.24, 3.84, 3.36 and 2.63 at tt, ss_cold, ss_hot and ff_hot and Q 0.45, 0.63, 0.59 and 0.38 ns after the clock edge (cmp_block, schematic), within the 0.3 to 1.0 ns that the encoder allows. The VBN_PRE line, with twice the gate area, settles within 2% in 14.6 ns at ss_hot against 13.8 ns before, and the slowest line is still VBP_THA at 19.7 ns (bias_block, schematic). The comparator offset fell from 4.54 to 3.93 mV at tt (cmp_offset, 30 samples, schematic).
+   The ramp at the ends of the input common-mode range (make sweep-cm, extracted array) now reads 17.8 and 51.3 mV of least tail margin at ff_hot with vcm = 0.375 and 0.425 V, both on a folder tail, and 69.4 and 68.7 mV at ss_cold, on a fine comparator's preamp tail. The comparator testbench gives a preamp gain of 3.24, 3.84, 3.36 and 2.63 at tt, ss_cold, ss_hot and ff_hot and Q 0.45, 0.63, 0.59 and 0.38 ns after the clock edge (cmp_block, schematic), within the 0.3 to 1.0 ns that the encoder allows. The VBN_PRE line, with twice the gate area, settles within 2% in 14.6 ns at ss_hot against 13.8 ns before, and the slowest line is still VBP_THA at 19.7 ns (bias_block, schematic). The comparator offset fell from 4.54 to 3.93 mV at tt (cmp_offset, 30 samples, schematic). The loads were then doubled and the latch pairs enlarged for offset (comparator offset set by the latch), which raised the preamp gain to 6.0 at tt.
 
 Crossing error at the ends of the folders
    At ff_hot the folder testbench reads 5.48 mV rms of crossing error and 8.59 mV at most, at +400 mV, on the extracted array and on the folder schematic alike (folder_block, ff_hot). The error is not spread over the range. Against the zero crossings of the pair gates, P(k) - N(39-k), the crossings of pairs 4 to 7 lie 16.8, 15.8, 13.7 and 9.7 mV high and those of pairs 35 to 32 as much low, while every pair from 8 to 31 lies within 2.3 mV (input-referred, a copy of folder_block at ff_hot that saves every tap, folder schematic). Pairs 4 to 7 are the first pairs of folders 4 to 7 and pairs 32 to 35 the last pairs of folders 0 to 3, which have a neighbour on one side only. The straight-line fit of the post script spreads their shift into the S-shape over the whole range. Pair 4 is shifted by 2.7, 6.1, 11.6 and 16.8 mV at ss_cold, tt, ss_hot and ff_hot, the same order as the rms error (0.94, 2.04, 3.70 and 5.48 mV).
@@ -504,11 +504,11 @@ Comparator offset set by the latch
         - 0, 0.800 V, 0.222 V
         - 0, 0.686 V, 0.152 V
 
-   Attempt 2 is in the tree. The decision stays inside the 0.3 to 1.0 ns that the encoder allows, and the wrong bit of sfth_block at tt is the one that the tree already had (sample 7, bit 12). The preamp pair is unchanged, so the sfth outputs and the ladder taps see the same load. The static current is the same, and the larger latch adds 22 uA of switching current to each comparator, about 0.8 mW for all twenty, which would put active power near 29.1 mW against 30 mW (an estimate from the power row's 28.29 mW, not simulated). The fine preamp tails lose 7 mV at ss_cold in sfth_block, against the least tail margin of 16.6 mV that the ramp shows at ss_cold. Cross-coupled pairs of twice the width and twice the length (nfet W = 6 um, L = 0.3 um, pfet W = 4 um, L = 0.3 um) gave a q_delay_ns of 0.85 at ss_cold (cmp_block, schematic), so the nfet pair was made four times as wide at L = 0.15 um instead, and the pfet pair, whose weight is small, kept its size.
+   Attempt 2 is in the tree. The decision stays inside the 0.3 to 1.0 ns that the encoder allows, and the wrong bit of sfth_block at tt is the one that the tree already had (sample 7, bit 12). The preamp pair is unchanged, so the sfth outputs and the ladder taps see the same load. The static current is the same, and the larger latch adds 22 uA of switching current to each comparator, about 0.8 mW for all twenty, and the power testbench then read 29.14 mW at tt against 28.29 mW before (power, tt, schematic with the extracted folder array). The fine preamp tails lose 7 mV at ss_cold in sfth_block, against the least tail margin of 68.7 mV that the ramp showed at ss_cold after the wider preamp pair (make sweep-cm). Cross-coupled pairs of twice the width and twice the length (nfet W = 6 um, L = 0.3 um, pfet W = 4 um, L = 0.3 um) gave a q_delay_ns of 0.85 at ss_cold (cmp_block, schematic), so the nfet pair was made four times as wide at L = 0.15 um instead, and the pfet pair, whose weight is small, kept its size.
 
    Attempt 3 meets the row, but it is not usable. Four times the gate area on each sfth output lowers the held levels by 0.11 V at tt and 0.12 V at ss_cold, takes 77 mV from the fine preamp tails at ss_cold, adds a wrong bit at tt (sample 3, bit 7), and puts a time constant of up to 0.97 ns into the 2.5 ns hold phase. The four coarse comparators would add the same capacitance to the ladder taps, whose settling already misses late_step_ladder.
 
-   The preamp pair now sets the offset. With the latch of attempt 2 the row needs the pair at 2.4 times its area (58 um2 for each device), and even a latch that added nothing would need 1.7 times. Its input capacitance grows in proportion, and the hold level and preamp tail margin fall with it, as attempt 3 shows. An nfet_01v8 pair would reach the same sigma on 0.38 times the area, but its higher Vth takes headroom from the coarse comparators' preamp tails, which already miss tail_headroom at ff_hot. The row therefore stays open at 1.66 mV (tt) and 1.70 mV (ff_hot).
+   The preamp pair now sets the offset. With the latch of attempt 2 the row needs the pair at 2.4 times its area (58 um2 for each device), and even a latch that added nothing would need 1.7 times. Its input capacitance grows in proportion, and the hold level and preamp tail margin fall with it, as attempt 3 shows. An nfet_01v8 pair would reach the same sigma on 0.38 times the area, but its higher Vth takes headroom from the coarse comparators' preamp tails, which keep only 17.8 mV at ff_hot with the low input common mode. The row therefore stays open at 1.66 mV (tt) and 1.70 mV (ff_hot).
 
 Comparator flip point and the time step
    At the project's reltol of 1e-3 the comparator deck's flip point moved by 1.7 mV between 10 ps and 100 ps of maximum step. The deck sets reltol = 1e-4, which agrees with 1e-5 to one bisection step.
