@@ -508,7 +508,7 @@ Comparator offset set by the latch
 
    Attempt 3 meets the row, but it is not usable. Four times the gate area on each sfth output lowers the held levels by 0.11 V at tt and 0.12 V at ss_cold, takes 77 mV from the fine preamp tails at ss_cold, adds a wrong bit at tt (sample 3, bit 7), and puts a time constant of up to 0.97 ns into the 2.5 ns hold phase. The four coarse comparators would add the same capacitance to the ladder taps, whose settling already misses late_step_ladder.
 
-   The preamp pair now sets the offset. With the latch of attempt 2 the row needs the pair at 2.4 times its area (58 um2 for each device), and even a latch that added nothing would need 1.7 times. Its input capacitance grows in proportion, and the hold level and preamp tail margin fall with it, as attempt 3 shows. An nfet_01v8 pair would reach the same sigma on 0.38 times the area, but its higher Vth takes headroom from the coarse comparators' preamp tails, which keep only 17.8 mV at ff_hot with the low input common mode. The row therefore stays open at 1.66 mV (tt) and 1.70 mV (ff_hot).
+   The preamp pair now sets the offset. With the latch of attempt 2 the row needs the pair at 2.4 times its area (58 um2 for each device), and even a latch that added nothing would need 1.7 times. Its input capacitance grows in proportion, and the hold level and preamp tail margin fall with it, as attempt 3 shows. An nfet_01v8 pair would reach the same sigma on 0.38 times the area, but its higher Vth takes headroom from the coarse comparators' preamp tails, which left saturation at ff_hot before the resize (preamp tails at a low common mode). The row therefore stays open at 1.66 mV (tt) and 1.70 mV (ff_hot).
 
 Comparator flip point and the time step
    At the project's reltol of 1e-3 the comparator deck's flip point moved by 1.7 mV between 10 ps and 100 ps of maximum step. The deck sets reltol = 1e-4, which agrees with 1e-5 to one bisection step.
