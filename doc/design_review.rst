@@ -61,7 +61,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The SNDR budget came to about 33 dB once the tail term, the sfth pair and the folder loads were counted.
      - High
      - One 2.4 mV per-crossing budget, systematic error at most 0.1 LSB rms, mismatch decks of a whole folder and a clocked sfth pair, the row judged on the worst of 100 model converters.
-     - model (sndr at every corner) and the offset decks with 30 samples, neither built yet.
+     - model (sndr at every corner), not built yet; pair_offset and cmp_offset with 30 samples (the own rows folder_pair_offset and comparator_offset, both still open with three attempts each).
    * - R11
      - At 0.5 mA a string the far ladder tap had a 2 to 2.5 ns time constant, 3 to 4 LSB off when the sfth holds.
      - High
