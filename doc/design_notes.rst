@@ -510,6 +510,8 @@ Comparator offset set by the latch
 
    The preamp pair now sets the offset. With the latch of attempt 2 the row needs the pair at 2.4 times its area (58 um2 for each device), and even a latch that added nothing would need 1.7 times. Its input capacitance grows in proportion, and the hold level and preamp tail margin fall with it, as attempt 3 shows. An nfet_01v8 pair would reach the same sigma on 0.38 times the area, but its higher Vth takes headroom from the coarse comparators' preamp tails, which left saturation at ff_hot before the resize (preamp tails at a low common mode). The row therefore stays open at 1.66 mV (tt) and 1.70 mV (ff_hot).
 
+   In the whole converter, with both comparator changes, the sine read 35.42, 35.98, 33.02 and 30.98 dB at tt, ss_cold, ss_hot and ff_hot against 35.94, 36.33, 32.36 and 31.19 dB before, and the worst wake-up 29.8 ns (ss_cold) against 28.6 ns (CI run, schematic with the extracted folder array). The loss at tt is 0.5 dB and its cause was not traced. The slower preamp (0.45 against 0.28 ns at tt) is the likely one, and convert_typical keeps 1.4 dB of margin.
+
 Comparator flip point and the time step
    At the project's reltol of 1e-3 the comparator deck's flip point moved by 1.7 mV between 10 ps and 100 ps of maximum step. The deck sets reltol = 1e-4, which agrees with 1e-5 to one bisection step.
 

@@ -48,48 +48,48 @@ The clock period and the clock timing of every testbench are set once, in benche
 
 ## Results
 
-Figures come from one run of `.ci/run` on a clean clone of this tree (8 cores, 3712 s of wall time and 322 CPU minutes, with four other ngspice runs sharing the machine for about a third of it; SIGNOFF OPEN for signoff/lodex.toml and SIGNOFF PASS for signoff/lodex_folder.toml, the planted faults of both caught). Every block is simulated as its schematic except the folder array, which every whole-converter testbench simulates as its extracted layout, and the encoder, which runs as kit cells (latency, wake, power, pd) or as its gate-level netlist in cosimulation (ramp, sine). The model is not built, so no figure comes from it. The rows are the specification's, and the project's own rows follow them. Open rows and their reasons are listed in signoff/pending.
+Figures come from one run of `.ci/run` on a clean clone of this tree (8 cores, 2449 s of wall time and 293 CPU minutes, with no other simulation on the machine; SIGNOFF OPEN for signoff/lodex.toml and SIGNOFF PASS for signoff/lodex_folder.toml, the planted faults of both caught). Every block is simulated as its schematic except the folder array, which every whole-converter testbench simulates as its extracted layout, and the encoder, which runs as kit cells (latency, wake, power, pd) or as its gate-level netlist in cosimulation (ramp, sine). The model is not built, so no figure comes from it. The rows are the specification's, and the project's own rows follow them. Open rows and their reasons are listed in signoff/pending.
 
 | Row | Limit | Figure | Bench | State |
 |---|---|---|---|---|
 | no_missing_codes | 0 codes | 0 at every corner, extracted folder array | ramp | met |
-| latency | 0 samples | 20 (tt), 20 (ss_cold), 20 (ss_hot), 16 (ff_hot) of 26 levels late | latency | missed, pending |
-| wake | at most 40 ns | 24.5 (tt), 28.6 (ss_cold), 27.3 (ss_hot), 24.4 ns (ff_hot), worst of four PD phases | wake | met |
-| active_power | at most 30 mW | 28.29 mW (tt), 28.14 analog and 0.15 digital | power | met |
-| pd_current | at most 5 uA | 0.94 uA (tt, 200 ns after PD; 1.97 uA from 100 ns) | pd | met |
+| latency | 0 samples | 20 (tt), 20 (ss_cold), 20 (ss_hot), 17 (ff_hot) of 26 levels late | latency | missed, pending |
+| wake | at most 40 ns | 24.5 (tt), 29.8 (ss_cold), 27.3 (ss_hot), 28.1 ns (ff_hot), worst of four PD phases | wake | met |
+| active_power | at most 30 mW | 29.14 mW (tt), 28.98 analog and 0.16 digital | power | met |
+| pd_current | at most 5 uA | 1.09 uA (tt, 200 ns after PD; 2.29 uA from 100 ns) | pd | met |
 | sndr | at least 34 dB | not measured | model | pending, the model is not built |
 | model_agreement_share, model_agreement_size | 25%, 1 LSB | not measured | ramp | pending, the model is not built |
-| tail_headroom | at least 0 mV | 58.2 (tt), 16.6 (ss_cold), 43.6 (ss_hot), -30.1 mV (ff_hot, the preamp tail of a coarse comparator) | ramp | missed at ff_hot, pending |
-| convert_typical | at least 34 dB | 35.94 dB (tt), SFDR 39.8 dB | sine | met |
-| convert | at least 34 dB | 35.94 (tt), 36.33 (ss_cold), 32.36 (ss_hot), 31.19 dB (ff_hot) | sine | missed at ss_hot and ff_hot, pending |
+| tail_headroom | at least 0 mV | 95.5 (tt), 67.6 (ss_cold), 90.8 (ss_hot), 34.4 mV (ff_hot, a folder tail) | ramp | met |
+| convert_typical | at least 34 dB | 35.42 dB (tt), SFDR 39.1 dB | sine | met |
+| convert | at least 34 dB | 35.42 (tt), 35.98 (ss_cold), 33.02 (ss_hot), 30.98 dB (ff_hot) | sine | missed at ss_hot and ff_hot, pending |
 | encoder_bench, encoder_reset | 0 | 0 failures, 0 unknown bits | encoder_tb | met |
 | encoder_setup, encoder_hold | at least 0 ns | 0.061 ns, 0.262 ns (slow and fast Liberty, 5% derate) | encoder_flow | met |
 | encoder_route | 0 violations | 0 | encoder_flow | met |
 | sndr_nyquist (stretch) | at least 33 dB | not measured | model | not built |
-| pd_current_hot (stretch) | at most 10 uA | 3.40 uA (ff_hot, 200 ns after PD; 4.64 uA from 100 ns) | pd | met |
+| pd_current_hot (stretch) | at most 10 uA | 3.55 uA (ff_hot, 200 ns after PD; 4.98 uA from 100 ns) | pd | met |
 | array_missing_codes | 0 codes | 0 at every corner | folder_array | met, extracted folder array alone |
 | bias_wake_lines (own, case S2) | at most 20 ns | 15.4 (tt), 18.2 (ss_cold), 19.7 (ss_hot), 16.1 ns (ff_hot) | bias_block | met, 0.3 ns to spare at ss_hot |
 | late_step_ladder (own, case S1) | at most 3.75 mV | 18.2 (tt), 43.0 (ss_cold), 54.2 (ss_hot), 15.2 mV (ff_hot) | ladder_block | missed, pending |
 | folder_pair_offset (own) | sigma at most 1.6 mV | 4.68 (tt), 5.14 mV (ff_hot), 30 samples, input-referred | pair_offset | missed, pending |
-| comparator_offset (own) | sigma at most 1.2 mV | 4.54 (tt), 5.18 mV (ff_hot), 30 samples | cmp_offset | missed, pending |
+| comparator_offset (own) | sigma at most 1.2 mV | 1.66 (tt), 1.70 mV (ff_hot), 30 samples | cmp_offset | missed, pending |
 
-The ramp shows every code at every corner. DNL and INL are 0.26 and 0.47 LSB at tt, 0.26 and 0.26 at ss_cold, 0.27 and 0.90 at ss_hot, and 0.29 and 1.25 LSB at ff_hot, with gain errors of -0.83%, -2.26%, -0.59% and +0.77% and offsets under 0.04 LSB. The folder tails, now W = 50 um on 0.5 kohm, keep their margin at every corner, and the least tail margin at ff_hot is now that of a coarse comparator's preamp. The folder testbench at ff_hot still gives 5.5 mV rms of systematic crossing error, 8.6 mV at the full-scale edges. It comes from the end pairs of each folder, whose neighbour on one side only leaves its off current and the change of its tail current uncancelled, and it accounts for nearly all of the sine's loss at ff_hot (design notes, crossing error at the ends of the folders).
+The ramp shows every code at every corner. DNL and INL are 0.26 and 0.47 LSB at tt, 0.26 and 0.42 at ss_cold, 0.27 and 0.67 at ss_hot, and 0.29 and 1.25 LSB at ff_hot, with gain errors of -0.85%, -2.16%, -0.46% and +0.78% and offsets under 0.03 LSB. Every tail keeps its margin at every corner since the comparator preamp was resized (a wider pair and a tail at half the current density), and the least margin at ff_hot is again that of a folder tail. The preamp's loads were doubled and its latch pairs enlarged for offset, which cut the comparator offset from 4.54 to 1.66 mV at tt and added 0.85 mW. The folder testbench at ff_hot still gives 5.5 mV rms of systematic crossing error, 8.6 mV at the full-scale edges. It comes from the end pairs of each folder, whose neighbour on one side only leaves its off current and the change of its tail current uncancelled, and it accounts for nearly all of the sine's loss at ff_hot (design notes, crossing error at the ends of the folders). `make sweep-cm` ran once outside CI, and its figures are in the design manual (input common-mode range).
 
-Wall minutes of each testbench in that run, its ngspice runs added up. Every run has one thread, the ramp and the sine run two segments each, and up to sixteen runs shared the eight cores, so these overstate CPU minutes by up to about two:
+Wall minutes of each testbench in that run, its ngspice runs added up. Every run has one thread, the ramp and the sine run two segments each, and up to twelve runs shared the eight cores, so these overstate CPU minutes (412 wall minutes in all against 293 CPU minutes):
 
 | Bench | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| ramp | 66.7 | 66.4 | 65.9 | 64.2 |
-| sine | 35.1 | 35.0 | 35.9 | 33.4 |
-| latency | 26.4 | 26.2 | 31.0 | 25.8 |
-| wake, four phases | 15.5 | 12.8 | 11.5 | 13.0 |
-| power | 11.7 | | | |
-| pd | 6.2 | | | 9.2 |
-| bias_block | 5.6 | 5.7 | 4.4 | 4.3 |
-| ladder_block | 1.8 | 1.8 | 1.2 | 0.9 |
-| pair_offset, 30 samples | 2.5 | | | 1.7 |
-| cmp_offset, 30 samples | 11.1 | | | 8.6 |
-| encoder_tb, encoder_flow | 0.1, 5.0 | | | |
+| ramp | 39.9 | 40.8 | 41.3 | 37.4 |
+| sine | 22.8 | 24.1 | 24.7 | 21.5 |
+| latency | 14.6 | 16.1 | 13.2 | 13.5 |
+| wake, four phases | 15.3 | 12.7 | 9.7 | 9.7 |
+| power | 6.6 | | | |
+| pd | 5.0 | | | 4.8 |
+| bias_block | 1.8 | 1.9 | 2.2 | 2.0 |
+| ladder_block | 0.6 | 0.6 | 0.6 | 0.5 |
+| pair_offset, 30 samples | 2.2 | | | 1.8 |
+| cmp_offset, 30 samples | 13.2 | | | 7.0 |
+| encoder_tb, encoder_flow | 0.1, 3.9 | | | |
 
 ## Folder array layout
 
