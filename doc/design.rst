@@ -362,7 +362,7 @@ Every figure in this section comes from the schematic of each block, except the 
      - 4, fail
      - 0.20 ns, pass
 
-The front track-and-hold, the bias block and the comparator work at every crossing. bias_wake_lines holds everywhere, and the slowest crossing, ss_hot_passives_low at 17.3 ns, stays below ss_hot. late_step_ladder fails at every run, as at the locked corners. Its error follows the passives rather than the transistors: high passives leave the end pair 37.3 to 54.1 mV short, and low passives leave 6.5 to 15.4 mV, least with ss transistors. No crossing is worse than ss_hot.
+The front track-and-hold, the bias block and the comparator work at every crossing. bias_wake_lines holds everywhere, and the slowest crossing, ss_hot_passives_low at 17.3 ns, stays below ss_hot. late_step_ladder fails at every run, as at the locked corners. Its error follows the passives rather than the transistors: high passives leave the end pair 37.3 to 54.1 mV short, and low passives leave 6.5 to 15.4 mV, least with ss transistors. No crossing is worse than ss_hot. The comparator and the VBN_PRE line were resized after these runs (a wider preamp pair and tail, doubled loads and larger latch pairs), and the crossings were not run again. At the locked corners the resized comparator decides with Q 0.51, 0.70, 0.68 and 0.42 ns after the clock edge at tt, ss_cold, ss_hot and ff_hot (cmp_block, schematic), against 0.46, 0.64, 0.60 and 0.38 ns before.
 
 The folder tails leave saturation at every fast run at 85 C, whatever the supply or passives: -30.2 mV at 1.71 V and -40.7 mV with high passives, against -32.4 mV at ff_hot. The folder still makes all 65 crossings, but its largest crossing error reaches 12.6 mV (1 LSB). The cause is that of the tail_headroom row, and so is the cure, a wider tail. The front end gives the pairs a gate common mode of 0.68 V at ff_hot and at 1.71 V, and 0.64 V with high passives, where the low reference current of the high resistors lowers the follower's source-gate drop (tha_block and ladder_block at the same corners). At -20 C the fast runs keep 29.8 mV and 34.3 mV of margin. These folder figures come from the tails as they were before they were widened (W = 25 um on 1.0 kohm). With the tails now in the tree (W = 50 um on 0.5 kohm), folder_block keeps 36.8 mV of tail margin at ff_hot, 36.7 mV at ff_hot with 1.71 V, 22.1 mV at ff_hot_passives_high and 157.0 mV at ss_cold with 1.89 V, with worst crossing errors of 8.6, 10.1, 8.8 and 1.5 mV (folder_block at each of those corners, extracted array). Most of what remains at the fast, hot runs comes from the end pairs of each folder, which have a neighbour on one side only (Design notes, crossing error at the ends of the folders).
 
