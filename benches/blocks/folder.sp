@@ -44,7 +44,7 @@ xfold p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 p16 p17 p18 p19
 
 * loads: one sfth per folding signal, each driving a preamp
 * the sfth clock pins are tied to the rails, which holds them in track while CKG stays low for the front end
-* a copy of the comparator preamp stands in for each comparator, because the sfth sees nothing past the preamp
+* each comparator is held in reset with its clock low, which leaves its preamp loading the sfth as in operation
 xs0 fp0 fn0 vdda 0 vbn_sfth hp0 hn0 vdda 0 lodex_sfth
 xs1 fp1 fn1 vdda 0 vbn_sfth hp1 hn1 vdda 0 lodex_sfth
 xs2 fp2 fn2 vdda 0 vbn_sfth hp2 hn2 vdda 0 lodex_sfth
@@ -61,118 +61,22 @@ xs12 fp12 fn12 vdda 0 vbn_sfth hp12 hn12 vdda 0 lodex_sfth
 xs13 fp13 fn13 vdda 0 vbn_sfth hp13 hn13 vdda 0 lodex_sfth
 xs14 fp14 fn14 vdda 0 vbn_sfth hp14 hn14 vdda 0 lodex_sfth
 xs15 fp15 fn15 vdda 0 vbn_sfth hp15 hn15 vdda 0 lodex_sfth
-xpa0 an0 hp0 pt0 0 sky130_fd_pr__nfet_01v8_lvt W=48 L=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
-xpb0 ap0 hn0 pt0 0 sky130_fd_pr__nfet_01v8_lvt W=48 L=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
-xpt0 pt0 vbn_pre 0 0 sky130_fd_pr__nfet_01v8 W=33.4 L=0.5 nf=2 ad=4.84 as=9.69 pd=33.98 ps=67.96
-xra0 vdda an0 0 sky130_fd_pr__res_high_po W=1.41 L=28
-xrb0 vdda ap0 0 sky130_fd_pr__res_high_po W=1.41 L=28
-cpa0 an0 0 20f
-cpb0 ap0 0 20f
-xpa1 an1 hp1 pt1 0 sky130_fd_pr__nfet_01v8_lvt W=48 L=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
-xpb1 ap1 hn1 pt1 0 sky130_fd_pr__nfet_01v8_lvt W=48 L=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
-xpt1 pt1 vbn_pre 0 0 sky130_fd_pr__nfet_01v8 W=33.4 L=0.5 nf=2 ad=4.84 as=9.69 pd=33.98 ps=67.96
-xra1 vdda an1 0 sky130_fd_pr__res_high_po W=1.41 L=28
-xrb1 vdda ap1 0 sky130_fd_pr__res_high_po W=1.41 L=28
-cpa1 an1 0 20f
-cpb1 ap1 0 20f
-xpa2 an2 hp2 pt2 0 sky130_fd_pr__nfet_01v8_lvt W=48 L=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
-xpb2 ap2 hn2 pt2 0 sky130_fd_pr__nfet_01v8_lvt W=48 L=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
-xpt2 pt2 vbn_pre 0 0 sky130_fd_pr__nfet_01v8 W=33.4 L=0.5 nf=2 ad=4.84 as=9.69 pd=33.98 ps=67.96
-xra2 vdda an2 0 sky130_fd_pr__res_high_po W=1.41 L=28
-xrb2 vdda ap2 0 sky130_fd_pr__res_high_po W=1.41 L=28
-cpa2 an2 0 20f
-cpb2 ap2 0 20f
-xpa3 an3 hp3 pt3 0 sky130_fd_pr__nfet_01v8_lvt W=48 L=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
-xpb3 ap3 hn3 pt3 0 sky130_fd_pr__nfet_01v8_lvt W=48 L=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
-xpt3 pt3 vbn_pre 0 0 sky130_fd_pr__nfet_01v8 W=33.4 L=0.5 nf=2 ad=4.84 as=9.69 pd=33.98 ps=67.96
-xra3 vdda an3 0 sky130_fd_pr__res_high_po W=1.41 L=28
-xrb3 vdda ap3 0 sky130_fd_pr__res_high_po W=1.41 L=28
-cpa3 an3 0 20f
-cpb3 ap3 0 20f
-xpa4 an4 hp4 pt4 0 sky130_fd_pr__nfet_01v8_lvt W=48 L=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
-xpb4 ap4 hn4 pt4 0 sky130_fd_pr__nfet_01v8_lvt W=48 L=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
-xpt4 pt4 vbn_pre 0 0 sky130_fd_pr__nfet_01v8 W=33.4 L=0.5 nf=2 ad=4.84 as=9.69 pd=33.98 ps=67.96
-xra4 vdda an4 0 sky130_fd_pr__res_high_po W=1.41 L=28
-xrb4 vdda ap4 0 sky130_fd_pr__res_high_po W=1.41 L=28
-cpa4 an4 0 20f
-cpb4 ap4 0 20f
-xpa5 an5 hp5 pt5 0 sky130_fd_pr__nfet_01v8_lvt W=48 L=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
-xpb5 ap5 hn5 pt5 0 sky130_fd_pr__nfet_01v8_lvt W=48 L=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
-xpt5 pt5 vbn_pre 0 0 sky130_fd_pr__nfet_01v8 W=33.4 L=0.5 nf=2 ad=4.84 as=9.69 pd=33.98 ps=67.96
-xra5 vdda an5 0 sky130_fd_pr__res_high_po W=1.41 L=28
-xrb5 vdda ap5 0 sky130_fd_pr__res_high_po W=1.41 L=28
-cpa5 an5 0 20f
-cpb5 ap5 0 20f
-xpa6 an6 hp6 pt6 0 sky130_fd_pr__nfet_01v8_lvt W=48 L=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
-xpb6 ap6 hn6 pt6 0 sky130_fd_pr__nfet_01v8_lvt W=48 L=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
-xpt6 pt6 vbn_pre 0 0 sky130_fd_pr__nfet_01v8 W=33.4 L=0.5 nf=2 ad=4.84 as=9.69 pd=33.98 ps=67.96
-xra6 vdda an6 0 sky130_fd_pr__res_high_po W=1.41 L=28
-xrb6 vdda ap6 0 sky130_fd_pr__res_high_po W=1.41 L=28
-cpa6 an6 0 20f
-cpb6 ap6 0 20f
-xpa7 an7 hp7 pt7 0 sky130_fd_pr__nfet_01v8_lvt W=48 L=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
-xpb7 ap7 hn7 pt7 0 sky130_fd_pr__nfet_01v8_lvt W=48 L=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
-xpt7 pt7 vbn_pre 0 0 sky130_fd_pr__nfet_01v8 W=33.4 L=0.5 nf=2 ad=4.84 as=9.69 pd=33.98 ps=67.96
-xra7 vdda an7 0 sky130_fd_pr__res_high_po W=1.41 L=28
-xrb7 vdda ap7 0 sky130_fd_pr__res_high_po W=1.41 L=28
-cpa7 an7 0 20f
-cpb7 ap7 0 20f
-xpa8 an8 hp8 pt8 0 sky130_fd_pr__nfet_01v8_lvt W=48 L=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
-xpb8 ap8 hn8 pt8 0 sky130_fd_pr__nfet_01v8_lvt W=48 L=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
-xpt8 pt8 vbn_pre 0 0 sky130_fd_pr__nfet_01v8 W=33.4 L=0.5 nf=2 ad=4.84 as=9.69 pd=33.98 ps=67.96
-xra8 vdda an8 0 sky130_fd_pr__res_high_po W=1.41 L=28
-xrb8 vdda ap8 0 sky130_fd_pr__res_high_po W=1.41 L=28
-cpa8 an8 0 20f
-cpb8 ap8 0 20f
-xpa9 an9 hp9 pt9 0 sky130_fd_pr__nfet_01v8_lvt W=48 L=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
-xpb9 ap9 hn9 pt9 0 sky130_fd_pr__nfet_01v8_lvt W=48 L=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
-xpt9 pt9 vbn_pre 0 0 sky130_fd_pr__nfet_01v8 W=33.4 L=0.5 nf=2 ad=4.84 as=9.69 pd=33.98 ps=67.96
-xra9 vdda an9 0 sky130_fd_pr__res_high_po W=1.41 L=28
-xrb9 vdda ap9 0 sky130_fd_pr__res_high_po W=1.41 L=28
-cpa9 an9 0 20f
-cpb9 ap9 0 20f
-xpa10 an10 hp10 pt10 0 sky130_fd_pr__nfet_01v8_lvt W=48 L=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
-xpb10 ap10 hn10 pt10 0 sky130_fd_pr__nfet_01v8_lvt W=48 L=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
-xpt10 pt10 vbn_pre 0 0 sky130_fd_pr__nfet_01v8 W=33.4 L=0.5 nf=2 ad=4.84 as=9.69 pd=33.98 ps=67.96
-xra10 vdda an10 0 sky130_fd_pr__res_high_po W=1.41 L=28
-xrb10 vdda ap10 0 sky130_fd_pr__res_high_po W=1.41 L=28
-cpa10 an10 0 20f
-cpb10 ap10 0 20f
-xpa11 an11 hp11 pt11 0 sky130_fd_pr__nfet_01v8_lvt W=48 L=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
-xpb11 ap11 hn11 pt11 0 sky130_fd_pr__nfet_01v8_lvt W=48 L=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
-xpt11 pt11 vbn_pre 0 0 sky130_fd_pr__nfet_01v8 W=33.4 L=0.5 nf=2 ad=4.84 as=9.69 pd=33.98 ps=67.96
-xra11 vdda an11 0 sky130_fd_pr__res_high_po W=1.41 L=28
-xrb11 vdda ap11 0 sky130_fd_pr__res_high_po W=1.41 L=28
-cpa11 an11 0 20f
-cpb11 ap11 0 20f
-xpa12 an12 hp12 pt12 0 sky130_fd_pr__nfet_01v8_lvt W=48 L=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
-xpb12 ap12 hn12 pt12 0 sky130_fd_pr__nfet_01v8_lvt W=48 L=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
-xpt12 pt12 vbn_pre 0 0 sky130_fd_pr__nfet_01v8 W=33.4 L=0.5 nf=2 ad=4.84 as=9.69 pd=33.98 ps=67.96
-xra12 vdda an12 0 sky130_fd_pr__res_high_po W=1.41 L=28
-xrb12 vdda ap12 0 sky130_fd_pr__res_high_po W=1.41 L=28
-cpa12 an12 0 20f
-cpb12 ap12 0 20f
-xpa13 an13 hp13 pt13 0 sky130_fd_pr__nfet_01v8_lvt W=48 L=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
-xpb13 ap13 hn13 pt13 0 sky130_fd_pr__nfet_01v8_lvt W=48 L=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
-xpt13 pt13 vbn_pre 0 0 sky130_fd_pr__nfet_01v8 W=33.4 L=0.5 nf=2 ad=4.84 as=9.69 pd=33.98 ps=67.96
-xra13 vdda an13 0 sky130_fd_pr__res_high_po W=1.41 L=28
-xrb13 vdda ap13 0 sky130_fd_pr__res_high_po W=1.41 L=28
-cpa13 an13 0 20f
-cpb13 ap13 0 20f
-xpa14 an14 hp14 pt14 0 sky130_fd_pr__nfet_01v8_lvt W=48 L=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
-xpb14 ap14 hn14 pt14 0 sky130_fd_pr__nfet_01v8_lvt W=48 L=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
-xpt14 pt14 vbn_pre 0 0 sky130_fd_pr__nfet_01v8 W=33.4 L=0.5 nf=2 ad=4.84 as=9.69 pd=33.98 ps=67.96
-xra14 vdda an14 0 sky130_fd_pr__res_high_po W=1.41 L=28
-xrb14 vdda ap14 0 sky130_fd_pr__res_high_po W=1.41 L=28
-cpa14 an14 0 20f
-cpb14 ap14 0 20f
-xpa15 an15 hp15 pt15 0 sky130_fd_pr__nfet_01v8_lvt W=48 L=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
-xpb15 ap15 hn15 pt15 0 sky130_fd_pr__nfet_01v8_lvt W=48 L=0.5 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
-xpt15 pt15 vbn_pre 0 0 sky130_fd_pr__nfet_01v8 W=33.4 L=0.5 nf=2 ad=4.84 as=9.69 pd=33.98 ps=67.96
-xra15 vdda an15 0 sky130_fd_pr__res_high_po W=1.41 L=28
-xrb15 vdda ap15 0 sky130_fd_pr__res_high_po W=1.41 L=28
-cpa15 an15 0 20f
-cpb15 ap15 0 20f
+xc0 hp0 hn0 0 vbn_pre q0 qb0 vdda 0 lodex_cmp
+xc1 hp1 hn1 0 vbn_pre q1 qb1 vdda 0 lodex_cmp
+xc2 hp2 hn2 0 vbn_pre q2 qb2 vdda 0 lodex_cmp
+xc3 hp3 hn3 0 vbn_pre q3 qb3 vdda 0 lodex_cmp
+xc4 hp4 hn4 0 vbn_pre q4 qb4 vdda 0 lodex_cmp
+xc5 hp5 hn5 0 vbn_pre q5 qb5 vdda 0 lodex_cmp
+xc6 hp6 hn6 0 vbn_pre q6 qb6 vdda 0 lodex_cmp
+xc7 hp7 hn7 0 vbn_pre q7 qb7 vdda 0 lodex_cmp
+xc8 hp8 hn8 0 vbn_pre q8 qb8 vdda 0 lodex_cmp
+xc9 hp9 hn9 0 vbn_pre q9 qb9 vdda 0 lodex_cmp
+xc10 hp10 hn10 0 vbn_pre q10 qb10 vdda 0 lodex_cmp
+xc11 hp11 hn11 0 vbn_pre q11 qb11 vdda 0 lodex_cmp
+xc12 hp12 hn12 0 vbn_pre q12 qb12 vdda 0 lodex_cmp
+xc13 hp13 hn13 0 vbn_pre q13 qb13 vdda 0 lodex_cmp
+xc14 hp14 hn14 0 vbn_pre q14 qb14 vdda 0 lodex_cmp
+xc15 hp15 hn15 0 vbn_pre q15 qb15 vdda 0 lodex_cmp
 
 .control
 
