@@ -3,7 +3,7 @@ CONFIG := signoff/lodex.toml
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all sim sim-sine sim-ramp test pytest signoff pending clean sweep-cm crossed layout picture extracted
+.PHONY: all sim sim-sine sim-ramp test pytest signoff pending clean sweep-cm linearity-fine model-seeds crossed layout picture extracted
 
 all: encoder layout extracted
 
@@ -70,6 +70,14 @@ sweep-cm: all
 	$(SIGNOFF) sim $(CONFIG) ramp --corner ff_hot --at vcm=0.375,0.425
 	$(SIGNOFF) sim $(CONFIG) sine --corner ss_cold --at vcm=0.375,0.425
 	$(SIGNOFF) sim $(CONFIG) sine --corner ff_hot --at vcm=0.375,0.425
+
+# the ramp at 16 samples per LSB at typical, four segments side by side, about 40 minutes on four cores
+linearity-fine: all
+	$(SIGNOFF) sim $(CONFIG) ramp_fine --corner tt --out build/signoff/ramp_fine
+
+# the model with 30 mismatch samples at every corner, two samples at a time
+model-seeds: all
+	$(SIGNOFF) sim $(CONFIG) model --samples 30 -j 2 --out build/signoff/model_seeds
 
 # block testbenches at the crossed corners of the supply, temperature and passives ranges, outside CI
 crossed: layout

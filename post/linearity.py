@@ -12,16 +12,22 @@ def code_density(codes, levels=64):
     return np.bincount(codes, minlength=levels)
 
 
-def figures(codes, levels=64):
-    """missing_codes over every code; DNL and end-point INL (LSB) over the inner codes 1 to levels-2, whose widths the ramp measures."""
+def profile(codes, levels=64):
+    """DNL of the inner codes 1 to levels-2, whose widths the ramp measures, and the end-point INL at the edges
+    from code 1 up, both in LSB."""
     hits = code_density(codes, levels)
     inner = hits[1:-1].astype(float)
     if inner.sum() == 0:
         raise ValueError("the ramp never crosses the inner codes")
     dnl = inner / inner.mean() - 1
-    inl = np.concatenate(([0.0], np.cumsum(dnl)))
-    return {"missing_codes": int(np.count_nonzero(hits == 0)), "dnl_max_lsb": float(np.abs(dnl).max()),
-            "inl_max_lsb": float(np.abs(inl).max())}
+    return dnl, np.concatenate(([0.0], np.cumsum(dnl)))
+
+
+def figures(codes, levels=64):
+    """missing_codes over every code, and the largest DNL and INL (LSB) of the profile."""
+    dnl, inl = profile(codes, levels)
+    return {"missing_codes": int(np.count_nonzero(code_density(codes, levels) == 0)),
+            "dnl_max_lsb": float(np.abs(dnl).max()), "inl_max_lsb": float(np.abs(inl).max())}
 
 
 def transfer(codes, start, step, full_scale=0.8, levels=64):

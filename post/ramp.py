@@ -8,6 +8,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import bench as model_bench  # noqa: E402
+import converter  # noqa: E402
+import decks  # noqa: E402
 import headroom  # noqa: E402
 import linearity  # noqa: E402
 import segments  # noqa: E402
@@ -58,7 +62,14 @@ def main(arguments=None):
         parts = [part | {"vcm": float(common_mode)} for part in parts]
     deck = options.deck.resolve()
     places = segments.places(folder, len(parts))
+
+    # the model's decks at this corner run beside the ramp, at the same common mode
+    model_decks = {name: model_bench.DECKS[name] for name in ("static", "comparator")}
+    shifted = {"static": {"vcm": float(common_mode)}} if common_mode is not None else {}
+    model_runs = [decks.start(folder / "model", name, decks.deck_text(path, root, parameters=shifted.get(name)))
+                  for name, path in model_decks.items()]
     segments.run(folder, [deck_text(deck, place, root, probe_list, parameters) for place, parameters in zip(places, parts)])
+    model_places = dict(zip(model_decks, decks.finish(model_runs)))
 
     codes, margins = [], []
     for place, parameters in zip(places, parts):
@@ -75,6 +86,25 @@ def main(arguments=None):
     worst, where = min(margins)
     print(f"tail_margin_mv = {worst * 1e3:.4g}")
     print(f"least headroom at {where.split('[')[0]}")
+
+    corner = model_bench.nominal_corner(model_places["static"], model_places["comparator"])
+    inputs = options.start + step * np.arange(options.count)
+    model_codes = converter.convert(corner, converter.nominal_draw(), inputs)
+    np.savetxt(folder / "ramp_codes.txt", np.column_stack([inputs, codes, model_codes]), fmt=["%.6f", "%d", "%d"],
+               header="input transistor model", comments="")
+    for name, value in agreement(codes, model_codes).items():
+        print(f"{name} = {value:.4g}")
+
+
+def agreement(transistor_codes, model_codes):
+    """Share of samples (%) on which the model's code differs from the transistors', and the largest difference."""
+    transistor_codes = np.asarray(transistor_codes)
+    model_codes = np.asarray(model_codes)
+    if transistor_codes.shape != model_codes.shape or transistor_codes.size == 0:
+        raise ValueError("the model and the transistors must give a code for every sample")
+    difference = np.abs(model_codes.astype(int) - transistor_codes.astype(int))
+    return {"model_differ_pct": 100 * np.count_nonzero(difference) / difference.size,
+            "model_max_diff_lsb": int(difference.max())}
 
 
 if __name__ == "__main__":

@@ -49,6 +49,7 @@ def main(arguments=None):
         waves.check_resolved(columns, edges[options.first] - waves.BEFORE_FIRST, 2 * threshold)
         codes.append(output_codes(columns, options.first, parameters["samples"], threshold))
     codes = np.concatenate(codes)
+    np.savetxt(folder / "sine_codes.txt", codes, fmt="%d", header="code", comments="")
     for name, value in spectrum.figures(codes, options.cycles).items():
         print(f"{name} = {value:.4f}")
     print(f"code_min = {codes.min()}")

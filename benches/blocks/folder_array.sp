@@ -1,5 +1,5 @@
 lodex_folder array ramp through the ladder, front track-and-hold tracking
-.param tsettle=200n tramp=2u vcm=0.4
+.param tsettle=200n tramp=2u vcm=0.4 nudge=0
 
 .include ../../spice/lodex_bias.spice
 .include ../../spice/lodex_tha.spice
@@ -36,7 +36,9 @@ rinn srcn inn 50
 xtha inp inn ckg ckgb vbp op on vdda 0 lodex_tha
 xlad op on vbnlad p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 p16 p17 p18 p19 p20 p21 p22 p23 p24 p25 p26 p27 p28 p29 p30 p31 p32 p33 p34 p35 p36 p37 p38 p39
 + n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19 n20 n21 n22 n23 n24 n25 n26 n27 n28 n29 n30 n31 n32 n33 n34 n35 n36 n37 n38 n39 0 lodex_ladder
-xfold p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 p16 p17 p18 p19 p20 p21 p22 p23 p24 p25 p26 p27 p28 p29 p30 p31 p32 p33 p34 p35 p36 p37 p38 p39
+* the model raises the gate of pair 20 by nudge to read how the interpolation ring spreads one pair's offset
+vnudge p20f p20 {nudge}
+xfold p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 p16 p17 p18 p19 p20f p21 p22 p23 p24 p25 p26 p27 p28 p29 p30 p31 p32 p33 p34 p35 p36 p37 p38 p39
 + n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19 n20 n21 n22 n23 n24 n25 n26 n27 n28 n29 n30 n31 n32 n33 n34 n35 n36 n37 n38 n39
 + vbnfold f00p f00n f01p f01n f02p f02n f03p f03n f04p f04n f05p f05n f06p f06n f07p f07n
 + f08p f08n f09p f09n f10p f10n f11p f11n f12p f12n f13p f13n f14p f14n f15p f15n vdda 0 lodex_folder
