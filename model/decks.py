@@ -50,8 +50,7 @@ def deck_text(deck, root, nominal=False, parameters=None):
 def start(folder, name, text):
     place = folder / name
     place.mkdir(parents=True, exist_ok=True)
-    # one thread a run; ngspice reads .spiceinit from the folder it runs in
-    (place / ".spiceinit").write_text("set num_threads=1\n")
+    # no .spiceinit here: ngspice would take it in place of the sign-off one under SPICE_USERINIT_DIR
     (place / "run.sp").write_text(text)
     log = open(place / "run.log", "w")
     process = subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT)
