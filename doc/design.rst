@@ -214,6 +214,59 @@ Bias lines
      - 3 µA/µm
      - Twenty preamp tails (W = 33.4 µm), 100 µA each
 
+Model of errors and noise
+-------------------------
+
+The model (model/converter.py) draws whole converters from the spreads that block testbenches measure at the same corner, and converts a record of input samples through the comparator bits and the encoder's decoding rules. It places the 79 code edges from -7 (pair 0) to 71 (pair 39), of which edges 0 to 64 bound the codes, and the four coarse thresholds. Edge e of one converter lies at
+
+.. math::
+
+   T_e = S_e + \sum_k K(e - e_k)\,(o_k + t_k + l_k) + \frac{\pm c_{i(e)}}{F'_e}
+
+where S_e is the static edge of the nominal converter, e_k = 2k - 7 the edge of pair k, and the sum runs over the forty pairs. The terms are listed below. The coarse comparators read the ladder taps, so their thresholds carry l_k and their own offset over the front-end gain, without the kernel. The sign of a fine comparator's offset follows its polarity (C08 to C15 read their signals crossed).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - Term
+     - Equation
+     - Source at each corner and sample
+   * - Static edges S_e and slopes F'_e
+     - measured, nominal matching
+     - folder_array testbench on the extracted array, the front end tracking a slow ramp
+   * - Spread of one pair's offset, K(d)
+     - edge shift per volt at the gates, d = -12 to 12
+     - the same testbench with the gate of pair 20 raised by 10 mV
+   * - Pair and loads, o_k
+     - Gaussian, sigma at the gates
+     - benches/model/folder_mismatch.sp, forty crossing cells of pair 20 with their loads and steered tails
+   * - Tails, t_k
+     - V_ov times the signed sum of the current errors of the four other tails of the folder, V_ov = I_t / g_m
+     - the same deck: every tail current, and g_m at each crossing
+   * - Ladder, l_k
+     - ΔV times the sum of the segment errors above P(k), less that above N(39-k)
+     - the same deck: one hundred separate stripes, sigma R/R of a segment is that of a stripe over √20
+   * - Fine and coarse comparators, c_i
+     - Gaussian about a common offset, at the folding signal
+     - benches/model/cmp_mismatch.sp, sixteen sfth and comparator copies on a staircase
+   * - Noise
+     - Gaussian per sample, input-referred, an estimate from .noise
+     - benches/model/noise.sp, .noise of the front end, pair 20's crossing, an sfth and a preamp in track
+   * - Ladder settling
+     - each sample short of its step from the one before by r(x), from the tops' share at mid-scale to the end pair's at the ends, as (d/39)²
+     - ladder_block, a full-scale step 0.5 ns before the sampling edge, read when the sfth holds
+
+The tail term is equation (2) of "A Single-Channel 10b 1GS/s ADC with 1-cycle Latency using Pipelined Cascaded Folding" (section III) taken crossing by crossing. The bipolar pair's transconductance of I/(2 V_T) becomes I/V_ov, so V_T is replaced by V_ov/2, and the bench prints the equation's peak as tail_inl_lsb. The ladder term follows equation (1) of the same paper, whose peak the bench prints as ladder_inl_lsb. Every deck that gives S_e, K and the ladder settling runs at nominal matching in every sample, because the model draws the random part itself.
+
+The kernel K carries the averaging of the interpolation ring, which the paper credits with halving the tail term. An offset at one pair's gates moves its own edge by 0.59 of the plain figure at tt and 0.74 at ff_hot, and spreads the rest over the six edges on either side (model bench, three samples a corner, schematic with the extracted folder array). A plain interpolation, with each pair's edge moved by 1/G and the two interpolated edges beside it by half, is the model's default where no kernel is given.
+
+The bench (model/bench.py) draws 100 converters a sample from the seed of the sample, converts a coherent sine of 1024 samples at -0.5 dBFS with 101 cycles (fs/10) and with 509 cycles (near Nyquist), and prints the lowest SNDR as sndr_db and sndr_nyq_db. It also prints the medians, the SNDR of the nominal converter, the rms edge shift that each random term gives on its own (edge_pair_mv, edge_tail_mv, edge_ladder_mv, edge_comparator_mv) and the rms distance of the static edges from their straight line (edge_static_mv), all referred to the input, and the SNDR at nine input frequencies from 13 to 509 cycles.
+
+On the ramp the model runs at nominal matching and without noise, as the transistors do, from the static edges and the comparators' common offset of the same corner. The ramp command runs those two decks beside its own segments, writes both codes of every sample to ramp_codes.txt, and prints model_differ_pct and model_max_diff_lsb.
+
+The model leaves out what none of its decks sees: the front track-and-hold's tracking distortion and bandwidth, aperture jitter, the sfth's return-to-track disturbance (Design notes, return to track of the sfth), kickback between comparators and the latch's metastability. The ladder settling is the one dynamic error it carries, so its figures near Nyquist are optimistic.
+
 Crossed corners
 ---------------
 

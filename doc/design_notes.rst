@@ -512,6 +512,12 @@ Comparator offset set by the latch
 
    In the whole converter, with both comparator changes, the sine read 35.42, 35.98, 33.02 and 30.98 dB at tt, ss_cold, ss_hot and ff_hot against 35.94, 36.33, 32.36 and 31.19 dB before, and the worst wake-up 29.8 ns (ss_cold) against 28.6 ns (CI run, schematic with the extracted folder array). The loss at tt is 0.5 dB and its cause was not traced. The slower preamp (0.45 against 0.28 ns at tt) is the likely one, and convert_typical keeps 1.4 dB of margin.
 
+Interpolation ring hid a swapped tap
+   P20 and P21 swapped in the port list of lodex_ladder, first written as the planted fault that the model must see, left every code in place at every corner of the folder array testbench (narrowest code 0.64 LSB at tt against 0.88 as built, extracted array). Pair 20 then reads a tap one segment low and pair 21 one segment high, about 1 LSB each, but the resistive interpolation ring shares each pair's shift with its neighbours' edges. Against the nominal run at tt, edges 33 to 26 moved by 0.37, 0.26, 0.14, 0.10, 0.05, 0.03, 0.02 and 0.01 LSB, and edges 35 to 42 by as much the other way. The ring is the averaging that the cascaded-folding paper (section III) credits with halving the tail-mismatch INL, and the model had taken each pair's shift at its own edge and half at the two beside it. The model now reads the spread from a second run of the folder array testbench with the gate of pair 20 raised by 10 mV, and the planted fault that moves a figure of the model is a preamp load of lodex_cmp typed L = 25 um, which convert_typical catches.
+
+Planted comparator load
+   With one preamp load of lodex_cmp at L = 25 um instead of 28 um, every comparator gets the same offset. The comparators' common offset in the model's comparator deck moves from 0.34, -0.75 and -0.38 mV to -5.17, -6.30 and -5.91 mV in the three samples at tt, the model's nominal SNDR from 36.06, 36.48 and 36.43 dB to 32.39, 31.27 and 31.62 dB, and its worst SNDR from 30.15, 32.24 and 31.25 dB to 28.93, 28.87 and 29.14 dB (model bench, tt, schematic with the extracted folder array). The sine at tt reads 31.20 dB against 35.42 dB, so convert_typical fails (sine, tt, same netlists).
+
 Comparator flip point and the time step
    At the project's reltol of 1e-3 the comparator deck's flip point moved by 1.7 mV between 10 ps and 100 ps of maximum step. The deck sets reltol = 1e-4, which agrees with 1e-5 to one bisection step.
 
@@ -577,6 +583,9 @@ Ramp time-out
 
 Ammeters in a measure
    The first leakage testbench measured each block ammeter as par('i(...)*1e6'). ngspice makes every par() expression a B source, and with one on each of the six ammeters the operating point failed gmin and source stepping at ff_hot and fell back to a transient operating point, which had not ended after 15 minutes. The block currents are now measured directly and scaled in a second measure. With no par() at all, however, the transient ran more than four times slower (the first 62 ns at ff_hot had not ended after 8 minutes, against 115 s with one par() on the supply total), so the total keeps the par() of the pd testbench. Neither effect is understood.
+
+Start-up file of the model's decks
+   The model's ladder deck read -86.3 mV for the end pair at ss_hot, where ladder_block reads -54.2 mV from the same deck. The model wrote a .spiceinit with num_threads into each run folder, and ngspice takes that file in place of the sign-off one that SPICE_USERINIT_DIR names, which also sets ngbehavior=hsa, numdgt and the source path. The run folders now have no start-up file of their own, and the deck reads -54.19 mV (model bench, ss_hot).
 
 Encoder
 -------

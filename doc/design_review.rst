@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it at the worst corner, recomputed its budgets and reported only faults that they could show. A second reading of the plan added the cases S1 and S2, and a review of the first whole converter added T1 to T10. Each fault is listed with its failing case, its severity, the fix taken and the test or run that would fail if it came back. Where that test or run is not built yet, the row says which part is missing.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it at the worst corner, recomputed its budgets and reported only faults that they could show. A second reading of the plan added the cases S1 and S2, a review of the first whole converter added T1 to T10, and the model of errors and noise added M1 and M2. Each fault is listed with its failing case, its severity, the fix taken and the test or run that would fail if it came back. Where that test or run is not built yet, the row says which part is missing.
 
 .. list-table::
    :header-rows: 1
@@ -61,12 +61,12 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - The SNDR budget came to about 33 dB once the tail term, the sfth pair and the folder loads were counted.
      - High
      - One 2.4 mV per-crossing budget, systematic error at most 0.1 LSB rms, mismatch decks of a whole folder and a clocked sfth pair, the row judged on the worst of 100 model converters.
-     - model (sndr at every corner), not built yet; pair_offset and cmp_offset with 30 samples (the own rows folder_pair_offset and comparator_offset, both still open with three attempts each).
+     - model (sndr and sndr_nyquist at every corner, three samples, worst of 100 drawn converters a sample), which reads the pair, tail, ladder and comparator spreads from decks of many separate instances and prints each term's edge error; pair_offset and cmp_offset with 30 samples (the own rows folder_pair_offset and comparator_offset, both still open with three attempts each).
    * - R11
      - At 0.5 mA a string the far ladder tap had a 2 to 2.5 ns time constant, 3 to 4 LSB off when the sfth holds.
      - High
      - The ladder current was doubled from the plan's 0.5 mA to 1.0 mA a string and later, for case S1, to 2 mA a string on segments of about 5.2 ohm, with 3.3 mA follower sources. Level-dependent ladder settling goes into the model.
-     - latency, full-scale steps at every corner; sine at ss_hot (row convert).
+     - latency, full-scale steps at every corner; sine at ss_hot (row convert); model, which reads the end pair's and the tops' settling from ladder_block at each corner and shortens each sample by it.
    * - R12
      - The run-time shares came to 450 to 550 CPU minutes, and a ramp with a transistor-level encoder would exceed the command's 30-minute default.
      - Medium
@@ -132,3 +132,13 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - Medium
      - The current is read over four periods from 200 ns after PD, and a second window from 100 ns is printed beside it, so the part still charging can be seen. At tt it still falls as 1/t, and a reading of the leakage alone would take far longer than CI allows.
      - pd at tt and ff_hot (idd_ua, idd_early_ua).
+   * - M1
+     - The per-crossing budget gave the loads and the sfth pair 0.8 mV together, but the sfth followers (nfet_01v8_lvt, W = 20 um, L = 0.5 um) alone differ by about 2.6 mV at the folding signal, and the folding signal crosses with a slope of only 0.47 (ff_hot) to 0.75 V/V (tt). Referred to the input, the comparator term is the largest edge error at every corner, 2.4 to 7.8 mV rms.
+     - High
+     - Open. The model prints the term as edge_comparator_mv, and resizing attempts on the sfth followers are recorded in the design notes (offset at the comparator includes the sfth pair).
+     - model (edge_comparator_mv and sndr at every corner).
+   * - M2
+     - The resistive interpolation ring spreads one pair's offset over about six edges on either side, so a model that moves only a pair's own edge and the two beside it overstates the pair, tail and ladder terms, and a swapped ladder tap keeps every code.
+     - Medium
+     - The model reads the spread at each corner from the folder array testbench with the gate of pair 20 raised by 10 mV.
+     - model (spread_own, spread_rms); the model tests, with a known kernel.

@@ -34,10 +34,21 @@ def indices(columns, pattern, group, expected, what):
     return found
 
 
+def numbered(columns, prefix, index):
+    """The column of one cell or stripe, whether its number is padded with zeros or not."""
+    names = [name for name in columns
+             if name.startswith(prefix) and name[len(prefix):].isdigit() and int(name[len(prefix):]) == index]
+    if not names:
+        raise ValueError(f"the record has no column {prefix}{index:02d} (or {prefix}{index})")
+    if len(names) > 1:
+        raise ValueError(f"the record has {len(names)} columns for {prefix}{index}: {', '.join(names)}")
+    return columns[names[0]]
+
+
 def cell_crossing(columns, index):
     """Gate voltage, gm, steered tail difference and tail currents of one cell at the zero of its output."""
     def cell(prefix):
-        return column(columns, f"{prefix}{index:02d}")
+        return numbered(columns, prefix, index)
 
     out = cell("out")
     gate = columns["vg"]
@@ -83,7 +94,7 @@ def parameters(folder, cells=CELLS, stripes=STRIPES):
         raise ValueError("the input must rise at every row of the ramp")
 
     crossings = [cell_crossing(columns, index) for index in indices(columns, CELL_PATTERN, 2, cells, "cells")]
-    stripe_currents = np.array([np.mean(column(columns, f"is{index:03d}"))
+    stripe_currents = np.array([np.mean(numbered(columns, "is", index))
                                 for index in indices(columns, STRIPE_PATTERN, 1, stripes, "stripes")])
     if np.any(stripe_currents <= 0):
         raise ValueError("a ladder stripe carries no current or the wrong way")

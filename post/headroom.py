@@ -77,3 +77,20 @@ def margin(columns, probe_list, clock, threshold, start, end):
         if values.min() < worst:
             worst, where = float(values.min()), vds
     return worst, where
+
+
+def stage(vector, top_instance="xdut"):
+    """The stage of a probe, from its top-level instance with the copy number dropped (xfine07 gives fine)."""
+    match = re.match(rf"@m\.{top_instance}\.x([a-z]+?)\d*\.", vector)
+    if not match:
+        raise ValueError(f"{vector} is not a probe of a top-level instance")
+    return match[1]
+
+
+def stage_margins(columns, probe_list, clock, threshold, start, end):
+    """{stage: (least margin, vector)} for every stage that has a probe."""
+    groups = {}
+    for probe in probe_list:
+        groups.setdefault(stage(probe[0]), []).append(probe)
+    return {name: margin(columns, group, clock, threshold, start, end) for name, group in groups.items()}
+

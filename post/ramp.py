@@ -78,14 +78,18 @@ def main(arguments=None):
         edges = waves.rising_edges(columns["time"], columns["clk"], threshold)
         waves.check_resolved(columns, edges[options.first] - waves.BEFORE_FIRST, 2 * threshold)
         window = (edges[options.first], edges[options.first + parameters["samples"]])
-        margins.append(headroom.margin(waves.load(place / "headroom.txt"), probe_list, "xdut.ckg", threshold, *window))
+        margins.append(headroom.stage_margins(waves.load(place / "headroom.txt"), probe_list, "xdut.ckg", threshold,
+                                              *window))
     codes = np.concatenate(codes)
     step = (options.stop - options.start) / options.count
     for name, value in (linearity.figures(codes) | linearity.transfer(codes, options.start, step)).items():
         print(f"{name} = {value:.4g}")
-    worst, where = min(margins)
+    stages = {name: min(part[name] for part in margins) for name in margins[0]}
+    worst, where = min(stages.values())
     print(f"tail_margin_mv = {worst * 1e3:.4g}")
     print(f"least headroom at {where.split('[')[0]}")
+    for name, (value, _) in sorted(stages.items()):
+        print(f"tail_margin_{name}_mv = {value * 1e3:.4g}")
 
     corner = model_bench.nominal_corner(model_places["static"], model_places["comparator"])
     inputs = options.start + step * np.arange(options.count)

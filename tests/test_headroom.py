@@ -67,3 +67,18 @@ def test_a_switched_source_dip_at_its_own_reading_counts():
     worst, where = headroom.margin(record(0.4, 0.1, source_dip=13.5e-9), PROBES, "xdut.ckg", 0.9, 2e-9, 18e-9)
     assert worst == pytest.approx(-0.05, abs=1e-3)
     assert where == f"{SOURCE}[vds]"
+
+
+def test_stages_are_named_by_instance_without_the_copy_number():
+    assert headroom.stage(TAIL + "[vds]") == "folder"
+    assert headroom.stage(SOURCE + "[vds]") == "sfth"
+    assert headroom.stage("@m.xdut.xcoarse3.xmpt.msky130_fd_pr__nfet_01v8[vds]") == "coarse"
+    with pytest.raises(ValueError):
+        headroom.stage("@m.xfolder.xmt.msky130_fd_pr__nfet_01v8[vds]")
+
+
+@pytest.mark.parametrize("order", [PROBES, PROBES[::-1]])
+def test_each_stage_keeps_its_own_least_margin(order):
+    found = headroom.stage_margins(record(0.1, 0.3, source_dip=13.5e-9), order, "xdut.ckg", 0.9, 2e-9, 18e-9)
+    assert found["folder"][0] == pytest.approx(-0.05, abs=1e-3)
+    assert found["sfth"][0] == pytest.approx(0.15, abs=1e-3)
