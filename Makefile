@@ -3,7 +3,7 @@ CONFIG := signoff/lodex.toml
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all sim sim-sine sim-ramp test pytest signoff pending clean sweep-cm linearity-fine model-seeds crossed layout picture extracted
+.PHONY: all sim sim-sine sim-ramp test pytest signoff pending clean sweep-cm linearity-fine model-seeds plots crossed layout picture extracted
 
 all: encoder layout extracted
 
@@ -78,6 +78,10 @@ linearity-fine: all
 # the model with 30 mismatch samples at every corner, two samples at a time
 model-seeds: all
 	$(SIGNOFF) sim $(CONFIG) model --samples 30 -j 2 --out build/signoff/model_seeds
+
+# the datasheet's plots, from the records of a whole signoff run and of linearity-fine; doc/*.png are committed
+plots:
+	$(PYTHON) scripts/datasheet_plots.py --run build/signoff/lodex --fine build/signoff/ramp_fine
 
 # block testbenches at the crossed corners of the supply, temperature and passives ranges, outside CI
 crossed: layout
