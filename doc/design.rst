@@ -424,7 +424,7 @@ sfth_block reads one to four bits wrong at every run except fast and cold, and t
 Input common-mode range
 -----------------------
 
-The specification allows an input common mode of 0.40 V ± 25 mV. The ramp and the sine take it as the parameter vcm (0.40 V by default), and ``make sweep-cm`` runs both at 0.375 V and 0.425 V at ss_cold and ff_hot, the corners where the tails have least room. The target is not part of CI. The figures below come from one run of it on the tree with the resized comparator preamp (schematic with the extracted folder array, two segments a ramp or sine).
+The specification allows an input common mode of 0.40 V ± 25 mV. The ramp and the sine take it as the parameter vcm (0.40 V by default), and ``make sweep-cm`` runs both at 0.375 V and 0.425 V at ss_cold and ff_hot, the corners where the tails have least room. The target is not part of CI. The figures below come from its latest run, on the tree with the model (schematic with the extracted folder array, two segments a ramp or sine, 29 minutes of wall time). The ss_cold ramps ran before the ramp printed the margin of each stage, so the stage is given for ff_hot only.
 
 .. list-table::
    :header-rows: 1
@@ -434,33 +434,38 @@ The specification allows an input common mode of 0.40 V ± 25 mV. The ramp and t
      - DNL, INL (LSB)
      - Gain error
      - Least tail margin
+     - Model against transistors
      - SNDR (SFDR)
    * - ss_cold, 0.375 V
      - 0
-     - 0.26, 0.38
-     - -1.85%
-     - 69.4 mV, fine comparator preamp
-     - 36.15 dB (42.5 dB)
+     - 0.26, 0.37
+     - -1.77%
+     - 68.0 mV
+     - 9.0% of samples, at most 1 LSB
+     - 36.44 dB (45.0 dB)
    * - ss_cold, 0.425 V
      - 0
-     - 0.23, 0.28
-     - -2.45%
-     - 68.7 mV, fine comparator preamp
-     - 35.24 dB (41.1 dB)
+     - 0.23, 0.26
+     - -2.43%
+     - 67.3 mV
+     - 6.9%, 1 LSB
+     - 35.90 dB (43.9 dB)
    * - ff_hot, 0.375 V
      - 0
      - 0.48, 1.22
-     - +0.91%
-     - 17.8 mV, folder tail
-     - 31.31 dB (33.1 dB)
+     - +0.94%
+     - 17.8 mV, folder tail (coarse preamp tail 20.4 mV)
+     - 8.3%, 1 LSB
+     - 30.69 dB (32.1 dB)
    * - ff_hot, 0.425 V
      - 0
      - 0.29, 1.03
      - +0.64%
      - 51.3 mV, folder tail
-     - 31.77 dB (33.8 dB)
+     - 10.1%, 1 LSB
+     - 31.36 dB (33.0 dB)
 
-Every tail stays in saturation at both ends of the range, and every code appears. The least margin falls on a folder tail at ff_hot with the low common mode, because the folder pairs read the ladder, which follows the input common mode through the front end. At ss_cold the fine comparators' preamps, which read the sfth outputs, set it. The sine misses the convert row at ff_hot at both ends of the range, as it does at 0.40 V, because of the crossing error at the ends of the folders (Design notes, crossing error at the ends of the folders).
+Every tail stays in saturation at both ends of the range, every code appears, and the model agrees with the transistors within the limits of the model-agreement rows. The least margin falls on a folder tail at ff_hot with the low common mode, because the folder pairs read the ladder, which follows the input common mode through the front end, and the coarse comparators' preamp tails, which read the same ladder, come next. The sine misses the convert row at ff_hot at both ends of the range, as it does at 0.40 V, because of the crossing error at the ends of the folders (Design notes, crossing error at the ends of the folders). An earlier run, before the comparator's loads were doubled, gave the same picture (36.15, 35.24, 31.31 and 31.77 dB).
 
 Power-down
 ----------

@@ -31,7 +31,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - A pfet_01v8 front follower left the 1 mA ladder source 0.185 V at ss and -20 C, and the ladder bottom neared the sink's Vdsat at ff and 85 C.
      - High
      - pfet_01v8_lvt follower, input common mode 0.40 V +/-25 mV, both ends in the level table.
-     - ramp (tail_margin_mv at ss_cold and ff_hot); ramp and sine at common mode 0.375 V and 0.425 V as the make target sweep-cm, outside CI. Its one run kept every tail in saturation (17.8 mV least, ff_hot at 0.375 V) and every code (design manual, input common-mode range).
+     - ramp (tail_margin_mv at ss_cold and ff_hot); ramp and sine at common mode 0.375 V and 0.425 V as the make target sweep-cm, outside CI. Its latest run kept every tail in saturation (17.8 mV least, ff_hot at 0.375 V) and every code, with the model within the agreement limits (design manual, input common-mode range).
    * - R5
      - Fine bits registered on the falling edge left half a period for decoding, about 3.0 ns needed against 2.25 to 2.5 ns.
      - High
@@ -96,7 +96,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - Folder-tail headroom was never measured at the ends of the input common-mode range, although the row of R4 says so.
      - Medium
      - The ramp and the sine take the input common mode as the parameter vcm, and the make target sweep-cm runs both at 0.375 V and 0.425 V at ss_cold and ff_hot.
-     - make sweep-cm, outside CI. Its one run is recorded in the design manual (input common-mode range): every tail saturated and no missing code at either end of the range at ss_cold and ff_hot, and the sine at ff_hot still short of 34 dB (31.31 and 31.77 dB).
+     - make sweep-cm, outside CI. Its latest run is recorded in the design manual (input common-mode range): every tail saturated and no missing code at either end of the range at ss_cold and ff_hot, and the sine at ff_hot still short of 34 dB (30.69 and 31.36 dB).
    * - T4
      - DNL and INL are normalised to the mean code width, so a gain error does not show in them.
      - Medium

@@ -97,6 +97,7 @@ def plot_model_sweep(logs, output):
         line, = axes.plot(frequency, [median[c] for c in cycles], marker="o", markersize=3, label=f"{corner}, median")
         axes.plot(frequency, [worst[c] for c in cycles], linestyle="--", color=line.get_color(), linewidth=0.8)
     axes.axhline(34, color="grey", linewidth=0.8)
+    axes.set_ylim(top=max(axes.get_ylim()[1], 35))
     axes.set_xlabel("input frequency / fs")
     axes.set_ylabel("SNDR (dB)")
     axes.set_xlim(0, 0.5)

@@ -99,12 +99,16 @@ The folder array and its interpolation network are drawn by one Magic script, la
 
 ## Set-up
 
-The PDK (sky130A under `$PDK_ROOT`), ngspice, Yosys, Icarus Verilog, OpenROAD with its flow scripts in `$FLOW_HOME`, Magic, netgen, KLayout (its Python module under `$PYTHON_EXE` draws the layout picture), and the sign-off command `signoff` must be on the machine. Python 3 needs NumPy and pytest.
+The PDK (sky130A under `$PDK_ROOT`), ngspice, Yosys, Icarus Verilog, OpenROAD with its flow scripts in `$FLOW_HOME`, Magic, netgen, KLayout (its Python module under `$PYTHON_EXE` draws the layout picture), and the sign-off command `signoff` must be on the machine. Python 3 needs NumPy, pytest and Matplotlib (the last for the datasheet's plots and their tests).
 
 ```
 make sim     # whole converter at typical: sine (SNDR) and ramp (missing codes, DNL, INL, gain, offset) side by side
 make test    # what CI runs: unit tests, then signoff run on every configuration
 make crossed # block testbenches at the crossed corners of supply, temperature and passives, outside CI
+make sweep-cm        # ramp and sine at an input common mode of 0.375 V and 0.425 V, ss_cold and ff_hot, outside CI
+make linearity-fine  # ramp at 16 samples per LSB at tt, outside CI
+make model-seeds     # the model with 30 mismatch samples at every corner, outside CI
+make plots           # the datasheet's plots from the last whole signoff run and linearity-fine
 ```
 
 `signoff` is the project's sign-off command, and the project needs it. It runs the benches at every corner named in signoff/lodex.toml and holds each figure to the specification. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is on the list of open items in signoff/pending, which CI prints.
@@ -115,12 +119,13 @@ make crossed # block testbenches at the crossed corners of supply, temperature a
 |---|---|
 | spice/ | One subcircuit a block, and the top level lodex.spice |
 | rtl/ | Encoder in SystemVerilog, its Yosys script and make rules |
-| benches/ | Whole-converter testbenches, and block testbenches in benches/blocks/ |
+| benches/ | Whole-converter testbenches, block testbenches in benches/blocks/ and the model's decks in benches/model/ |
 | post/ | Measurement code that reads the benches' records |
 | tb/ | Self-checking encoder testbench |
 | flow/ | Encoder place and route on the kit's stock OpenROAD flow |
 | signoff/ | Sign-off configuration, the locked limits, the open items, and in signoff/crossed/ the crossed corners that CI does not run |
-| tests/ | Unit tests of the measurement and netlist code, their cases, and planted faults |
+| model/ | Model of errors and noise, its bench and the readers of its block decks (benches/model/) |
+| tests/ | Unit tests of the measurement, model and netlist code, their cases, and planted faults |
 | layout/ | Magic script of the folder array |
-| scripts/ | Netlist conversion for the encoder, the merge of the drawn array's extracted netlist, the layout picture, the crossed-corner runs and the CI run-time table |
-| doc/ | Design manual, design review, design notes and the layout picture |
+| scripts/ | Netlist conversion for the encoder, the merge of the drawn array's extracted netlist, the layout picture, the datasheet's plots, the crossed-corner runs and the CI run-time table |
+| doc/ | Datasheet, design manual, design review, design notes and the plots |
