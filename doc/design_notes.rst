@@ -512,6 +512,85 @@ Comparator offset set by the latch
 
    In the whole converter, with both comparator changes, the sine read 35.42, 35.98, 33.02 and 30.98 dB at tt, ss_cold, ss_hot and ff_hot against 35.94, 36.33, 32.36 and 31.19 dB before, and the worst wake-up 29.8 ns (ss_cold) against 28.6 ns (CI run, schematic with the extracted folder array). The loss at tt is 0.5 dB and its cause was not traced. The slower preamp (0.45 against 0.28 ns at tt) is the likely one, and convert_typical keeps 1.4 dB of margin.
 
+Offset at the comparator includes the sfth pair
+   The model's comparator deck gives 2.4 to 3.9 mV of sigma a sample at the sfth input (3.2 mV over 32 copies pooled, tt), twice the 1.66 mV of comparator_offset, because cmp_offset refers the offset to the comparator's own input and leaves out the sfth. The two sfth followers (nfet_01v8_lvt, W = 20 um, L = 0.5 um) alone differ by about 2.6 mV. The folding signal crosses at only 0.75 V/V at tt and 0.47 V/V at ff_hot, so this term is the largest edge error of the model at every corner (edge_comparator_mv, 2.4 to 7.8 mV rms at the input), where the plan gave the loads and the sfth pair 0.8 mV together.
+
+   Three resizings of the follower pair were simulated in a copy of the tree, each with three model samples at tt and ss_hot and sfth_block at tt, ss_hot and ss_cold (schematic, with the extracted folder array). Every sample draws the same numbers in every row, so the rows compare sample by sample. The tree keeps the followers as built.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Followers (W, L, nf)
+        - Cgg of one (fF)
+        - cmp_sigma, tt and ss_hot (mV)
+        - sndr_db, tt and ss_hot (dB)
+        - sndr_median_db, tt and ss_hot (dB)
+        - sfth_block wrong bits, tt / ss_hot / ss_cold
+        - Lowest preamp tail, ss_cold
+      * - As built: 20 um, 0.5 um, 2
+        - 48
+        - 2.42 to 3.86, 2.44 to 3.86
+        - 30.15 to 32.24, 27.77 to 30.28
+        - 31.98 to 33.96, 30.24 to 31.83
+        - 1 / 1 / 0
+        - 222 mV
+      * - 1: 40 um, 1 um, 4 (4 times the area)
+        - 198
+        - 1.64 to 2.60, 1.71 to 2.59
+        - 31.54 to 33.06, 29.41 to 30.84
+        - 33.29 to 34.66, 31.25 to 32.49
+        - 7 / 12 / 20
+        - 42 mV
+      * - 2: 40 um, 0.5 um, 4 (2 times)
+        - 92
+        - 1.95 to 2.99, 1.92 to 3.11
+        - 31.12 to 32.93, 28.82 to 30.78
+        - 32.80 to 34.42, 30.77 to 32.34
+        - 2 / 1 / 2
+        - 266 mV
+      * - 3: 30 um, 0.5 um, 3 (1.5 times)
+        - 70
+        - 2.03 to 3.30, 2.16 to 3.45
+        - 30.76 to 32.84, 28.43 to 30.55
+        - 32.46 to 34.30, 30.51 to 32.09
+        - 1 / 1 / 0
+        - 250 mV
+
+   Larger followers put more gate charge on the folding signals when the sfth returns to track. The differential disturbance at the hold edge grows from 3.0 mV rms at tt as built to 3.8, 4.2 and 9.5 mV in attempts 3, 2 and 1, and the held value trails the folding signal by 1.3, 2.2 and 5.9 mV against 0.9 mV (a copy of sfth_block against one whose sfth always track, near crossings, tt). Attempt 1 no longer settles within the track window and its held levels sag at ss_hot and ss_cold, and attempt 2 adds a wrong bit at tt and two at ss_cold. Attempt 3 keeps the wrong bits as built and gains 0.4 to 0.8 dB of worst SNDR, but no size reaches 34 dB at ss_hot, and the whole-converter testbenches were not run with it, so the followers stay as built. The row sndr needs the comparator term cut and the static end-pair error and the folder pairs' offset with it (model SNDR budget, below).
+
+Model SNDR budget
+   No single term brings the model to the row sndr. The figures below take the parameters of the model's first sample at ss_hot (model bench, schematic with the extracted folder array) and change one term at a time in the model alone. Every row draws the same 100 converters from one fixed seed, which is not the bench's, so the first row differs a little from the bench's 27.77 dB.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change, ss_hot
+        - sndr_db
+        - sndr_median_db
+      * - As built
+        - 27.69
+        - 30.38
+      * - Comparator offsets halved
+        - 29.34
+        - 31.78
+      * - Comparator offsets removed
+        - 30.66
+        - 32.79
+      * - Pair and load offsets removed
+        - 28.22
+        - 30.62
+      * - Static edges on their straight line (no end-pair error)
+        - 28.92
+        - 31.63
+      * - Ladder settling removed
+        - 28.07
+        - 30.43
+      * - Every random term removed
+        - 33.35
+        - 33.49
+
+   With every random term removed the static end-pair error and the ladder settling still hold the converter under 34 dB at ss_hot. Three attempts each are recorded for the terms behind it: the folder end pairs (crossing error at the ends of the folders), the folder pairs (offset budget taken per pair), the comparator (comparator offset set by the latch) and now the sfth followers (above). The row stays open with its figures.
+
 Interpolation ring hid a swapped tap
    P20 and P21 swapped in the port list of lodex_ladder, first written as the planted fault that the model must see, left every code in place at every corner of the folder array testbench (narrowest code 0.64 LSB at tt against 0.88 as built, extracted array). Pair 20 then reads a tap one segment low and pair 21 one segment high, about 1 LSB each, but the resistive interpolation ring shares each pair's shift with its neighbours' edges. Against the nominal run at tt, edges 33 to 26 moved by 0.37, 0.26, 0.14, 0.10, 0.05, 0.03, 0.02 and 0.01 LSB, and edges 35 to 42 by as much the other way. The ring is the averaging that the cascaded-folding paper (section III) credits with halving the tail-mismatch INL, and the model had taken each pair's shift at its own edge and half at the two beside it. The model now reads the spread from a second run of the folder array testbench with the gate of pair 20 raised by 10 mV, and the planted fault that moves a figure of the model is a preamp load of lodex_cmp typed L = 25 um, which convert_typical catches.
 
