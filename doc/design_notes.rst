@@ -666,6 +666,9 @@ Ammeters in a measure
 Start-up file of the model's decks
    The model's ladder deck read -86.3 mV for the end pair at ss_hot, where ladder_block reads -54.2 mV from the same deck. The model wrote a .spiceinit with num_threads into each run folder, and ngspice takes that file in place of the sign-off one that SPICE_USERINIT_DIR names, which also sets ngbehavior=hsa, numdgt and the source path. The run folders now have no start-up file of their own, and the deck reads -54.19 mV (model bench, ss_hot).
 
+Comparator deck stopped at ff_hot
+   The model's comparator deck stopped with a time step too small in 5 of 30 samples at ff_hot (make model-seeds), each at about 1.5 ns, on the body node of a preamp input device. The deck ran with device bypass, which saves about a fifth of its time. Without bypass the five samples run through (about 70 s each), and the deck no longer sets it.
+
 Encoder
 -------
 

@@ -220,8 +220,8 @@ cqb15 qb15 0 5f
 .ic v(q00)=0 v(q01)=0 v(q02)=0 v(q03)=0 v(q04)=0 v(q05)=0 v(q06)=0 v(q07)=0 v(q08)=0 v(q09)=0 v(q10)=0 v(q11)=0 v(q12)=0 v(q13)=0 v(q14)=0 v(q15)=0
 
 * Unlike cmp_offset, the deck keeps the project's reltol. In a mismatch sample the staircase read the same offsets
-* as with reltol = 1e-4 and a 100 ps step, but for one copy that moved by one step. bypass saves a fifth of the time.
-.option bypass=1
+* as with reltol = 1e-4 and a 100 ps step, but for one copy that moved by one step. Device bypass is left off,
+* because with it one ff_hot sample in six stopped on a preamp body node at the first clock edge.
 
 .control
 save ckg sp sn vdda q00 q01 q02 q03 q04 q05 q06 q07 q08 q09 q10 q11 q12 q13 q14 q15
