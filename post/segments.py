@@ -2,10 +2,11 @@
 in a folder of its own, on the cells that the sign-off command hands over."""
 import os
 import re
-import subprocess
+import sys
 from pathlib import Path
 
-FATAL = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|unable to open|no such command", re.I | re.M)
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+import decks as model_decks  # noqa: E402
 
 
 def expand(deck, root, folder):
@@ -58,22 +59,8 @@ def places(folder, count):
 
 def run(folder, decks):
     """Run each deck text in folder/segmentN at the same time, one thread each; any error of a run raises."""
-    started = []
-    for place, text in zip(places(folder, len(decks)), decks):
-        (place / "run.sp").write_text(text)
-        log = open(place / "run.log", "w")
-        started.append((place, log, subprocess.Popen(["ngspice", "-b", "run.sp"], cwd=place, stdout=log, stderr=subprocess.STDOUT)))
-    problems = []
-    for place, log, process in started:
-        process.wait()
-        log.close()
-        text = (place / "run.log").read_text()
-        problem = FATAL.search(text)
-        if process.returncode != 0 or problem:
-            problems.append(f"{place.name}: {problem[0] if problem else f'exit code {process.returncode}'}")
-    if problems:
-        raise RuntimeError(f"ngspice failed ({'; '.join(problems)}); see the logs in {folder}")
-    return [place for place, _, _ in started]
+    return model_decks.finish([model_decks.start(folder, place.name, text)
+                               for place, text in zip(places(folder, len(decks)), decks)])
 
 
 def split(count, segments):
