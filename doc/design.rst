@@ -265,6 +265,39 @@ The bench (model/bench.py) draws 100 converters a sample from the seed of the sa
 
 On the ramp the model runs at nominal matching and without noise, as the transistors do, from the static edges and the comparators' common offset of the same corner. The ramp command runs those two decks beside its own segments, writes both codes of every sample to ramp_codes.txt, and prints model_differ_pct and model_max_diff_lsb.
 
+``make model-seeds`` runs the model with 30 mismatch samples at every corner, outside CI. Its one run gives the spread below (model, schematic blocks with the extracted folder array). At tt, ss_cold and ss_hot the first samples ran while the folder mismatch deck still wrote its forty cells out one by one, before they became instances of one subcircuit, which draws the same devices in another order. At ff_hot 5 of the 30 samples stopped in the comparator deck (Design notes, comparator deck stopped at ff_hot), and the figures are those of a second run of the 30 ff_hot samples after the fix.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - sndr_db, worst of 100 (range over 30 samples, sigma)
+     - sndr_median_db (range)
+     - sndr_nyq_db, worst of 100 (range)
+     - sndr_nominal_db (range)
+   * - tt
+     - 29.05 to 32.45 dB (0.88 dB)
+     - 31.93 to 33.96 dB
+     - 29.48 to 32.31 dB
+     - 34.79 to 36.52 dB
+   * - ss_cold
+     - 30.85 to 33.89 dB (0.79 dB)
+     - 33.32 to 35.02 dB
+     - 29.85 to 32.79 dB
+     - 36.08 to 36.48 dB
+   * - ss_hot
+     - 26.74 to 30.28 dB (0.87 dB)
+     - 30.09 to 31.83 dB
+     - 23.00 to 29.92 dB
+     - 32.47 to 34.54 dB
+   * - ff_hot
+     - 23.85 to 28.77 dB (1.02 dB)
+     - 28.72 to 30.26 dB
+     - 24.51 to 29.35 dB
+     - 30.72 to 32.51 dB
+
+No sample reaches the 34 dB of the row sndr at any corner. The nominal converter's SNDR varies between samples because the comparators' common offset is the mean of sixteen drawn copies.
+
 The model leaves out what none of its decks sees: the front track-and-hold's tracking distortion and bandwidth, aperture jitter, the sfth's return-to-track disturbance (Design notes, return to track of the sfth), kickback between comparators and the latch's metastability. The ladder settling is the one dynamic error it carries, so its figures near Nyquist are optimistic.
 
 Crossed corners
@@ -420,6 +453,11 @@ The front track-and-hold, the bias block and the comparator work at every crossi
 The folder tails leave saturation at every fast run at 85 C, whatever the supply or passives: -30.2 mV at 1.71 V and -40.7 mV with high passives, against -32.4 mV at ff_hot. The folder still makes all 65 crossings, but its largest crossing error reaches 12.6 mV (1 LSB). The cause is that of the tail_headroom row, and so is the cure, a wider tail. The front end gives the pairs a gate common mode of 0.68 V at ff_hot and at 1.71 V, and 0.64 V with high passives, where the low reference current of the high resistors lowers the follower's source-gate drop (tha_block and ladder_block at the same corners). At -20 C the fast runs keep 29.8 mV and 34.3 mV of margin. These folder figures come from the tails as they were before they were widened (W = 25 um on 1.0 kohm). With the tails now in the tree (W = 50 um on 0.5 kohm), folder_block keeps 36.8 mV of tail margin at ff_hot, 36.7 mV at ff_hot with 1.71 V, 22.1 mV at ff_hot_passives_high and 157.0 mV at ss_cold with 1.89 V, with worst crossing errors of 8.6, 10.1, 8.8 and 1.5 mV (folder_block at each of those corners, extracted array). Most of what remains at the fast, hot runs comes from the end pairs of each folder, which have a neighbour on one side only (Design notes, crossing error at the ends of the folders).
 
 sfth_block reads one to four bits wrong at every run except fast and cold, and the locked corners are no exception (2 or 3 with the testbench's own levels as well). Each wrong bit belongs to a sample 0.24 to 0.5 LSB from its threshold in the outer part of the range (-0.3063, -0.197, 0.197, 0.2938, 0.3063 or 0.3563 V). The sfth itself follows and holds. At tt its held difference is within 0.3 mV of the folding signal at the hold edge for each failing sample, so the error is already on the folding signal. A slow ramp at tt (top = 1.044 V) with every sfth held in track gives F04 -4.3 mV at 0.3563 V (sample 7) and F00 -5.7 mV at 0.3063 V (sample 8), both of the right sign, but the clocked testbench reads +3.2 mV and +0.6 mV at the hold edge. The return to track after each rising CKG edge dumps the gate charge of every follower onto the folding outputs (a dip of 0.11 V on each side), and the differential part of it, which depends on the sample held before, has not died out at the hold edge about 2.2 ns later. A copy of the testbench whose stand-in ladder has the 5.2 ohm segments and 2 mA of the ladder as built (top = 1.003 V) still reads a wrong bit at tt, so the stand-in is not the cause. A cure would change the switching or the timing of the sfth, which is beyond a local fix, and the chain check stays failed. At ff_hot the failing samples sit beside crossings of folder end pairs, which take most of their margin before the sfth disturbs them (Design notes, return to track of the sfth).
+
+Linearity at 16 samples per LSB
+-------------------------------
+
+The ramp of the sign-off run takes 4 samples per LSB, which resolves DNL to 0.25 LSB. ``make linearity-fine`` runs the same ramp at tt with 1152 samples (16 per LSB) in four segments side by side, outside CI, and took 25 minutes of wall time and 94 CPU minutes. Its one run gave no missing code, a DNL of 0.12 LSB and an INL of 0.37 LSB, a gain error of -0.80% and an offset of 0.001 LSB, with the least tail margin at 95.6 mV (ramp_fine, tt, schematic with the extracted folder array). The datasheet's DNL and INL plot comes from that run. The INL has the S-shape of the folders' end pairs (Design notes, crossing error at the ends of the folders), with its extremes over codes 9 to 15 and 49 to 55.
 
 Input common-mode range
 -----------------------
