@@ -66,7 +66,7 @@ def plot_spectrum(record, cycles, output):
     codes = np.loadtxt(record, skiprows=1).astype(float)
     power = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
     power[0] = np.nan
-    level = 10 * np.log10(power / np.nanmax(power))
+    level = 10 * np.log10(np.maximum(power / np.nanmax(power), 1e-12))
     frequency = np.arange(power.size) / codes.size
     figure, axes = plt.subplots(figsize=SIZE)
     axes.vlines(frequency, -80, np.maximum(level, -80), color="tab:blue", linewidth=1.0)
@@ -128,13 +128,14 @@ def main(arguments=None):
     parser.add_argument("--run", type=Path, required=True, help="output folder of a whole signoff run")
     parser.add_argument("--fine", type=Path, required=True, help="output folder of make linearity-fine")
     parser.add_argument("--wake-corner", default="ss_cold")
+    parser.add_argument("--wake-phase", default="0.5")
     parser.add_argument("--output", type=Path, default=ROOT / "doc")
     options = parser.parse_args(arguments)
     spec = options.run / "spec"
     plot_linearity(ramp_codes(options.fine / "spec/ramp_fine/tt", 4, 288), options.output)
     plot_spectrum(one("sine/tt/sine_codes.txt", spec), 13, options.output)
     plot_model_sweep({corner: one(f"model/{corner}*/command.log", spec) for corner in CORNERS}, options.output)
-    plot_wake(one(f"wake/{options.wake_corner}*/codes.txt", spec), options.output)
+    plot_wake(one(f"wake/{options.wake_corner}_pd_phase_{options.wake_phase}/codes.txt", spec), options.output)
 
 
 if __name__ == "__main__":

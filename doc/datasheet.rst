@@ -1,0 +1,361 @@
+Lodex datasheet
+===============
+
+Lodex is a 6-bit, 200 MS/s folding and interpolating analog-to-digital converter IP on SKY130 at 1.8 V. The code of the sample taken at rising clock edge n leaves at rising edge n+2, which is one clock cycle of analog latency. It is the eye-monitor digitizer of a 10G retimer and is powered only during adaptation windows, so it wakes from power-down within 40 ns and draws leakage only in between.
+
+A front track-and-hold drives a differential res_high_po ladder. Eight fold-by-4 folders of nfet_01v8_lvt pairs and ×2 resistive interpolation make sixteen folding signals, and a switched source-follower track-and-hold (sfth) on each of them holds it for the next half period, so that the preamplifiers and StrongARM latches settle while the front end takes the next sample. Four coarse comparators on the ladder set the MSB and detect over-range, and a synthesised encoder turns the cyclic thermometer code into offset binary.
+
+Every figure below names the run that made it and says whether it comes from the schematic, the extracted layout or the model. Schematic means ngspice on the schematic netlists of the blocks with estimated wire loads and the folder array as its extracted layout, because every whole-converter testbench simulates the extracted array. Unless a figure says otherwise it comes from the CI run of ``.ci/run`` whose figures the README gives under Results, at the corners of the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - tt
+     - tt
+     - 1.80 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - ss
+     - 1.71 V
+     - -20 C
+     - high
+   * - ss_hot
+     - ss
+     - 1.71 V
+     - 85 C
+     - high
+   * - ff_hot
+     - ff
+     - 1.89 V
+     - 85 C
+     - low
+
+Block diagram
+-------------
+
+::
+
+            CLK  PD  IREF
+             |   |    |
+        +----v---v----v----+  CKG, CKGB, bias lines
+        |    lodex_bias    |--------------------------------------------------------+
+        +------------------+                                                        |
+  INP --+  +----------+ OP,ON +--------------+ P0..39 +--------------+ F00..F15 +----------+ H00..H15 +-----------+
+  INN --+->| lodex_tha|------>| lodex_ladder |------->| lodex_folder |--------->|lodex_sfth|--------->| lodex_cmp |--+
+           +----------+       +--------------+ N0..39 +--------------+          |   x16    |          | x16 fine  |  |
+                                     | taps 8, 16, 23, 31                       +----------+          +-----------+  v
+                                     +------------------------------------------------------------>| lodex_cmp |-->lodex_encoder--> D5..D0, OVR
+                                                                                                K0..K3| x4 coarse |
+                                                                                                      +-----------+
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 12 73
+
+   * - Pin
+     - Direction
+     - Function
+   * - INP, INN
+     - input
+     - Differential input, 0.8 V peak-to-peak differential full scale, common mode 0.40 V ±25 mV, driven through 50 Ω per side
+   * - CLK
+     - input
+     - 200 MHz sampling clock, 1.8 V CMOS, 50% ±5% duty, edges up to 100 ps, sampled on the rising edge
+   * - PD
+     - input
+     - Power-down, active high, asynchronous. CLK may keep running.
+   * - IREF
+     - input
+     - 20 µA reference current sunk by the IP, made as V/R on a res_high_po resistor. A series switch opens it in power-down.
+   * - D5..D0
+     - output
+     - Offset-binary code, 0 at −FS/2 and 63 at +FS/2
+   * - OVR
+     - output
+     - High when the input lies outside full scale. D is then clamped to 0 or 63.
+   * - VDDA, VDDD
+     - supply
+     - 1.71 V to 1.89 V, analog and digital
+   * - VSS
+     - ground
+     - Common ground
+
+Timing
+------
+
+The front track-and-hold samples at the rising edge of CKG, which lodex_bias makes from CLK about 0.37 ns (tt) to 0.44 ns (ss_hot) after the rising edge at the CLK pin (ladder_block and latency, schematic). The encoder registers the coarse bits at edge n+1 and D and OVR at edge n+2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 36
+
+   * - Parameter
+     - Value
+     - Condition
+   * - Sampling instant of sample n
+     - rising edge n of CLK
+     - CKG follows CLK by 0.37 to 0.44 ns
+   * - Output of sample n
+     - launched by rising edge n+2
+     - D valid from at most 1.5 ns after edge n+2 until edge n+3
+   * - Wake-up from PD falling to a code within ±1 LSB of its settled value
+     - at most 40 ns
+     - every corner, worst of four PD phases
+   * - Power-down entry
+     - asynchronous
+     - PD high holds CKG and CKGB at the latches' reset level and opens IREF
+
+The latency row is not met. A full-scale step 0.5 ns before the sampling edge is still read short by one to four codes at edge n+2 at every corner (the README under Results, and the design notes under late full-scale step), so a code that follows a large input step can belong partly to the previous sample. Steps that arrive earlier in the period, and slowly changing inputs, are converted with the latency above.
+
+Electrical characteristics
+--------------------------
+
+Minimum and maximum are taken over the four corners. Typical is tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 11 11 11 33
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Run and netlist
+   * - Resolution
+     -
+     - 6 bits
+     -
+     -
+   * - Sampling rate
+     -
+     - 200 MS/s
+     -
+     -
+   * - Full scale, differential peak-to-peak
+     -
+     - 0.8 V
+     -
+     -
+   * - Missing codes, slow full-scale ramp
+     -
+     - 0
+     - 0
+     - ramp, schematic
+   * - DNL
+     -
+     - 0.26 LSB
+     - 0.29 LSB
+     - ramp, 4 samples per LSB, schematic
+   * - INL (end point)
+     -
+     - 0.47 LSB
+     - 1.25 LSB
+     - ramp, schematic
+   * - DNL and INL at 16 samples per LSB
+     -
+     - 0.12 and 0.37 LSB
+     -
+     - make linearity-fine, tt, schematic
+   * - Gain error
+     - -2.16%
+     - -0.85%
+     - +0.78%
+     - ramp, schematic
+   * - Offset
+     -
+     - 0.01 LSB
+     - 0.03 LSB
+     - ramp, schematic
+   * - SNDR, fin = 13/128 fs, -0.5 dBFS, nominal matching
+     - 30.98 dB
+     - 35.42 dB
+     - 35.98 dB
+     - sine, schematic
+   * - SFDR, same input
+     -
+     - 39.1 dB
+     -
+     - sine, schematic
+   * - SNDR with bench mismatch, fs/10, worst of 100 converters
+     - 26.67 dB
+     - 30.15 dB
+     - 33.56 dB
+     - model, lowest of three samples a corner, schematic
+   * - SNDR with bench mismatch, near Nyquist, worst of 100 converters
+     - 27.03 dB
+     - 30.09 dB
+     - 32.32 dB
+     - model, lowest of three samples a corner, schematic
+   * - Input-referred noise, estimate from .noise
+     - 444 µV rms
+     - 572 µV rms
+     - 780 µV rms
+     - model's noise deck, an estimate from .noise, schematic
+   * - Folder pair offset, sigma, input-referred
+     -
+     - 4.68 mV
+     - 5.14 mV
+     - pair_offset, 30 samples, tt and ff_hot, schematic
+   * - Comparator offset, sigma, at its input
+     -
+     - 1.66 mV
+     - 1.70 mV
+     - cmp_offset, 30 samples, tt and ff_hot, schematic
+   * - Wake-up time
+     -
+     - 24.5 ns
+     - 29.8 ns
+     - wake, worst of four PD phases, schematic
+   * - Active power, analog and digital, 200 MS/s
+     -
+     - 29.14 mW
+     -
+     - power, tt, schematic
+   * - Power-down supply current, 200 ns after PD
+     -
+     - 1.09 µA
+     - 3.55 µA
+     - pd, tt and ff_hot, schematic
+   * - IREF pin current in power-down
+     -
+     - under 0.001 µA
+     -
+     - pd, tt, schematic
+   * - Samples read late after a full-scale step (latency misses)
+     - 17
+     - 20
+     - 20
+     - latency, 26 levels, schematic
+
+Tail margin
+-----------
+
+Every tail and current source must stay in saturation over the whole input range at every corner. The ramp reads each one's Vds less its Vdsat at the end of its own active phase, with the clock running, over the full-scale ramp. The least margin of each stage is given below (ramp, schematic with the extracted folder array, CI run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage (least Vds - Vdsat)
+     - tt
+     - ss_cold (1.71 V, -20 C)
+     - ss_hot
+     - ff_hot
+   * - Front follower sources (lodex_tha)
+     - 400.8 mV
+     - 199.8 mV
+     - 303.7 mV
+     - 599.6 mV
+   * - Ladder sinks (lodex_ladder)
+     - 282.9 mV
+     - 417.1 mV
+     - 260.8 mV
+     - 148.8 mV
+   * - Folder tails (lodex_folder, extracted)
+     - 95.5 mV
+     - 159.3 mV
+     - 90.8 mV
+     - 34.4 mV
+   * - sfth sources while tracking (lodex_sfth)
+     - 440.9 mV
+     - 335.5 mV
+     - 305.4 mV
+     - 536.9 mV
+   * - Fine comparator preamp tails (lodex_cmp)
+     - 207.9 mV
+     - 67.6 mV
+     - 117.9 mV
+     - 344.6 mV
+   * - Coarse comparator preamp tails (lodex_cmp)
+     - 118.3 mV
+     - 198.2 mV
+     - 111.0 mV
+     - 36.5 mV
+
+At the slow corner with 1.71 V and -20 C every stage keeps at least 67.6 mV, a fine comparator's preamp tail, which reads the lowest held levels of the sfth. At ff_hot a folder tail keeps 34.4 mV, and the input common mode of 0.375 V takes it to 17.8 mV (make sweep-cm, design manual).
+
+Offsets and noise
+-----------------
+
+The two mismatch testbenches give the offsets that the specification's rows ask for, with 30 fixed-seed samples at tt and ff_hot. The folder pair offset is referred to the converter input through the front end as built and includes the pair's loads and the steered tails beside it. The comparator offset is referred to the comparator's own input and includes the preamplifier, the StrongARM latch and the set-reset latch. The model's comparator deck refers the offset to the sfth input instead, so its sigma (2.4 to 3.9 mV a sample) also holds the sfth followers' mismatch.
+
+The noise figure is an estimate. ngspice devices are silent in transient, so benches/model/noise.sp runs .noise on the front end, one folder crossing, an sfth and a preamplifier in track, integrates each node from 10 kHz to 100 GHz, refers each part to the input through its small-signal gain and adds the parts. Most of it is what the sfth samples.
+
+Dynamic performance
+-------------------
+
+.. figure:: spectrum.png
+
+   Output spectrum of the 128-sample sine at 13/128 fs and -0.5 dBFS (sine, tt, schematic).
+
+.. figure:: linearity.png
+
+   DNL and INL from the ramp at 16 samples per LSB (make linearity-fine, tt, schematic).
+
+.. figure:: model_sndr.png
+
+   SNDR against input frequency from the model, median (solid) and worst (dashed) of 100 converters drawn from the first mismatch sample at each corner (model, schematic). The grey line marks 34 dB.
+
+.. figure:: wake.png
+
+   Output code after PD falls, input at +3/4 of full scale, at the worst corner and phase (wake, ss_cold, pd_phase 0.5, schematic).
+
+.. figure:: folder_layout.png
+
+   Layout of the folder array and its interpolation network (layout/lodex_folder.tcl).
+
+Changes from the bipolar original
+---------------------------------
+
+Lodex carries the distributed interstage track-and-hold of "A Single-Channel 10b 1GS/s ADC with 1-cycle Latency using Pipelined Cascaded Folding" to 1.8 V CMOS at 6 bits. The original follows each folder with a track-and-hold so that the comparators settle in a window of their own (section III), and Lodex keeps that, with one sfth on each of its sixteen folding signals.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 38 38
+
+   * - Item
+     - Bipolar original (its Table I and section III)
+     - Lodex
+   * - Process and supply
+     - 0.35 µm SiGe BiCMOS, 3.5 V (5.5 V for the track-and-hold)
+     - SKY130 CMOS, 1.8 V
+   * - Resolution and rate
+     - 10 bits, 1 GS/s
+     - 6 bits, 200 MS/s
+   * - Folding
+     - a 5× folder of emitter-coupled pairs, then 8× folding as a cascade of Gilbert multipliers
+     - one fold-by-4 stage of nfet_01v8_lvt pairs, five pairs a folder with one out of range
+   * - Interpolation
+     - 4× after the first folder and 8× after the second, 32 in all
+     - 2× resistive
+   * - Distributed track-and-hold
+     - after each folder
+     - an sfth (switched nfet_01v8_lvt follower in deep n-well) on each folding signal
+   * - Front track-and-hold
+     - switched emitter follower with feedforward linearisation
+     - transmission-gate sampler with half-size dummies and pfet_01v8_lvt followers
+   * - Comparators
+     - bipolar first stage and CMOS second stage
+     - nfet_01v8_lvt preamplifier with resistor loads and a StrongARM latch
+   * - Latency
+     - one clock cycle in the analog core
+     - one clock cycle of analog latency, output at edge n+2
+   * - Power
+     - 2 W
+     - 29.14 mW (power, tt, schematic)
+   * - SNDR
+     - 55.6 dB at 5 MHz, 51.6 dB at 100 MHz
+     - 35.42 dB near fs/10 (sine, tt, schematic), 34 dB required
+   * - DNL and INL
+     - 0.41 and 1.1 LSB
+     - 0.26 and 0.47 LSB (ramp, tt, schematic)
+
+The MOS pairs change the two INL equations of the original's section III. Equation (1), the INL from the ladder's spread, keeps its form, and with 40 taps and a segment spread of about 0.4% it gives under 0.03 LSB. Equation (2), the INL from the tail currents' spread, takes half the pair's effective overdrive (tail current over transconductance, 77 to 108 mV over the corners) in place of the thermal voltage, because a MOS pair's transconductance is I/V_ov where a bipolar pair's is I/(2 V_T). The larger overdrive and the interpolation factor of 2 instead of 32 leave about 0.1 LSB of peak INL from tails of 0.6% spread (model, every corner). The CMOS pairs match worse than the original's bipolar pairs, so the pair and comparator offsets, not the tails, set the SNDR with mismatch.

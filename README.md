@@ -48,7 +48,7 @@ The clock period and the clock timing of every testbench are set once, in benche
 
 ## Results
 
-Figures come from one run of `.ci/run` on a clean clone of this tree (8 cores, 2449 s of wall time and 293 CPU minutes, with no other simulation on the machine; SIGNOFF OPEN for signoff/lodex.toml and SIGNOFF PASS for signoff/lodex_folder.toml, the planted faults of both caught). Every block is simulated as its schematic except the folder array, which every whole-converter testbench simulates as its extracted layout, and the encoder, which runs as kit cells (latency, wake, power, pd) or as its gate-level netlist in cosimulation (ramp, sine). The model is not built, so no figure comes from it. The rows are the specification's, and the project's own rows follow them. Open rows and their reasons are listed in signoff/pending.
+Figures come from one run of `.ci/run` on a clean clone of this tree (8 cores, 1565 s of wall time and 183 CPU minutes, with no other simulation on the machine; SIGNOFF OPEN for signoff/lodex.toml, 14 of 20 rows met and every failure pending, and SIGNOFF PASS for signoff/lodex_folder.toml, the four planted faults caught). Every block is simulated as its schematic except the folder array, which every whole-converter testbench simulates as its extracted layout, and the encoder, which runs as kit cells (latency, wake, power, pd) or as its gate-level netlist in cosimulation (ramp, sine). The model figures come from the model of errors and noise with its parameters from block decks at the same corner, which simulate the same netlists. The rows are the specification's, and the project's own rows follow them. Open rows and their reasons are listed in signoff/pending.
 
 | Row | Limit | Figure | Bench | State |
 |---|---|---|---|---|
@@ -57,15 +57,16 @@ Figures come from one run of `.ci/run` on a clean clone of this tree (8 cores, 2
 | wake | at most 40 ns | 24.5 (tt), 29.8 (ss_cold), 27.3 (ss_hot), 28.1 ns (ff_hot), worst of four PD phases | wake | met |
 | active_power | at most 30 mW | 29.14 mW (tt), 28.98 analog and 0.16 digital | power | met |
 | pd_current | at most 5 uA | 1.09 uA (tt, 200 ns after PD; 2.29 uA from 100 ns) | pd | met |
-| sndr | at least 34 dB | not measured | model | pending, the model is not built |
-| model_agreement_share, model_agreement_size | 25%, 1 LSB | not measured | ramp | pending, the model is not built |
-| tail_headroom | at least 0 mV | 95.5 (tt), 67.6 (ss_cold), 90.8 (ss_hot), 34.4 mV (ff_hot, a folder tail) | ramp | met |
+| sndr | at least 34 dB | worst of 100 model converters a sample, three samples a corner: 30.15 to 32.24 (tt), 31.59 to 33.56 (ss_cold), 27.77 to 30.28 (ss_hot), 26.67 to 28.76 dB (ff_hot) | model | missed, pending |
+| model_agreement_share | at most 25% | 8.7 (tt), 7.3 (ss_cold), 7.6 (ss_hot), 3.8% (ff_hot) of 288 ramp samples | ramp | met |
+| model_agreement_size | at most 1 LSB | 1 LSB at every corner | ramp | met |
+| tail_headroom | at least 0 mV | 95.5 (tt), 67.6 (ss_cold, a fine preamp tail), 90.8 (ss_hot), 34.4 mV (ff_hot, a folder tail) | ramp | met |
 | convert_typical | at least 34 dB | 35.42 dB (tt), SFDR 39.1 dB | sine | met |
 | convert | at least 34 dB | 35.42 (tt), 35.98 (ss_cold), 33.02 (ss_hot), 30.98 dB (ff_hot) | sine | missed at ss_hot and ff_hot, pending |
 | encoder_bench, encoder_reset | 0 | 0 failures, 0 unknown bits | encoder_tb | met |
 | encoder_setup, encoder_hold | at least 0 ns | 0.061 ns, 0.262 ns (slow and fast Liberty, 5% derate) | encoder_flow | met |
 | encoder_route | 0 violations | 0 | encoder_flow | met |
-| sndr_nyquist (stretch) | at least 33 dB | not measured | model | not built |
+| sndr_nyquist (stretch) | at least 33 dB | 30.09 to 31.71 (tt), 30.83 to 32.32 (ss_cold), 27.45 to 29.42 (ss_hot), 27.03 to 29.08 dB (ff_hot) | model | missed |
 | pd_current_hot (stretch) | at most 10 uA | 3.55 uA (ff_hot, 200 ns after PD; 4.98 uA from 100 ns) | pd | met |
 | array_missing_codes | 0 codes | 0 at every corner | folder_array | met, extracted folder array alone |
 | bias_wake_lines (own, case S2) | at most 20 ns | 15.4 (tt), 18.2 (ss_cold), 19.7 (ss_hot), 16.1 ns (ff_hot) | bias_block | met, 0.3 ns to spare at ss_hot |
@@ -73,23 +74,28 @@ Figures come from one run of `.ci/run` on a clean clone of this tree (8 cores, 2
 | folder_pair_offset (own) | sigma at most 1.6 mV | 4.68 (tt), 5.14 mV (ff_hot), 30 samples, input-referred | pair_offset | missed, pending |
 | comparator_offset (own) | sigma at most 1.2 mV | 1.66 (tt), 1.70 mV (ff_hot), 30 samples | cmp_offset | missed, pending |
 
-The ramp shows every code at every corner. DNL and INL are 0.26 and 0.47 LSB at tt, 0.26 and 0.42 at ss_cold, 0.27 and 0.67 at ss_hot, and 0.29 and 1.25 LSB at ff_hot, with gain errors of -0.85%, -2.16%, -0.46% and +0.78% and offsets under 0.03 LSB. Every tail keeps its margin at every corner since the comparator preamp was resized (a wider pair and a tail at half the current density), and the least margin at ff_hot is again that of a folder tail. The preamp's loads were doubled and its latch pairs enlarged for offset, which cut the comparator offset from 4.54 to 1.66 mV at tt and added 0.85 mW. The folder testbench at ff_hot still gives 5.5 mV rms of systematic crossing error, 8.6 mV at the full-scale edges. It comes from the end pairs of each folder, whose neighbour on one side only leaves its off current and the change of its tail current uncancelled, and it accounts for nearly all of the sine's loss at ff_hot (design notes, crossing error at the ends of the folders). `make sweep-cm` ran once outside CI, and its figures are in the design manual (input common-mode range).
+The ramp shows every code at every corner. DNL and INL are 0.26 and 0.47 LSB at tt, 0.26 and 0.42 at ss_cold, 0.27 and 0.67 at ss_hot, and 0.29 and 1.25 LSB at ff_hot, with gain errors of -0.85%, -2.16%, -0.46% and +0.78% and offsets under 0.03 LSB. The ramp also prints the least margin of each stage, which the datasheet lists. The folder testbench at ff_hot still gives 5.5 mV rms of systematic crossing error, 8.6 mV at the full-scale edges. It comes from the end pairs of each folder, whose neighbour on one side only leaves its off current and the change of its tail current uncancelled, and it accounts for nearly all of the sine's loss at ff_hot (design notes, crossing error at the ends of the folders).
 
-Wall minutes of each testbench in that run, its ngspice runs added up. Every run has one thread, the ramp and the sine run two segments each, and up to twelve runs shared the eight cores, so these overstate CPU minutes (412 wall minutes in all against 293 CPU minutes):
+The model reproduces the transistors' ramp within 1 LSB, on at most 8.7% of the samples. With bench mismatch its SNDR falls short of 34 dB at every corner. Its largest edge error at every corner is the comparator term, 2.4 to 7.8 mV rms at the input, most of it from the sfth followers' mismatch at a folding signal that crosses at 0.47 to 0.75 V/V. The static end-pair error (0.9 to 5.3 mV rms) and the folder pairs (1.6 to 3.4 mV rms after the interpolation ring's averaging) follow, and the tails and the ladder add 1.3 and 0.5 mV rms at most. The noise estimate from .noise is 0.44 to 0.78 mV rms. The design notes give the budget and the attempts (model SNDR budget, offset at the comparator includes the sfth pair).
+
+The long runs that CI does not make ran once each, and the design manual records them: `make linearity-fine` (no missing code, DNL 0.12 and INL 0.37 LSB at tt at 16 samples per LSB), `make sweep-cm` (every code and every tail saturated at an input common mode of 0.375 V and 0.425 V at ss_cold and ff_hot, the model within the agreement limits, the sine at ff_hot at 30.69 and 31.36 dB) and `make model-seeds` (worst SNDR from 23.85 dB at ff_hot to 33.89 dB at ss_cold over 30 samples a corner, none at 34 dB). The model prints SNDR against input frequency at every run, and the datasheet (doc/datasheet.rst) plots it.
+
+Wall minutes of each testbench in that run, its ngspice runs added up. Every run has one thread, the ramp and the sine run two segments each and the model up to three decks side by side, so these overstate CPU minutes (261 wall minutes in all against 183 CPU minutes):
 
 | Bench | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| ramp | 39.9 | 40.8 | 41.3 | 37.4 |
-| sine | 22.8 | 24.1 | 24.7 | 21.5 |
-| latency | 14.6 | 16.1 | 13.2 | 13.5 |
-| wake, four phases | 15.3 | 12.7 | 9.7 | 9.7 |
-| power | 6.6 | | | |
-| pd | 5.0 | | | 4.8 |
-| bias_block | 1.8 | 1.9 | 2.2 | 2.0 |
-| ladder_block | 0.6 | 0.6 | 0.6 | 0.5 |
-| pair_offset, 30 samples | 2.2 | | | 1.8 |
-| cmp_offset, 30 samples | 13.2 | | | 7.0 |
-| encoder_tb, encoder_flow | 0.1, 3.9 | | | |
+| ramp, with the model's two decks | 24.8 | 25.8 | 25.7 | 24.6 |
+| sine | 11.5 | 12.7 | 12.4 | 10.8 |
+| latency | 8.4 | 9.4 | 8.3 | 7.7 |
+| wake, four phases | 8.6 | 6.6 | 5.2 | 5.1 |
+| model, three samples | 6.4 | 5.6 | 6.2 | 10.0 |
+| power | 3.2 | | | |
+| pd | 2.1 | | | 2.2 |
+| bias_block | 0.7 | 0.7 | 0.7 | 0.8 |
+| ladder_block | 0.3 | 0.2 | 0.2 | 0.3 |
+| pair_offset, 30 samples | 0.8 | | | 0.7 |
+| cmp_offset, 30 samples | 5.9 | | | 4.6 |
+| encoder_tb, encoder_flow | 0.1, 1.7 | | | |
 
 ## Folder array layout
 
