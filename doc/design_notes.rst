@@ -394,6 +394,8 @@ Offset budget taken per pair
 
    The larger devices load two more nodes, estimated from the same operating points and not simulated. The drain junction of a pair device grows from 10.9 to 43.6 fF at tt, and five drains sit on each folder output, which adds about 160 fF to the 101 to 116 fF of wiring behind the folder time constant of 0.43 ns. Tail devices of four times the area raise Cgg of a tail from 255 to 1030 fF (operating point of the pair testbench, tt, schematic), so the 43 units on VBN_FOLD go from about 11 pF to about 44 pF, on a line that its three diodes already settle with a time constant near 5 ns.
 
+   The model's folder deck, forty separate crossing cells of pair 20 in one run, gives 2.6 to 3.9 mV of sigma referred to the input for the pair and its loads at tt, and 3.0 mV at the gates with the steered tails included in each of two samples (about 3.6 mV at the input). A 30-sample run of pair_offset with another seed (--seed 1000, tt, schematic) gave 3.19 mV, so the 4.68 mV of the row's seed lies high in the spread of a 30-sample estimate. The row keeps its seed and its figure.
+
    The limit can be met in the pair testbench, but only with sizes that put 30 pF of gates on each ladder string and make the late-step error at tt about 18 times larger, and the 4-times pairs of attempt 1 already make it about 7 times larger. The settling budget under Late full-scale step already asks for a lighter string than today's to reach 3.75 mV, so 1.6 mV per pair is out of reach with this front end and ladder, and the pairs stay as built. The row stays open with the figures of the design as built.
 
 Comparator offset set by the latch

@@ -303,7 +303,8 @@ def settled_inputs(corner, inputs):
         return inputs.copy()
     top_tap = corner.settle_top / 2
     far_tap = corner.settle_end - top_tap
-    place = np.clip(inputs / FULL_SCALE + 0.5, 0, 1)
+    # pair k crosses at (2k - 39) LSB, so a sample's deciding pair sits at k/39 = (x/LSB + 39)/78 along the string
+    place = np.clip((inputs / LSB + SEGMENTS) / (2 * SEGMENTS), 0, 1)
     share = 2 * top_tap + (far_tap - top_tap) * (place ** 2 + (1 - place) ** 2)
     steps = np.diff(inputs, prepend=inputs[0])
     return inputs + share * steps

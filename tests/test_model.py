@@ -144,12 +144,14 @@ def test_drawn_tails_match_equation_two_in_spread():
 
 def test_ladder_residue_follows_the_step_and_grows_to_the_ends():
     corner = ideal_corner(settle_end=-0.1, settle_top=-0.04)
-    seen = converter.settled_inputs(corner, np.array([-0.4, 0.4, 0.0, 0.1]))
-    assert seen[0] == pytest.approx(-0.4)
-    assert seen[1] == pytest.approx(0.4 - 0.1 * 0.8)
+    end = 39 * LSB
+    seen = converter.settled_inputs(corner, np.array([-end, end, 0.0, 0.1]))
+    assert seen[0] == pytest.approx(-end)
+    # pair 39 reads the far tap of one string and the top of the other: the end pair's whole share
+    assert seen[1] == pytest.approx(end - 0.1 * 2 * end)
     # at mid-scale the pair reads two mid taps: tops 2 x 0.02 and half the far-tap excess
     middle_share = 0.04 + (0.08 - 0.02) * 0.5
-    assert seen[2] == pytest.approx(0.0 + middle_share * 0.4)
+    assert seen[2] == pytest.approx(0.0 + middle_share * end)
     assert converter.settled_inputs(ideal_corner(), np.array([0.1, 0.3]))[1] == 0.3
 
 
