@@ -186,14 +186,14 @@ Minimum and maximum are taken over the four corners. Typical is tt.
      -
      - sine, schematic
    * - SNDR with bench mismatch, fs/10, worst of 100 converters
-     - 26.67 dB
-     - 30.15 dB
-     - 33.56 dB
+     - 26.64 dB
+     - 30.16 dB
+     - 33.62 dB
      - model, lowest of three samples a corner, schematic
    * - SNDR with bench mismatch, near Nyquist, worst of 100 converters
-     - 27.03 dB
-     - 30.09 dB
-     - 32.32 dB
+     - 27.18 dB
+     - 30.14 dB
+     - 32.21 dB
      - model, lowest of three samples a corner, schematic
    * - Input-referred noise, estimate from .noise
      - 444 µV rms

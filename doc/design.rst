@@ -265,7 +265,7 @@ The bench (model/bench.py) draws 100 converters a sample from the seed of the sa
 
 On the ramp the model runs at nominal matching and without noise, as the transistors do, from the static edges and the comparators' common offset of the same corner. The ramp command runs those two decks beside its own segments, writes both codes of every sample to ramp_codes.txt, and prints model_differ_pct and model_max_diff_lsb.
 
-``make model-seeds`` runs the model with 30 mismatch samples at every corner, outside CI. Its one run gives the spread below (model, schematic blocks with the extracted folder array). At tt, ss_cold and ss_hot the first samples ran while the folder mismatch deck still wrote its forty cells out one by one, before they became instances of one subcircuit, which draws the same devices in another order. At ff_hot 5 of the 30 samples stopped in the comparator deck (Design notes, comparator deck stopped at ff_hot), and the figures are those of a second run of the 30 ff_hot samples after the fix.
+``make model-seeds`` runs the model with 30 mismatch samples at every corner, outside CI. Its one run gives the spread below (model, schematic blocks with the extracted folder array). At tt, ss_cold and ss_hot the first samples ran while the folder mismatch deck still wrote its forty cells out one by one, before they became instances of one subcircuit, which draws the same devices in another order. At ff_hot 5 of the 30 samples stopped in the comparator deck (Design notes, comparator deck stopped at ff_hot), and the figures are those of a second run of the 30 ff_hot samples after the fix. Both runs also predate a correction of the model's ladder settling, which had placed a sample's deciding pair at x/FS + 1/2 along the string instead of at its crossing, (x/LSB + 39)/78. The correction lowers the settling share of samples near full scale, and it moved no figure of the three samples a corner that CI runs by more than 0.3 dB (model bench).
 
 .. list-table::
    :header-rows: 1

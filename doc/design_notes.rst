@@ -517,7 +517,7 @@ Comparator offset set by the latch
 Offset at the comparator includes the sfth pair
    The model's comparator deck gives 2.4 to 3.9 mV of sigma a sample at the sfth input (3.2 mV over 32 copies pooled, tt), twice the 1.66 mV of comparator_offset, because cmp_offset refers the offset to the comparator's own input and leaves out the sfth. The two sfth followers (nfet_01v8_lvt, W = 20 um, L = 0.5 um) alone differ by about 2.6 mV. The folding signal crosses at only 0.75 V/V at tt and 0.47 V/V at ff_hot, so this term is the largest edge error of the model at every corner (edge_comparator_mv, 2.4 to 7.8 mV rms at the input), where the plan gave the loads and the sfth pair 0.8 mV together.
 
-   Three resizings of the follower pair were simulated in a copy of the tree, each with three model samples at tt and ss_hot and sfth_block at tt, ss_hot and ss_cold (schematic, with the extracted folder array). Every sample draws the same numbers in every row, so the rows compare sample by sample. The tree keeps the followers as built.
+   Three resizings of the follower pair were simulated in a copy of the tree, each with three model samples at tt and ss_hot and sfth_block at tt, ss_hot and ss_cold (schematic, with the extracted folder array). These runs used the model before the correction of its ladder settling (design manual, model of errors and noise), which moves no figure at tt or ss_hot by more than 0.2 dB. Every sample draws the same numbers in every row, so the rows compare sample by sample. The tree keeps the followers as built.
 
    .. list-table::
       :header-rows: 1
@@ -561,7 +561,7 @@ Offset at the comparator includes the sfth pair
    Larger followers put more gate charge on the folding signals when the sfth returns to track. The differential disturbance at the hold edge grows from 3.0 mV rms at tt as built to 3.8, 4.2 and 9.5 mV in attempts 3, 2 and 1, and the held value trails the folding signal by 1.3, 2.2 and 5.9 mV against 0.9 mV (a copy of sfth_block against one whose sfth always track, near crossings, tt). Attempt 1 no longer settles within the track window and its held levels sag at ss_hot and ss_cold, and attempt 2 adds a wrong bit at tt and two at ss_cold. Attempt 3 keeps the wrong bits as built and gains 0.4 to 0.8 dB of worst SNDR, but no size reaches 34 dB at ss_hot, and the whole-converter testbenches were not run with it, so the followers stay as built. The row sndr needs the comparator term cut and the static end-pair error and the folder pairs' offset with it (model SNDR budget, below).
 
 Model SNDR budget
-   No single term brings the model to the row sndr. The figures below take the parameters of the model's first sample at ss_hot (model bench, schematic with the extracted folder array) and change one term at a time in the model alone. Every row draws the same 100 converters from one fixed seed, which is not the bench's, so the first row differs a little from the bench's 27.77 dB.
+   No single term brings the model to the row sndr. The figures below take the parameters of the model's first sample at ss_hot (model bench, schematic with the extracted folder array) and change one term at a time in the model alone. Every row draws the same 100 converters from one fixed seed, which is not the bench's, so the first row differs a little from the bench's 27.77 dB. The model is that of the tree, with each sample's deciding pair placed on the string by its crossing.
 
    .. list-table::
       :header-rows: 1
@@ -570,26 +570,26 @@ Model SNDR budget
         - sndr_db
         - sndr_median_db
       * - As built
-        - 27.69
-        - 30.38
+        - 27.70
+        - 30.39
       * - Comparator offsets halved
-        - 29.34
-        - 31.78
+        - 29.40
+        - 31.77
       * - Comparator offsets removed
-        - 30.66
-        - 32.79
+        - 30.64
+        - 32.74
       * - Pair and load offsets removed
         - 28.22
-        - 30.62
+        - 30.60
       * - Static edges on their straight line (no end-pair error)
-        - 28.92
-        - 31.63
+        - 28.94
+        - 31.65
       * - Ladder settling removed
         - 28.07
         - 30.43
       * - Every random term removed
-        - 33.35
-        - 33.49
+        - 33.26
+        - 33.48
 
    With every random term removed the static end-pair error and the ladder settling still hold the converter under 34 dB at ss_hot. Three attempts each are recorded for the terms behind it: the folder end pairs (crossing error at the ends of the folders), the folder pairs (offset budget taken per pair), the comparator (comparator offset set by the latch) and now the sfth followers (above). The row stays open with its figures.
 
@@ -597,7 +597,7 @@ Interpolation ring hid a swapped tap
    P20 and P21 swapped in the port list of lodex_ladder, first written as the planted fault that the model must see, left every code in place at every corner of the folder array testbench (narrowest code 0.64 LSB at tt against 0.88 as built, extracted array). Pair 20 then reads a tap one segment low and pair 21 one segment high, about 1 LSB each, but the resistive interpolation ring shares each pair's shift with its neighbours' edges. Against the nominal run at tt, edges 33 to 26 moved by 0.37, 0.26, 0.14, 0.10, 0.05, 0.03, 0.02 and 0.01 LSB, and edges 35 to 42 by as much the other way. The ring is the averaging that the cascaded-folding paper (section III) credits with halving the tail-mismatch INL, and the model had taken each pair's shift at its own edge and half at the two beside it. The model now reads the spread from a second run of the folder array testbench with the gate of pair 20 raised by 10 mV, and the planted fault that moves a figure of the model is a preamp load of lodex_cmp typed L = 25 um, which convert_typical catches.
 
 Planted comparator load
-   With one preamp load of lodex_cmp at L = 25 um instead of 28 um, every comparator gets the same offset. The comparators' common offset in the model's comparator deck moves from 0.34, -0.75 and -0.38 mV to -5.17, -6.30 and -5.91 mV in the three samples at tt, the model's nominal SNDR from 36.06, 36.48 and 36.43 dB to 32.39, 31.27 and 31.62 dB, and its worst SNDR from 30.15, 32.24 and 31.25 dB to 28.93, 28.87 and 29.14 dB (model bench, tt, schematic with the extracted folder array). The sine at tt reads 31.20 dB against 35.42 dB, so convert_typical fails (sine, tt, same netlists).
+   With one preamp load of lodex_cmp at L = 25 um instead of 28 um, every comparator gets the same offset. The comparators' common offset in the model's comparator deck moves from 0.34, -0.75 and -0.38 mV to -5.17, -6.30 and -5.91 mV in the three samples at tt, the model's nominal SNDR from 36.06, 36.48 and 36.43 dB to 32.39, 31.27 and 31.62 dB, and its worst SNDR from 30.15, 32.24 and 31.25 dB to 28.93, 28.87 and 29.14 dB (model bench, tt, schematic with the extracted folder array, both runs before the correction of the model's ladder settling described in the design manual, which moved no figure at tt by more than 0.2 dB). The sine at tt reads 31.20 dB against 35.42 dB, so convert_typical fails (sine, tt, same netlists).
 
 Comparator flip point and the time step
    At the project's reltol of 1e-3 the comparator deck's flip point moved by 1.7 mV between 10 ps and 100 ps of maximum step. The deck sets reltol = 1e-4, which agrees with 1e-5 to one bisection step.

@@ -48,7 +48,7 @@ The clock period and the clock timing of every testbench are set once, in benche
 
 ## Results
 
-Figures come from one run of `.ci/run` on a clean clone of this tree (8 cores, 1565 s of wall time and 183 CPU minutes, with no other simulation on the machine; SIGNOFF OPEN for signoff/lodex.toml, 14 of 20 rows met and every failure pending, and SIGNOFF PASS for signoff/lodex_folder.toml, the four planted faults caught). Every block is simulated as its schematic except the folder array, which every whole-converter testbench simulates as its extracted layout, and the encoder, which runs as kit cells (latency, wake, power, pd) or as its gate-level netlist in cosimulation (ramp, sine). The model figures come from the model of errors and noise with its parameters from block decks at the same corner, which simulate the same netlists. The rows are the specification's, and the project's own rows follow them. Open rows and their reasons are listed in signoff/pending.
+Figures come from one run of `.ci/run` on a clean clone of this tree (8 cores, 2373 s of wall time and 260 CPU minutes, with no other simulation on the machine; SIGNOFF OPEN for signoff/lodex.toml, 14 of 20 rows met and every failure pending, and SIGNOFF PASS for signoff/lodex_folder.toml, the four planted faults caught). Every block is simulated as its schematic except the folder array, which every whole-converter testbench simulates as its extracted layout, and the encoder, which runs as kit cells (latency, wake, power, pd) or as its gate-level netlist in cosimulation (ramp, sine). The model figures come from the model of errors and noise with its parameters from block decks at the same corner, which simulate the same netlists. The rows are the specification's, and the project's own rows follow them. Open rows and their reasons are listed in signoff/pending.
 
 | Row | Limit | Figure | Bench | State |
 |---|---|---|---|---|
@@ -57,7 +57,7 @@ Figures come from one run of `.ci/run` on a clean clone of this tree (8 cores, 1
 | wake | at most 40 ns | 24.5 (tt), 29.8 (ss_cold), 27.3 (ss_hot), 28.1 ns (ff_hot), worst of four PD phases | wake | met |
 | active_power | at most 30 mW | 29.14 mW (tt), 28.98 analog and 0.16 digital | power | met |
 | pd_current | at most 5 uA | 1.09 uA (tt, 200 ns after PD; 2.29 uA from 100 ns) | pd | met |
-| sndr | at least 34 dB | worst of 100 model converters a sample, three samples a corner: 30.15 to 32.24 (tt), 31.59 to 33.56 (ss_cold), 27.77 to 30.28 (ss_hot), 26.67 to 28.76 dB (ff_hot) | model | missed, pending |
+| sndr | at least 34 dB | worst of 100 model converters a sample, three samples a corner: 30.16 to 32.32 (tt), 31.68 to 33.62 (ss_cold), 27.84 to 30.28 (ss_hot), 26.64 to 28.80 dB (ff_hot) | model | missed, pending |
 | model_agreement_share | at most 25% | 8.7 (tt), 7.3 (ss_cold), 7.6 (ss_hot), 3.8% (ff_hot) of 288 ramp samples | ramp | met |
 | model_agreement_size | at most 1 LSB | 1 LSB at every corner | ramp | met |
 | tail_headroom | at least 0 mV | 95.5 (tt), 67.6 (ss_cold, a fine preamp tail), 90.8 (ss_hot), 34.4 mV (ff_hot, a folder tail) | ramp | met |
@@ -66,7 +66,7 @@ Figures come from one run of `.ci/run` on a clean clone of this tree (8 cores, 1
 | encoder_bench, encoder_reset | 0 | 0 failures, 0 unknown bits | encoder_tb | met |
 | encoder_setup, encoder_hold | at least 0 ns | 0.061 ns, 0.262 ns (slow and fast Liberty, 5% derate) | encoder_flow | met |
 | encoder_route | 0 violations | 0 | encoder_flow | met |
-| sndr_nyquist (stretch) | at least 33 dB | 30.09 to 31.71 (tt), 30.83 to 32.32 (ss_cold), 27.45 to 29.42 (ss_hot), 27.03 to 29.08 dB (ff_hot) | model | missed |
+| sndr_nyquist (stretch) | at least 33 dB | 30.14 to 31.93 (tt), 30.57 to 32.21 (ss_cold), 27.56 to 29.53 (ss_hot), 27.18 to 29.05 dB (ff_hot) | model | missed |
 | pd_current_hot (stretch) | at most 10 uA | 3.55 uA (ff_hot, 200 ns after PD; 4.98 uA from 100 ns) | pd | met |
 | array_missing_codes | 0 codes | 0 at every corner | folder_array | met, extracted folder array alone |
 | bias_wake_lines (own, case S2) | at most 20 ns | 15.4 (tt), 18.2 (ss_cold), 19.7 (ss_hot), 16.1 ns (ff_hot) | bias_block | met, 0.3 ns to spare at ss_hot |
@@ -80,22 +80,22 @@ The model reproduces the transistors' ramp within 1 LSB, on at most 8.7% of the 
 
 The long runs that CI does not make ran once each, and the design manual records them: `make linearity-fine` (no missing code, DNL 0.12 and INL 0.37 LSB at tt at 16 samples per LSB), `make sweep-cm` (every code and every tail saturated at an input common mode of 0.375 V and 0.425 V at ss_cold and ff_hot, the model within the agreement limits, the sine at ff_hot at 30.69 and 31.36 dB) and `make model-seeds` (worst SNDR from 23.85 dB at ff_hot to 33.89 dB at ss_cold over 30 samples a corner, none at 34 dB). The model prints SNDR against input frequency at every run, and the datasheet (doc/datasheet.rst) plots it.
 
-Wall minutes of each testbench in that run, its ngspice runs added up. Every run has one thread, the ramp and the sine run two segments each and the model up to three decks side by side, so these overstate CPU minutes (261 wall minutes in all against 183 CPU minutes):
+Wall minutes of each testbench in that run, its ngspice runs added up. Every run has one thread, the ramp and the sine run two segments each and the model up to three decks side by side, so these overstate CPU minutes (358 wall minutes in all against 260 CPU minutes). A run on an earlier commit, whose simulations differed only in where the model placed the ladder settling, took 1565 s and 183 CPU minutes on the same machine and gave the same figures but for the model's, so the machine's speed varied by about 40% between the two runs.
 
 | Bench | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| ramp, with the model's two decks | 24.8 | 25.8 | 25.7 | 24.6 |
-| sine | 11.5 | 12.7 | 12.4 | 10.8 |
-| latency | 8.4 | 9.4 | 8.3 | 7.7 |
-| wake, four phases | 8.6 | 6.6 | 5.2 | 5.1 |
-| model, three samples | 6.4 | 5.6 | 6.2 | 10.0 |
-| power | 3.2 | | | |
-| pd | 2.1 | | | 2.2 |
-| bias_block | 0.7 | 0.7 | 0.7 | 0.8 |
-| ladder_block | 0.3 | 0.2 | 0.2 | 0.3 |
-| pair_offset, 30 samples | 0.8 | | | 0.7 |
-| cmp_offset, 30 samples | 5.9 | | | 4.6 |
-| encoder_tb, encoder_flow | 0.1, 1.7 | | | |
+| ramp, with the model's two decks | 30.0 | 30.1 | 30.3 | 29.1 |
+| sine | 19.7 | 20.6 | 20.7 | 18.0 |
+| latency | 11.0 | 10.9 | 9.8 | 10.5 |
+| wake, four phases | 11.3 | 8.1 | 7.1 | 7.7 |
+| model, three samples | 10.3 | 9.3 | 9.2 | 14.4 |
+| power | 4.0 | | | |
+| pd | 2.9 | | | 3.9 |
+| bias_block | 1.8 | 1.3 | 1.1 | 1.3 |
+| ladder_block | 0.3 | 0.4 | 0.4 | 0.5 |
+| pair_offset, 30 samples | 1.5 | | | 1.2 |
+| cmp_offset, 30 samples | 9.3 | | | 6.3 |
+| encoder_tb, encoder_flow | 0.1, 3.1 | | | |
 
 ## Folder array layout
 
