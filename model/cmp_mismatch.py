@@ -9,34 +9,14 @@ from pathlib import Path
 
 import numpy as np
 
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "post"))
+import waves  # noqa: E402
+
 RECORD = "cmp_mismatch.txt"
 RAIL_SHARE = 0.1
 # the set-reset latch holds the decision through the reset phase, so Q is read there, as cmp_offset does
 READ_SHARE = 0.6
 COPY = re.compile(r"^q(\d\d)$")
-
-
-def load(path):
-    """Columns of a wrdata record written with wr_singlescale and wr_vecnames, by lower-case name."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path}: no such record")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise ValueError(f"{path}: fewer than two rows of data")
-    names = [name.lower().removeprefix("v(").removesuffix(")") for name in lines[0]]
-    if any(len(line) != len(names) for line in lines[1:]):
-        raise ValueError(f"{path}: a row does not match the {len(names)} named columns")
-    try:
-        rows = np.array([[float(word) for word in line] for line in lines[1:]])
-    except ValueError as error:
-        raise ValueError(f"{path}: unreadable row ({error})") from None
-    if not np.all(np.isfinite(rows)):
-        raise ValueError(f"{path}: a value is not finite")
-    columns = dict(zip(names, rows.T))
-    if "time" not in columns or np.any(np.diff(columns["time"]) < 0):
-        raise ValueError(f"{path}: no rising time column")
-    return columns
 
 
 def column(columns, name):
@@ -54,13 +34,6 @@ def copy_names(columns):
     return [f"q{number:02d}" for number in numbers]
 
 
-def rising_edges(time, values, threshold):
-    above = values > threshold
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    share = (threshold - values[index]) / (values[index + 1] - values[index])
-    return time[index] + share * (time[index + 1] - time[index])
-
-
 def decisions(columns):
     """Decision edges of CKG, the trial input at each edge and the supply.
 
@@ -69,7 +42,7 @@ def decisions(columns):
     supply = float(np.median(column(columns, "vdda")))
     if supply <= 0:
         raise ValueError(f"the supply reads {supply} V")
-    edges = rising_edges(time, column(columns, "ckg"), supply / 2)
+    edges = waves.rising_edges(time, column(columns, "ckg"), supply / 2)
     if len(edges) < 3:
         raise ValueError(f"the record holds {len(edges)} rising CKG edges, fewer than three")
     steps = np.diff(edges)
@@ -113,7 +86,7 @@ def offsets(columns):
 
 def parameters(folder):
     """Mean and sigma of the copies' offsets in volts, with the count of copies and the staircase step."""
-    columns = load(Path(folder) / RECORD)
+    columns = waves.load(Path(folder) / RECORD)
     found = offsets(columns)
     if len(found) < 2:
         raise ValueError("one copy gives no sigma")

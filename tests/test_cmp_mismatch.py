@@ -4,6 +4,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+import waves
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from model import cmp_mismatch  # noqa: E402
 
@@ -121,7 +123,7 @@ def test_latch_near_a_rail_passes(tmp_path):
 
 
 def test_missing_record(tmp_path):
-    with pytest.raises(ValueError, match="no such record"):
+    with pytest.raises(ValueError, match="no such waveform file"):
         cmp_mismatch.parameters(tmp_path)
 
 
@@ -146,13 +148,13 @@ def test_short_row(tmp_path):
     lines = (path / "cmp_mismatch.txt").read_text().splitlines()
     lines[30] = lines[30].rsplit(" ", 1)[0]
     (path / "cmp_mismatch.txt").write_text("\n".join(lines) + "\n")
-    with pytest.raises(ValueError, match="does not match"):
+    with pytest.raises(ValueError, match="unreadable row|do not match"):
         cmp_mismatch.parameters(path)
 
 
 def test_trial_that_does_not_step(tmp_path):
     path = record(tmp_path, [10, 12])
-    columns = cmp_mismatch.load(path / "cmp_mismatch.txt")
+    columns = waves.load(path / "cmp_mismatch.txt")
     columns["trial"] = np.zeros(columns["time"].size)
     with pytest.raises(ValueError, match="staircase"):
         cmp_mismatch.offsets(columns)
