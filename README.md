@@ -80,7 +80,7 @@ The model reproduces the transistors' ramp within 1 LSB, on at most 8.7% of the 
 
 The long runs that CI does not make ran once each, and the design manual records them: `make linearity-fine` (no missing code, DNL 0.12 and INL 0.37 LSB at tt at 16 samples per LSB), `make sweep-cm` (every code and every tail saturated at an input common mode of 0.375 V and 0.425 V at ss_cold and ff_hot, the model within the agreement limits, the sine at ff_hot at 30.69 and 31.36 dB) and `make model-seeds` (worst SNDR from 23.85 dB at ff_hot to 33.89 dB at ss_cold over 30 samples a corner, none at 34 dB). The model prints SNDR against input frequency at every run, and the datasheet (doc/datasheet.rst) plots it.
 
-Wall minutes of each testbench in that run, its ngspice runs added up. Every run has one thread, the ramp and the sine run two segments each and the model up to three decks side by side, so these overstate CPU minutes (358 wall minutes in all against 260 CPU minutes). A run on an earlier commit, whose simulations differed only in where the model placed the ladder settling, took 1565 s and 183 CPU minutes on the same machine and gave the same figures but for the model's, so the machine's speed varied by about 40% between the two runs.
+Wall minutes of each testbench in that run, its ngspice runs added up. Every run has one thread, the ramp and the sine run two segments each and the model up to three decks side by side, so these overstate CPU minutes (358 wall minutes in all against 260 CPU minutes). A run on an earlier commit, whose simulations differed only in where the model placed the ladder settling, took 1565 s and 183 CPU minutes on the same machine and gave the same figures but for the model's, so the machine's speed varied by about 40% between the two runs. A last run after a change to the comparator deck's reader alone gave the same figures in 2754 s and 317 CPU minutes.
 
 | Bench | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
