@@ -1,7 +1,12 @@
 lodex_cmp block testbench
+.include ../clock.spice
 * lowest hold level of sfth_block at tt; at another corner pass its value there (--at hcm=...)
 .param hcm = 1.022
 .param vd = 0
+
+* the held input flips at each falling clock edge, while the latch is in reset
+.param tflip={tclk+duty*tper}
+.csparam tper={tper} tclk={tclk}
 
 vdda vdda 0 {vdd}
 
@@ -10,14 +15,14 @@ ipre vdda vbn_pre 100u
 xmpre vbn_pre vbn_pre 0 0 sky130_fd_pr__nfet_01v8 W=33.4 L=0.5 nf=2 ad=4.84 as=9.69 pd=33.98 ps=67.96
 
 * held inputs at the lowest hold level met in the sfth bench, through the follower resistance onto the hold capacitor
-vip sp 0 dc {hcm + vd / 2} ac 0.5 pwl(0n {hcm + 0.5m} 3.5n {hcm + 0.5m} 3.6n {hcm - 0.5m} 8.5n {hcm - 0.5m} 8.6n {hcm + 0.5m} 13.5n {hcm + 0.5m} 13.6n {hcm - 0.5m} 18.5n {hcm - 0.5m} 18.6n {hcm + 0.5m})
-vin sn 0 dc {hcm - vd / 2} ac -0.5 pwl(0n {hcm - 0.5m} 3.5n {hcm - 0.5m} 3.6n {hcm + 0.5m} 8.5n {hcm + 0.5m} 8.6n {hcm - 0.5m} 13.5n {hcm - 0.5m} 13.6n {hcm + 0.5m} 18.5n {hcm + 0.5m} 18.6n {hcm - 0.5m})
+vip sp 0 dc {hcm + vd / 2} ac 0.5 pwl(0 {hcm + 0.5m} {tflip} {hcm + 0.5m} {tflip+tedge} {hcm - 0.5m} {tflip+tper} {hcm - 0.5m} {tflip+tper+tedge} {hcm + 0.5m} {tflip+2*tper} {hcm + 0.5m} {tflip+2*tper+tedge} {hcm - 0.5m} {tflip+3*tper} {hcm - 0.5m} {tflip+3*tper+tedge} {hcm + 0.5m})
+vin sn 0 dc {hcm - vd / 2} ac -0.5 pwl(0 {hcm - 0.5m} {tflip} {hcm - 0.5m} {tflip+tedge} {hcm + 0.5m} {tflip+tper} {hcm + 0.5m} {tflip+tper+tedge} {hcm - 0.5m} {tflip+2*tper} {hcm - 0.5m} {tflip+2*tper+tedge} {hcm + 0.5m} {tflip+3*tper} {hcm + 0.5m} {tflip+3*tper+tedge} {hcm - 0.5m})
 rsp sp ip 1k
 rsn sn in 1k
 xchp ip 0 sky130_fd_pr__cap_mim_m3_1 W=5.1 L=5.1
 xchn in 0 sky130_fd_pr__cap_mim_m3_1 W=5.1 L=5.1
 
-vck ck 0 pulse(0 {vdd} 1n 100p 100p 2.4n 5n)
+vck ck 0 pulse(0 {vdd} {tclk} {tedge} {tedge} {duty*tper-tedge} {tper})
 
 xdut ip in ck vbn_pre q qb vdda 0 lodex_cmp
 
@@ -55,22 +60,27 @@ let pre_gain = gain0
 print pre_tau_ns pre_gain
 
 * decision time, 1 mV at the preamp input alternating in sign
-tran 2p 22n
+let tstop = tclk + 4.2 * tper
+tran 2p $&tstop
 let half = v(vdda)[0] / 2
 let split = abs(v(xdut.s) - v(xdut.r))
-meas tran tck1 when v(ck)=$&half rise=1 td=5.5n
-meas tran tck2 when v(ck)=$&half rise=1 td=10.5n
-meas tran tck3 when v(ck)=$&half rise=1 td=15.5n
-meas tran ts1 when split=$&half rise=1 td=5.5n
-meas tran ts2 when split=$&half rise=1 td=10.5n
-meas tran ts3 when split=$&half rise=1 td=15.5n
-meas tran tq1 when v(q)=$&half fall=1 td=5.5n
-meas tran tq2 when v(q)=$&half rise=1 td=10.5n
-meas tran tq3 when v(q)=$&half fall=1 td=15.5n
+let before1 = tclk + 0.9 * tper
+let before2 = before1 + tper
+let before3 = before2 + tper
+meas tran tck1 when v(ck)=$&half rise=1 td=$&before1
+meas tran tck2 when v(ck)=$&half rise=1 td=$&before2
+meas tran tck3 when v(ck)=$&half rise=1 td=$&before3
+meas tran ts1 when split=$&half rise=1 td=$&before1
+meas tran ts2 when split=$&half rise=1 td=$&before2
+meas tran ts3 when split=$&half rise=1 td=$&before3
+meas tran tq1 when v(q)=$&half fall=1 td=$&before1
+meas tran tq2 when v(q)=$&half rise=1 td=$&before2
+meas tran tq3 when v(q)=$&half fall=1 td=$&before3
 let decide_ns = max(max(ts1 - tck1, ts2 - tck2), ts3 - tck3) * 1e9
 let q_delay_ns = max(max(tq1 - tck1, tq2 - tck2), tq3 - tck3) * 1e9
-meas tran s_reset find v(xdut.s) at=5n
-meas tran r_reset find v(xdut.r) at=5n
+let reset_time = tclk + 0.8 * tper
+meas tran s_reset find v(xdut.s) at=$&reset_time
+meas tran r_reset find v(xdut.r) at=$&reset_time
 let reset_low_v = min(s_reset, r_reset)
 print decide_ns q_delay_ns reset_low_v
 .endc
