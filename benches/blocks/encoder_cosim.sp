@@ -1,4 +1,5 @@
 encoder_cosim: d_cosim encoder against kit-cell encoder
+.include ../clock.spice
 
 .include $ROOT/build/encoder/lodex_encoder_cells.spice
 .include $ROOT/build/encoder/lodex_encoder_cosim_pair.spice
@@ -7,69 +8,116 @@ encoder_cosim: d_cosim encoder against kit-cell encoder
 vddd vddd 0 {vdd}
 vdrv vdrv 0 {vdd}
 
-* clock, 200 MHz with 100 ps edges, through a kit clock buffer
-vclk clk 0 pulse(0 {vdd} 2.85n 100p 100p 2.4n 5n)
+* clock through a kit clock buffer
+* The source starts 1.85 ns after tclk, so that PD falls well ahead of the first edge. CKG crosses mid-rail
+* about 0.1 ns after the source does, at tzero.
+.param tlead=1.85n
+.param tzero={tclk+tlead+tedge/2+0.1n}
+vclk clk 0 pulse(0 {vdd} {tclk+tlead} {tedge} {tedge} {duty*tper-tedge} {tper})
 xclk clk 0 0 vdrv vdrv ckg sky130_fd_sc_hd__clkbuf_4
 
-* power-down at start and after the last sample
-vpd pd_drive 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 124.7n 0 124.8n {vdd})
+* power-down at start and after the output of the last sample has been read
+.param tsleep={tzero+24*tper+1.7n}
+vpd pd_drive 0 pwl(0 {vdd} {tclk} {vdd} {tclk+tedge} 0 {tsleep} 0 {tsleep+tedge} {vdd})
 xpd pd_drive 0 0 vdrv vdrv pd sky130_fd_sc_hd__buf_1
+.csparam tzero={tzero} tper={tper} tsleep={tsleep}
 
 * samples, in codes: 0 63 37 15 16 31 32 8 9 24 25 47 48 55 56, under-range (-3), over-range (70),
-* both rails (-80, 120), and 5 and 42 with a wrong comparator (C10, C02).
-* Coarse bits of sample n change 2.8 ns after edge n, its fine bits 0.6 ns after edge n+1.
-Vc00 c00_drive 0 pwl(0 0 18.6n 0 18.7n {vdd} 33.6n {vdd} 33.7n 0 43.6n 0 43.7n {vdd} 53.6n {vdd}
-+ 53.7n 0 63.6n 0 63.7n {vdd} 73.6n {vdd} 73.7n 0 88.6n 0 88.7n {vdd} 93.6n {vdd} 93.7n 0 98.6n 0
-+ 98.7n {vdd})
-Vc01 c01_drive 0 pwl(0 0 18.6n 0 18.7n {vdd} 33.6n {vdd} 33.7n 0 43.6n 0 43.7n {vdd} 53.6n {vdd}
-+ 53.7n 0 63.6n 0 63.7n {vdd} 73.6n {vdd} 73.7n 0 88.6n 0 88.7n {vdd} 93.6n {vdd} 93.7n 0 98.6n 0
-+ 98.7n {vdd})
-Vc02 c02_drive 0 pwl(0 0 18.6n 0 18.7n {vdd} 33.6n {vdd} 33.7n 0 43.6n 0 43.7n {vdd} 53.6n {vdd}
-+ 53.7n 0 63.6n 0 63.7n {vdd} 73.6n {vdd} 73.7n 0 88.6n 0 88.7n {vdd} 93.6n {vdd} 93.7n 0 98.6n 0
-+ 98.7n {vdd} 108.6n {vdd} 108.7n 0)
-Vc03 c03_drive 0 pwl(0 0 18.6n 0 18.7n {vdd} 33.6n {vdd} 33.7n 0 43.6n 0 43.7n {vdd} 53.6n {vdd}
-+ 53.7n 0 63.6n 0 63.7n {vdd} 73.6n {vdd} 73.7n 0 88.6n 0 88.7n {vdd} 93.6n {vdd} 93.7n 0 98.6n 0
-+ 98.7n {vdd})
-Vc04 c04_drive 0 pwl(0 0 18.6n 0 18.7n {vdd} 33.6n {vdd} 33.7n 0 43.6n 0 43.7n {vdd} 53.6n {vdd}
-+ 53.7n 0 63.6n 0 63.7n {vdd} 73.6n {vdd} 73.7n 0 88.6n 0 88.7n {vdd} 93.6n {vdd} 93.7n 0 98.6n 0
-+ 98.7n {vdd})
-Vc05 c05_drive 0 pwl(0 0 23.6n 0 23.7n {vdd} 33.6n {vdd} 33.7n 0 43.6n 0 43.7n {vdd} 53.6n {vdd}
-+ 53.7n 0 63.6n 0 63.7n {vdd} 73.6n {vdd} 73.7n 0 88.6n 0 88.7n {vdd} 93.6n {vdd} 93.7n 0 98.6n 0
-+ 98.7n {vdd} 103.6n {vdd} 103.7n 0 108.6n 0 108.7n {vdd})
-Vc06 c06_drive 0 pwl(0 0 23.6n 0 23.7n {vdd} 33.6n {vdd} 33.7n 0 43.6n 0 43.7n {vdd} 53.6n {vdd}
-+ 53.7n 0 63.6n 0 63.7n {vdd} 73.6n {vdd} 73.7n 0 98.6n 0 98.7n {vdd} 103.6n {vdd} 103.7n 0 108.6n 0
-+ 108.7n {vdd})
-Vc07 c07_drive 0 pwl(0 0 23.6n 0 23.7n {vdd} 33.6n {vdd} 33.7n 0 43.6n 0 43.7n {vdd} 53.6n {vdd}
-+ 53.7n 0 63.6n 0 63.7n {vdd} 78.6n {vdd} 78.7n 0 108.6n 0 108.7n {vdd})
-Vc08 c08_drive 0 pwl(0 0 23.6n 0 23.7n {vdd} 33.6n {vdd} 33.7n 0 48.6n 0 48.7n {vdd} 58.6n {vdd}
-+ 58.7n 0 63.6n 0 63.7n {vdd} 83.6n {vdd} 83.7n 0 93.6n 0 93.7n {vdd} 98.6n {vdd} 98.7n 0 108.6n 0
-+ 108.7n {vdd})
-Vc09 c09_drive 0 pwl(0 0 23.6n 0 23.7n {vdd} 33.6n {vdd} 33.7n 0 53.6n 0 53.7n {vdd} 83.6n {vdd}
-+ 83.7n 0 93.6n 0 93.7n {vdd} 98.6n {vdd} 98.7n 0 108.6n 0 108.7n {vdd})
-Vc10 c10_drive 0 pwl(0 0 23.6n 0 23.7n {vdd} 33.6n {vdd} 33.7n 0 53.6n 0 53.7n {vdd} 83.6n {vdd}
-+ 83.7n 0 93.6n 0 93.7n {vdd} 98.6n {vdd} 98.7n 0 103.6n 0 103.7n {vdd} 108.6n {vdd} 108.7n 0)
-Vc11 c11_drive 0 pwl(0 0 23.6n 0 23.7n {vdd} 33.6n {vdd} 33.7n 0 53.6n 0 53.7n {vdd} 83.6n {vdd}
-+ 83.7n 0 93.6n 0 93.7n {vdd} 98.6n {vdd} 98.7n 0)
-Vc12 c12_drive 0 pwl(0 0 23.6n 0 23.7n {vdd} 33.6n {vdd} 33.7n 0 53.6n 0 53.7n {vdd} 83.6n {vdd}
-+ 83.7n 0 93.6n 0 93.7n {vdd} 98.6n {vdd} 98.7n 0)
-Vc13 c13_drive 0 pwl(0 0 23.6n 0 23.7n {vdd} 33.6n {vdd} 33.7n 0 53.6n 0 53.7n {vdd} 88.6n {vdd}
-+ 88.7n 0 93.6n 0 93.7n {vdd} 98.6n {vdd} 98.7n 0)
-Vc14 c14_drive 0 pwl(0 0 23.6n 0 23.7n {vdd} 33.6n {vdd} 33.7n 0 53.6n 0 53.7n {vdd} 88.6n {vdd}
-+ 88.7n 0 93.6n 0 93.7n {vdd} 98.6n {vdd} 98.7n 0)
-Vc15 c15_drive 0 pwl(0 0 13.6n 0 13.7n {vdd} 18.6n {vdd} 18.7n 0 28.6n 0 28.7n {vdd} 38.6n {vdd}
-+ 38.7n 0 53.6n 0 53.7n {vdd} 63.6n {vdd} 63.7n 0 68.6n 0 68.7n {vdd} 88.6n {vdd} 88.7n 0 93.6n 0
-+ 93.7n {vdd} 98.6n {vdd} 98.7n 0)
-Vk0 k0_drive 0 pwl(0 0 10.8n 0 10.9n {vdd} 40.8n {vdd} 40.9n 0 45.8n 0 45.9n {vdd} 80.8n {vdd}
-+ 80.9n 0 85.8n 0 85.9n {vdd} 90.8n {vdd} 90.9n 0 95.8n 0 95.9n {vdd} 100.8n {vdd} 100.9n 0 105.8n 0
-+ 105.9n {vdd})
-Vk1 k1_drive 0 pwl(0 0 10.8n 0 10.9n {vdd} 20.8n {vdd} 20.9n 0 30.8n 0 30.9n {vdd} 40.8n {vdd}
-+ 40.9n 0 55.8n 0 55.9n {vdd} 80.8n {vdd} 80.9n 0 85.8n 0 85.9n {vdd} 90.8n {vdd} 90.9n 0 95.8n 0
-+ 95.9n {vdd} 100.8n {vdd} 100.9n 0 105.8n 0 105.9n {vdd})
-Vk2 k2_drive 0 pwl(0 0 10.8n 0 10.9n {vdd} 15.8n {vdd} 15.9n 0 60.8n 0 60.9n {vdd} 80.8n {vdd}
-+ 80.9n 0 85.8n 0 85.9n {vdd} 90.8n {vdd} 90.9n 0 95.8n 0 95.9n {vdd} 100.8n {vdd} 100.9n 0 105.8n 0
-+ 105.9n {vdd})
-Vk3 k3_drive 0 pwl(0 0 10.8n 0 10.9n {vdd} 15.8n {vdd} 15.9n 0 70.8n 0 70.9n {vdd} 80.8n {vdd}
-+ 80.9n 0 85.8n 0 85.9n {vdd} 90.8n {vdd} 90.9n 0 95.8n 0 95.9n {vdd} 100.8n {vdd} 100.9n 0)
+* both rails (-80, 120), and 5 and 42 with a wrong comparator (C10, C02)
+* The coarse bits of sample n change at tcoarse + n tper, as the coarse latches decide after the falling edge,
+* and its fine bits at tfine + n tper, as the fine latches decide after the next rising edge.
+.param tcoarse={tzero+duty*tper+0.3n} tfine={tzero+tper+0.6n}
+Vc00 c00_drive 0 pwl(0 0 {tfine+2*tper} 0 {tfine+2*tper+tedge} {vdd} {tfine+5*tper} {vdd} {tfine+5*tper+tedge}
++ 0 {tfine+7*tper} 0 {tfine+7*tper+tedge} {vdd} {tfine+9*tper} {vdd} {tfine+9*tper+tedge} 0 {tfine+11*tper} 0
++ {tfine+11*tper+tedge} {vdd} {tfine+13*tper} {vdd} {tfine+13*tper+tedge} 0 {tfine+16*tper} 0
++ {tfine+16*tper+tedge} {vdd} {tfine+17*tper} {vdd} {tfine+17*tper+tedge} 0 {tfine+18*tper} 0
++ {tfine+18*tper+tedge} {vdd})
+Vc01 c01_drive 0 pwl(0 0 {tfine+2*tper} 0 {tfine+2*tper+tedge} {vdd} {tfine+5*tper} {vdd} {tfine+5*tper+tedge}
++ 0 {tfine+7*tper} 0 {tfine+7*tper+tedge} {vdd} {tfine+9*tper} {vdd} {tfine+9*tper+tedge} 0 {tfine+11*tper} 0
++ {tfine+11*tper+tedge} {vdd} {tfine+13*tper} {vdd} {tfine+13*tper+tedge} 0 {tfine+16*tper} 0
++ {tfine+16*tper+tedge} {vdd} {tfine+17*tper} {vdd} {tfine+17*tper+tedge} 0 {tfine+18*tper} 0
++ {tfine+18*tper+tedge} {vdd})
+Vc02 c02_drive 0 pwl(0 0 {tfine+2*tper} 0 {tfine+2*tper+tedge} {vdd} {tfine+5*tper} {vdd} {tfine+5*tper+tedge}
++ 0 {tfine+7*tper} 0 {tfine+7*tper+tedge} {vdd} {tfine+9*tper} {vdd} {tfine+9*tper+tedge} 0 {tfine+11*tper} 0
++ {tfine+11*tper+tedge} {vdd} {tfine+13*tper} {vdd} {tfine+13*tper+tedge} 0 {tfine+16*tper} 0
++ {tfine+16*tper+tedge} {vdd} {tfine+17*tper} {vdd} {tfine+17*tper+tedge} 0 {tfine+18*tper} 0
++ {tfine+18*tper+tedge} {vdd} {tfine+20*tper} {vdd} {tfine+20*tper+tedge} 0)
+Vc03 c03_drive 0 pwl(0 0 {tfine+2*tper} 0 {tfine+2*tper+tedge} {vdd} {tfine+5*tper} {vdd} {tfine+5*tper+tedge}
++ 0 {tfine+7*tper} 0 {tfine+7*tper+tedge} {vdd} {tfine+9*tper} {vdd} {tfine+9*tper+tedge} 0 {tfine+11*tper} 0
++ {tfine+11*tper+tedge} {vdd} {tfine+13*tper} {vdd} {tfine+13*tper+tedge} 0 {tfine+16*tper} 0
++ {tfine+16*tper+tedge} {vdd} {tfine+17*tper} {vdd} {tfine+17*tper+tedge} 0 {tfine+18*tper} 0
++ {tfine+18*tper+tedge} {vdd})
+Vc04 c04_drive 0 pwl(0 0 {tfine+2*tper} 0 {tfine+2*tper+tedge} {vdd} {tfine+5*tper} {vdd} {tfine+5*tper+tedge}
++ 0 {tfine+7*tper} 0 {tfine+7*tper+tedge} {vdd} {tfine+9*tper} {vdd} {tfine+9*tper+tedge} 0 {tfine+11*tper} 0
++ {tfine+11*tper+tedge} {vdd} {tfine+13*tper} {vdd} {tfine+13*tper+tedge} 0 {tfine+16*tper} 0
++ {tfine+16*tper+tedge} {vdd} {tfine+17*tper} {vdd} {tfine+17*tper+tedge} 0 {tfine+18*tper} 0
++ {tfine+18*tper+tedge} {vdd})
+Vc05 c05_drive 0 pwl(0 0 {tfine+3*tper} 0 {tfine+3*tper+tedge} {vdd} {tfine+5*tper} {vdd} {tfine+5*tper+tedge}
++ 0 {tfine+7*tper} 0 {tfine+7*tper+tedge} {vdd} {tfine+9*tper} {vdd} {tfine+9*tper+tedge} 0 {tfine+11*tper} 0
++ {tfine+11*tper+tedge} {vdd} {tfine+13*tper} {vdd} {tfine+13*tper+tedge} 0 {tfine+16*tper} 0
++ {tfine+16*tper+tedge} {vdd} {tfine+17*tper} {vdd} {tfine+17*tper+tedge} 0 {tfine+18*tper} 0
++ {tfine+18*tper+tedge} {vdd} {tfine+19*tper} {vdd} {tfine+19*tper+tedge} 0 {tfine+20*tper} 0
++ {tfine+20*tper+tedge} {vdd})
+Vc06 c06_drive 0 pwl(0 0 {tfine+3*tper} 0 {tfine+3*tper+tedge} {vdd} {tfine+5*tper} {vdd} {tfine+5*tper+tedge}
++ 0 {tfine+7*tper} 0 {tfine+7*tper+tedge} {vdd} {tfine+9*tper} {vdd} {tfine+9*tper+tedge} 0 {tfine+11*tper} 0
++ {tfine+11*tper+tedge} {vdd} {tfine+13*tper} {vdd} {tfine+13*tper+tedge} 0 {tfine+18*tper} 0
++ {tfine+18*tper+tedge} {vdd} {tfine+19*tper} {vdd} {tfine+19*tper+tedge} 0 {tfine+20*tper} 0
++ {tfine+20*tper+tedge} {vdd})
+Vc07 c07_drive 0 pwl(0 0 {tfine+3*tper} 0 {tfine+3*tper+tedge} {vdd} {tfine+5*tper} {vdd} {tfine+5*tper+tedge}
++ 0 {tfine+7*tper} 0 {tfine+7*tper+tedge} {vdd} {tfine+9*tper} {vdd} {tfine+9*tper+tedge} 0 {tfine+11*tper} 0
++ {tfine+11*tper+tedge} {vdd} {tfine+14*tper} {vdd} {tfine+14*tper+tedge} 0 {tfine+20*tper} 0
++ {tfine+20*tper+tedge} {vdd})
+Vc08 c08_drive 0 pwl(0 0 {tfine+3*tper} 0 {tfine+3*tper+tedge} {vdd} {tfine+5*tper} {vdd} {tfine+5*tper+tedge}
++ 0 {tfine+8*tper} 0 {tfine+8*tper+tedge} {vdd} {tfine+10*tper} {vdd} {tfine+10*tper+tedge} 0 {tfine+11*tper}
++ 0 {tfine+11*tper+tedge} {vdd} {tfine+15*tper} {vdd} {tfine+15*tper+tedge} 0 {tfine+17*tper} 0
++ {tfine+17*tper+tedge} {vdd} {tfine+18*tper} {vdd} {tfine+18*tper+tedge} 0 {tfine+20*tper} 0
++ {tfine+20*tper+tedge} {vdd})
+Vc09 c09_drive 0 pwl(0 0 {tfine+3*tper} 0 {tfine+3*tper+tedge} {vdd} {tfine+5*tper} {vdd} {tfine+5*tper+tedge}
++ 0 {tfine+9*tper} 0 {tfine+9*tper+tedge} {vdd} {tfine+15*tper} {vdd} {tfine+15*tper+tedge} 0 {tfine+17*tper}
++ 0 {tfine+17*tper+tedge} {vdd} {tfine+18*tper} {vdd} {tfine+18*tper+tedge} 0 {tfine+20*tper} 0
++ {tfine+20*tper+tedge} {vdd})
+Vc10 c10_drive 0 pwl(0 0 {tfine+3*tper} 0 {tfine+3*tper+tedge} {vdd} {tfine+5*tper} {vdd} {tfine+5*tper+tedge}
++ 0 {tfine+9*tper} 0 {tfine+9*tper+tedge} {vdd} {tfine+15*tper} {vdd} {tfine+15*tper+tedge} 0 {tfine+17*tper}
++ 0 {tfine+17*tper+tedge} {vdd} {tfine+18*tper} {vdd} {tfine+18*tper+tedge} 0 {tfine+19*tper} 0
++ {tfine+19*tper+tedge} {vdd} {tfine+20*tper} {vdd} {tfine+20*tper+tedge} 0)
+Vc11 c11_drive 0 pwl(0 0 {tfine+3*tper} 0 {tfine+3*tper+tedge} {vdd} {tfine+5*tper} {vdd} {tfine+5*tper+tedge}
++ 0 {tfine+9*tper} 0 {tfine+9*tper+tedge} {vdd} {tfine+15*tper} {vdd} {tfine+15*tper+tedge} 0 {tfine+17*tper}
++ 0 {tfine+17*tper+tedge} {vdd} {tfine+18*tper} {vdd} {tfine+18*tper+tedge} 0)
+Vc12 c12_drive 0 pwl(0 0 {tfine+3*tper} 0 {tfine+3*tper+tedge} {vdd} {tfine+5*tper} {vdd} {tfine+5*tper+tedge}
++ 0 {tfine+9*tper} 0 {tfine+9*tper+tedge} {vdd} {tfine+15*tper} {vdd} {tfine+15*tper+tedge} 0 {tfine+17*tper}
++ 0 {tfine+17*tper+tedge} {vdd} {tfine+18*tper} {vdd} {tfine+18*tper+tedge} 0)
+Vc13 c13_drive 0 pwl(0 0 {tfine+3*tper} 0 {tfine+3*tper+tedge} {vdd} {tfine+5*tper} {vdd} {tfine+5*tper+tedge}
++ 0 {tfine+9*tper} 0 {tfine+9*tper+tedge} {vdd} {tfine+16*tper} {vdd} {tfine+16*tper+tedge} 0 {tfine+17*tper}
++ 0 {tfine+17*tper+tedge} {vdd} {tfine+18*tper} {vdd} {tfine+18*tper+tedge} 0)
+Vc14 c14_drive 0 pwl(0 0 {tfine+3*tper} 0 {tfine+3*tper+tedge} {vdd} {tfine+5*tper} {vdd} {tfine+5*tper+tedge}
++ 0 {tfine+9*tper} 0 {tfine+9*tper+tedge} {vdd} {tfine+16*tper} {vdd} {tfine+16*tper+tedge} 0 {tfine+17*tper}
++ 0 {tfine+17*tper+tedge} {vdd} {tfine+18*tper} {vdd} {tfine+18*tper+tedge} 0)
+Vc15 c15_drive 0 pwl(0 0 {tfine+tper} 0 {tfine+tper+tedge} {vdd} {tfine+2*tper} {vdd} {tfine+2*tper+tedge} 0
++ {tfine+4*tper} 0 {tfine+4*tper+tedge} {vdd} {tfine+6*tper} {vdd} {tfine+6*tper+tedge} 0 {tfine+9*tper} 0
++ {tfine+9*tper+tedge} {vdd} {tfine+11*tper} {vdd} {tfine+11*tper+tedge} 0 {tfine+12*tper} 0
++ {tfine+12*tper+tedge} {vdd} {tfine+16*tper} {vdd} {tfine+16*tper+tedge} 0 {tfine+17*tper} 0
++ {tfine+17*tper+tedge} {vdd} {tfine+18*tper} {vdd} {tfine+18*tper+tedge} 0)
+Vk0 k0_drive 0 pwl(0 0 {tcoarse+tper} 0 {tcoarse+tper+tedge} {vdd} {tcoarse+7*tper} {vdd}
++ {tcoarse+7*tper+tedge} 0 {tcoarse+8*tper} 0 {tcoarse+8*tper+tedge} {vdd} {tcoarse+15*tper} {vdd}
++ {tcoarse+15*tper+tedge} 0 {tcoarse+16*tper} 0 {tcoarse+16*tper+tedge} {vdd} {tcoarse+17*tper} {vdd}
++ {tcoarse+17*tper+tedge} 0 {tcoarse+18*tper} 0 {tcoarse+18*tper+tedge} {vdd} {tcoarse+19*tper} {vdd}
++ {tcoarse+19*tper+tedge} 0 {tcoarse+20*tper} 0 {tcoarse+20*tper+tedge} {vdd})
+Vk1 k1_drive 0 pwl(0 0 {tcoarse+tper} 0 {tcoarse+tper+tedge} {vdd} {tcoarse+3*tper} {vdd}
++ {tcoarse+3*tper+tedge} 0 {tcoarse+5*tper} 0 {tcoarse+5*tper+tedge} {vdd} {tcoarse+7*tper} {vdd}
++ {tcoarse+7*tper+tedge} 0 {tcoarse+10*tper} 0 {tcoarse+10*tper+tedge} {vdd} {tcoarse+15*tper} {vdd}
++ {tcoarse+15*tper+tedge} 0 {tcoarse+16*tper} 0 {tcoarse+16*tper+tedge} {vdd} {tcoarse+17*tper} {vdd}
++ {tcoarse+17*tper+tedge} 0 {tcoarse+18*tper} 0 {tcoarse+18*tper+tedge} {vdd} {tcoarse+19*tper} {vdd}
++ {tcoarse+19*tper+tedge} 0 {tcoarse+20*tper} 0 {tcoarse+20*tper+tedge} {vdd})
+Vk2 k2_drive 0 pwl(0 0 {tcoarse+tper} 0 {tcoarse+tper+tedge} {vdd} {tcoarse+2*tper} {vdd}
++ {tcoarse+2*tper+tedge} 0 {tcoarse+11*tper} 0 {tcoarse+11*tper+tedge} {vdd} {tcoarse+15*tper} {vdd}
++ {tcoarse+15*tper+tedge} 0 {tcoarse+16*tper} 0 {tcoarse+16*tper+tedge} {vdd} {tcoarse+17*tper} {vdd}
++ {tcoarse+17*tper+tedge} 0 {tcoarse+18*tper} 0 {tcoarse+18*tper+tedge} {vdd} {tcoarse+19*tper} {vdd}
++ {tcoarse+19*tper+tedge} 0 {tcoarse+20*tper} 0 {tcoarse+20*tper+tedge} {vdd})
+Vk3 k3_drive 0 pwl(0 0 {tcoarse+tper} 0 {tcoarse+tper+tedge} {vdd} {tcoarse+2*tper} {vdd}
++ {tcoarse+2*tper+tedge} 0 {tcoarse+13*tper} 0 {tcoarse+13*tper+tedge} {vdd} {tcoarse+15*tper} {vdd}
++ {tcoarse+15*tper+tedge} 0 {tcoarse+16*tper} 0 {tcoarse+16*tper+tedge} {vdd} {tcoarse+17*tper} {vdd}
++ {tcoarse+17*tper+tedge} 0 {tcoarse+18*tper} 0 {tcoarse+18*tper+tedge} {vdd} {tcoarse+19*tper} {vdd}
++ {tcoarse+19*tper+tedge} 0)
 xc00 c00_drive 0 0 vdrv vdrv c00 sky130_fd_sc_hd__buf_1
 xc01 c01_drive 0 0 vdrv vdrv c01 sky130_fd_sc_hd__buf_1
 xc02 c02_drive 0 0 vdrv vdrv c02 sky130_fd_sc_hd__buf_1
@@ -110,10 +158,12 @@ csd5 sd5 0 20f
 csovr sovr 0 20f
 
 .control
-tran 50p 127.2n
+let tstop = tsleep + 2.5n
+tran 50p $&tstop
 meas tran cells_delay trig v(ckg) val=0.9 rise=4 targ v(cd5) val=0.9 rise=1
 meas tran cosim_delay trig v(ckg) val=0.9 rise=4 targ v(sd5) val=0.9 rise=1
-meas tran cells_current avg i(vddd) from=3n to=108n
+let average_to = tzero + 21 * tper
+meas tran cells_current avg i(vddd) from=$&tzero to=$&average_to
 let cells_clock_to_output_ns = cells_delay * 1e9
 let cosim_clock_to_output_ns = cosim_delay * 1e9
 let cells_vddd_mw = -cells_current * v(vddd)[0] * 1e3
@@ -135,8 +185,8 @@ let cells_misses = 0
 let cosim_misses = 0
 let n = 0
 while n < length(expected)
-  let early = floor((3n + (n + 2) * 5n + 1.5n) / step + 0.5)
-  let late = floor((3n + (n + 3) * 5n - 0.1n) / step + 0.5)
+  let early = floor((tzero + (n + 2) * tper + 1.5n) / step + 0.5)
+  let late = floor((tzero + (n + 3) * tper - 0.1n) / step + 0.5)
   if (cells[early] ne expected[n]) or (cells[late] ne expected[n])
     let cells_misses = cells_misses + 1
     echo "cells miss: sample $&n reads $&cells[early] $&cells[late], expected $&expected[n]"
@@ -149,7 +199,7 @@ while n < length(expected)
 end
 
 * power-down clears both
-let cleared = floor(126.2n / step + 0.5)
+let cleared = floor((tsleep + 1.5n) / step + 0.5)
 if cells[cleared] ne 0
   let cells_misses = cells_misses + 1
   echo "cells miss: D and OVR not cleared by PD"
