@@ -1,4 +1,5 @@
 Lodex active power at 200 MS/s, whole converter, encoder as kit cells
+* post/power.py runs this deck with every block on a supply net of its own and averages each over tfrom to tto
 .include clock.spice
 .param fin={13/128/tper} amplitude={0.4*10**(-0.5/20)}
 .param tfrom={tclk+8*tper} tto={tfrom+16*tper}
