@@ -3,7 +3,7 @@ CONFIG := signoff/lodex.toml
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-.PHONY: all sim sim-sine sim-ramp test pytest signoff pending clean sweep-cm linearity-fine model-seeds plots crossed layout picture extracted
+.PHONY: all sim sim-sine sim-ramp test pytest signoff pending clean sweep-cm linearity-fine model-seeds plots crossed latency-duty layout picture extracted
 
 all: encoder layout extracted
 
@@ -86,3 +86,10 @@ plots:
 # block testbenches at the crossed corners of the supply, temperature and passives ranges, outside CI
 crossed: layout
 	SIGNOFF=$(SIGNOFF) scripts/crossed.sh signoff/crossed/runs
+
+# the latency bench at 45 % and 55 % CLK duty, at ss_hot and the crossed corners, outside CI; a shorter list
+# can be given as LATENCY_DUTY_RUNS
+LATENCY_DUTY_RUNS ?= signoff/crossed/latency_duty
+
+latency-duty: all
+	SIGNOFF=$(SIGNOFF) scripts/crossed.sh $(LATENCY_DUTY_RUNS)
