@@ -1,10 +1,10 @@
 .subckt lodex INP INN CLK PD IREF D0 D1 D2 D3 D4 D5 OVR VDDA VDDD VSS
 
 * bias and clocks
-xbias CLK PD IREF CKG CKGB VBP_THA VBN_LAD VBN_FOLD VBN_SFTH VBN_PRE VDDA VSS lodex_bias
+xbias CLK PD IREF CKG CKGB CKD VBP_THA VBN_LAD VBN_FOLD VBN_SFTH VBN_PRE VDDA VSS lodex_bias
 
 * front track-and-hold and ladder
-xtha INP INN CKG CKGB VBP_THA OP ON VDDA VSS lodex_tha
+xtha INP INN CKG CKD VBP_THA OP ON VDDA VSS lodex_tha
 xladder OP ON VBN_LAD P0 P1 P2 P3 P4 P5 P6 P7 P8 P9 P10 P11 P12 P13 P14 P15 P16 P17 P18 P19 P20 P21
 + P22 P23 P24 P25 P26 P27 P28 P29 P30 P31 P32 P33 P34 P35 P36 P37 P38 P39 N0 N1 N2 N3 N4 N5 N6 N7 N8
 + N9 N10 N11 N12 N13 N14 N15 N16 N17 N18 N19 N20 N21 N22 N23 N24 N25 N26 N27 N28 N29 N30 N31 N32 N33
@@ -19,22 +19,22 @@ xfolder P0 P1 P2 P3 P4 P5 P6 P7 P8 P9 P10 P11 P12 P13 P14 P15 P16 P17 P18 P19 P2
 + lodex_folder
 
 * interstage track-and-holds
-xsfth00 F00P F00N CKG CKGB VBN_SFTH H00P H00N VDDA VSS lodex_sfth
-xsfth01 F01P F01N CKG CKGB VBN_SFTH H01P H01N VDDA VSS lodex_sfth
-xsfth02 F02P F02N CKG CKGB VBN_SFTH H02P H02N VDDA VSS lodex_sfth
-xsfth03 F03P F03N CKG CKGB VBN_SFTH H03P H03N VDDA VSS lodex_sfth
-xsfth04 F04P F04N CKG CKGB VBN_SFTH H04P H04N VDDA VSS lodex_sfth
-xsfth05 F05P F05N CKG CKGB VBN_SFTH H05P H05N VDDA VSS lodex_sfth
-xsfth06 F06P F06N CKG CKGB VBN_SFTH H06P H06N VDDA VSS lodex_sfth
-xsfth07 F07P F07N CKG CKGB VBN_SFTH H07P H07N VDDA VSS lodex_sfth
-xsfth08 F08P F08N CKG CKGB VBN_SFTH H08P H08N VDDA VSS lodex_sfth
-xsfth09 F09P F09N CKG CKGB VBN_SFTH H09P H09N VDDA VSS lodex_sfth
-xsfth10 F10P F10N CKG CKGB VBN_SFTH H10P H10N VDDA VSS lodex_sfth
-xsfth11 F11P F11N CKG CKGB VBN_SFTH H11P H11N VDDA VSS lodex_sfth
-xsfth12 F12P F12N CKG CKGB VBN_SFTH H12P H12N VDDA VSS lodex_sfth
-xsfth13 F13P F13N CKG CKGB VBN_SFTH H13P H13N VDDA VSS lodex_sfth
-xsfth14 F14P F14N CKG CKGB VBN_SFTH H14P H14N VDDA VSS lodex_sfth
-xsfth15 F15P F15N CKG CKGB VBN_SFTH H15P H15N VDDA VSS lodex_sfth
+xsfth00 F00P F00N CKD VBN_SFTH H00P H00N VDDA VSS lodex_sfth
+xsfth01 F01P F01N CKD VBN_SFTH H01P H01N VDDA VSS lodex_sfth
+xsfth02 F02P F02N CKD VBN_SFTH H02P H02N VDDA VSS lodex_sfth
+xsfth03 F03P F03N CKD VBN_SFTH H03P H03N VDDA VSS lodex_sfth
+xsfth04 F04P F04N CKD VBN_SFTH H04P H04N VDDA VSS lodex_sfth
+xsfth05 F05P F05N CKD VBN_SFTH H05P H05N VDDA VSS lodex_sfth
+xsfth06 F06P F06N CKD VBN_SFTH H06P H06N VDDA VSS lodex_sfth
+xsfth07 F07P F07N CKD VBN_SFTH H07P H07N VDDA VSS lodex_sfth
+xsfth08 F08P F08N CKD VBN_SFTH H08P H08N VDDA VSS lodex_sfth
+xsfth09 F09P F09N CKD VBN_SFTH H09P H09N VDDA VSS lodex_sfth
+xsfth10 F10P F10N CKD VBN_SFTH H10P H10N VDDA VSS lodex_sfth
+xsfth11 F11P F11N CKD VBN_SFTH H11P H11N VDDA VSS lodex_sfth
+xsfth12 F12P F12N CKD VBN_SFTH H12P H12N VDDA VSS lodex_sfth
+xsfth13 F13P F13N CKD VBN_SFTH H13P H13N VDDA VSS lodex_sfth
+xsfth14 F14P F14N CKD VBN_SFTH H14P H14N VDDA VSS lodex_sfth
+xsfth15 F15P F15N CKD VBN_SFTH H15P H15N VDDA VSS lodex_sfth
 
 * fine comparators in threshold order, C(i) on F((i+8) mod 16)
 * C08 to C15 read F00 to F07 crossed, so that C00 to C15 form a plain Johnson code
@@ -151,6 +151,7 @@ cwk0 K0 VSS 15f
 cwk1 K1 VSS 15f
 cwk2 K2 VSS 15f
 cwk3 K3 VSS 15f
+cwckd CKD VSS 100f
 cwop OP VSS 30f
 cwon ON VSS 30f
 

@@ -1,6 +1,6 @@
 * lodex bias and clock gating
 
-.subckt lodex_bias CLK PD IREF CKG CKGB VBP_THA VBN_LAD VBN_FOLD VBN_SFTH VBN_PRE VDDA VSS
+.subckt lodex_bias CLK PD IREF CKG CKGB CKD VBP_THA VBN_LAD VBN_FOLD VBN_SFTH VBN_PRE VDDA VSS
 
 * power-down levels
 XPD1P PDB PD VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -34,6 +34,33 @@ XB3P BD BN VDDA VDDA sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=
 XB3N BD BN VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XB4P CKGB BD VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=32 L=0.15 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32 $ 0.3 pF in about 100 ps
 XB4N CKGB BD VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
+
+* delayed clock, CKD = CKG about 1 ns late, low in power-down
+* The RC nodes are loaded with gate capacitance rather than MIM: at ss the thicker oxide takes back part of the
+* slower drive and the resistor's rise at -20 C, so the delay spreads about 1.25 : 1 (ss to tt) against 1.5 : 1 with MIM.
+XE1P DL1 CKG VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XE1N DL1 CKG VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XER1 DL1 DR1 VSS sky130_fd_pr__res_high_po W=0.69 L=6 $ about 3 kohm
+XEC1N VSS DR1 VSS VSS sky130_fd_pr__nfet_01v8 W=2.1 L=2 nf=1 ad=0.61 as=0.61 pd=4.78 ps=4.78 $ delay trim
+XEC1P VDDA DR1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=2.1 L=2 nf=1 ad=0.61 as=0.61 pd=4.78 ps=4.78
+XE2P DL2 DR1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XE2N DL2 DR1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XER2 DL2 DR2 VSS sky130_fd_pr__res_high_po W=0.69 L=6
+XEC2N VSS DR2 VSS VSS sky130_fd_pr__nfet_01v8 W=2.1 L=2 nf=1 ad=0.61 as=0.61 pd=4.78 ps=4.78
+XEC2P VDDA DR2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=2.1 L=2 nf=1 ad=0.61 as=0.61 pd=4.78 ps=4.78
+XE3P DL3 DR2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small, slow input
+XE3N DL3 DR2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XE4P DL4 DL3 VDDA VDDA sky130_fd_pr__pfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XE4N DL4 DL3 VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XE5P DL5 DL4 VDDA VDDA sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XE5N DL5 DL4 VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* CKD = not (DL5 or PD)
+* gated at the driver itself, because whatever CKD clocks would otherwise be left in its CKD-high phase in power-down
+XE6P DP1 PDI VDDA VDDA sky130_fd_pr__pfet_01v8 W=64 L=0.15 nf=8 ad=18.56 as=18.56 pd=132.64 ps=132.64 $ 0.35 pF in about 100 ps
+XE7P CKD DL5 DP1 VDDA sky130_fd_pr__pfet_01v8 W=64 L=0.15 nf=8 ad=18.56 as=18.56 pd=132.64 ps=132.64
+XE6N CKD DL5 VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
+XE7N CKD PDI VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * reference input, opened in power-down
 * lvt so that the switch still conducts IREF at ss, -20 C; a regular device cut off there and left the pin near 1.65 V
@@ -214,6 +241,7 @@ XBTM VBP_THA BOOSTB VBP_THA VSS sky130_fd_pr__nfet_01v8_lvt W=15 L=0.15 nf=1 ad=
 * wire, estimated
 CWCKG CKG VSS 30f
 CWCKGB CKGB VSS 20f
+CWCKD CKD VSS 30f
 CWNM NM VSS 10f
 CWPM PM VSS 20f
 CWTHA VBP_THA VSS 50f

@@ -1,17 +1,17 @@
-.subckt lodex_sfth IP IN CKG CKGB VBN_SFTH OP ON VDDA VSS
+.subckt lodex_sfth IP IN CKD VBN_SFTH OP ON VDDA VSS
 
 * track delay
-* long, weak inverters put the return to track about 0.3 ns (ff) after the comparator's own evaluate edge
-XMD1N D1 CKG VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMD1P D1 CKG VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* long, weak inverters hold the return to track about 0.3 ns (ff) past the CKD rise, which comes delta after the fine latch edge
+XMD1N D1 CKD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMD1P D1 CKD VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMD2N D2 D1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMD2P D2 D1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * hold and track phases
-* HOLD rises one nand after CKG falls and falls only after the delay, which makes hold prompt and track late
-XMN1 HOLD CKG NA VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives four switch gates
+* HOLD rises one nand after CKD falls and falls only after the delay, which makes hold prompt and track late
+XMN1 HOLD CKD NA VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives four switch gates
 XMN2 NA D2 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP1 HOLD CKG VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMP1 HOLD CKD VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMP2 HOLD D2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMTN TRACK HOLD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives four switch gates
 XMTP TRACK HOLD VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -1,27 +1,24 @@
 * lodex front track-and-hold
 
-.subckt lodex_tha INP INN CKG CKGB VBP_THA OP ON VDDA VSS
+.subckt lodex_tha INP INN CKG CKD VBP_THA OP ON VDDA VSS
 
 * track-return delay
-* CKG falling reaches the switches about 0.38 ns late (tt), after the sfth and coarse latches have sampled.
-* CKGB is not used, so the sample edge has a single gate between CKG and the switches.
-XD1P D1 CKG VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XD1N D1 CKG VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XD2P D2 D1 VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XD2N D2 D1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XD3P D3 D2 VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XD3N D3 D2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XD4P CKGD D3 VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XD4N CKGD D3 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCD1 D1 VSS sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4 $ delay trim, about 4 fF with its fringe
-XCD2 D2 VSS sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
-XCD3 D3 VSS sky130_fd_pr__cap_mim_m3_1 W=1.4 L=1.4
+* The return to track waits for CKD to fall, so the sfth has held before the tops move. The chain puts it at least
+* 0.15 ns after the sfth's HOLD, and its trim is an RC with gate load, which spreads less than a gate chain and
+* so keeps the track window at ss and 55 % duty. The sample edge keeps a single gate from CKG.
+XD1P D1 CKD VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD1N D1 CKD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XDR D1 D1R VSS sky130_fd_pr__res_high_po W=0.69 L=2
+XDCN VSS D1R VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ delay trim
+XDCP VDDA D1R VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XD2P CKDD D1R VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XD2N CKDD D1R VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* track = not (CKG or CKGD)
-XT1P T1 CKGD VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
+* track = not (CKG or CKDD)
+XT1P T1 CKDD VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
 XT2P TRK CKG T1 VDDA sky130_fd_pr__pfet_01v8 W=12 L=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
 XT1N TRK CKG VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ prompt sample edge
-XT2N TRK CKGD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT2N TRK CKDD VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XT3P TRKB TRK VDDA VDDA sky130_fd_pr__pfet_01v8 W=6 L=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XT3N TRKB TRK VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 CTRK TRK VSS 20f $ wire, estimated

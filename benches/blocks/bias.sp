@@ -1,4 +1,5 @@
 lodex_bias block bench
+.include ../clock.spice
 
 * supplies, the reference and the clock source have their own
 VDDA vdda 0 {vdd}
@@ -15,25 +16,30 @@ XRP2 irm rd vaux vaux sky130_fd_pr__pfet_01v8 W=8 L=1 nf=1 ad=2.32 as=2.32 pd=16
 VIREF irm iref 0
 
 * clock and power-down, 100 ps edges through inverters on the auxiliary supply
-VCK ck0 0 pulse(0 1.8 1n 0.1n 0.1n 2.4n 5n)
+VCK ck0 0 pulse(0 1.8 {tclk} {tedge} {tedge} {duty*tper-tedge} {tper})
 XCK1P ck1 ck0 vaux vaux sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCK1N ck1 ck0 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCK2P clk ck1 vaux vaux sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCK2N clk ck1 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 VPD pd 0 pwl(0 0 60n 0 60.1n {vdd} 160n {vdd} 160.1n 0)
 
-XDUT clk pd iref ckg ckgb vbp vbnlad vbnfold vbnsfth vbnpre vdda 0 lodex_bias
+XDUT clk pd iref ckg ckgb ckd vbp vbnlad vbnfold vbnsfth vbnpre vdda 0 lodex_bias
 
 * clock loads besides the front track-and-hold
 CCKG ckg 0 0.55p
 CCKGB ckgb 0 0.3p
+CCKD ckd 0 0.3p $ fifteen sfth and the wire
+
+* one sfth as built for its HOLD, on the front end's supply, its source off so that it leaves VBN_SFTH alone
+VSFI sfi 0 1.4
+XSF sfi sfi ckd 0 sfo sfon vddt 0 lodex_sfth
 
 * front end on VBP_THA and VBN_LAD, input at mid-scale
 VINP sp 0 0.4
 VINN sn 0 0.4
 RSP sp inp 50
 RSN sn inn 50
-XTHA inp inn ckg ckgb vbp op on vddt 0 lodex_tha
+XTHA inp inn ckg ckd vbp op on vddt 0 lodex_tha
 XLAD op on vbnlad P0 P1 P2 P3 P4 P5 P6 P7 P8 P9 P10 P11 P12 P13 P14 P15 P16 P17 P18 P19 P20 P21 P22 P23 P24 P25 P26 P27 P28 P29 P30 P31 P32 P33 P34 P35 P36 P37 P38 P39 N0 N1 N2 N3 N4 N5 N6 N7 N8 N9 N10 N11 N12 N13 N14 N15 N16 N17 N18 N19 N20 N21 N22 N23 N24 N25 N26 N27 N28 N29 N30 N31 N32 N33 N34 N35 N36 N37 N38 N39 0 lodex_ladder
 CLOADP P39 0 1.5p
 CLOADN N39 0 1.5p
@@ -221,7 +227,7 @@ CWSFTH vbnsfth 0 0.5p
 CWPRE vbnpre 0 0.3p
 
 .control
-save vdda vbp vbnlad vbnfold vbnsfth vbnpre xdut.boost i(vdda) i(viref) i(vdlad) i(vdfold) i(vdsfth) i(vdpre) i(vdtha)
+save vdda ckg ckd xsf.hold xtha.trk vbp vbnlad vbnfold vbnsfth vbnpre xdut.boost i(vdda) i(viref) i(vdlad) i(vdfold) i(vdsfth) i(vdpre) i(vdtha)
 tran 20p 300n
 
 * active levels
@@ -245,12 +251,31 @@ let iref_ua = iref_on*1e6
 let bias_mw = pdd_on*1e3
 print ladder_ma fold_unit_ua sfth_unit_ua pre_unit_ua iref_ua bias_mw
 
+* delayed clock at one edge, then the sfth hold and the front end's track window around it
+let half = v(vdda)[0] / 2
+meas tran tckg_rise when v(ckg)=$&half rise=6
+meas tran tckd_rise when v(ckd)=$&half rise=6
+meas tran tckg_fall when v(ckg)=$&half fall=6
+meas tran tckd_fall when v(ckd)=$&half fall=6
+meas tran tckg_next when v(ckg)=$&half rise=7
+meas tran tsfth_hold when v(xsf.hold)=$&half rise=1 td=$&tckg_rise
+meas tran tsfth_track when v(xsf.hold)=$&half fall=1 td=$&tckg_next
+meas tran ttha_track when v(xtha.trk)=$&half rise=1 td=$&tckg_rise
+let delta_rise_ns = (tckd_rise-tckg_rise)*1e9
+let delta_fall_ns = (tckd_fall-tckg_fall)*1e9
+let hold_to_latch_ns = (tckg_next-tsfth_hold)*1e9
+let sfth_track_lag_ns = (tsfth_track-tckg_next)*1e9
+let tha_after_hold_ns = (ttha_track-tsfth_hold)*1e9
+let tha_track_ns = (tckg_next-ttha_track)*1e9
+print delta_rise_ns delta_fall_ns hold_to_latch_ns sfth_track_lag_ns tha_after_hold_ns tha_track_ns
+
 * power-down current, 50 ns after PD rises
 meas tran idd_pd avg i(vdda) from=110n to=160n
 meas tran iref_pd avg i(viref) from=110n to=160n
 let pd_idd_ua = -idd_pd*1e6
 let pd_iref_ua = iref_pd*1e6
-print pd_idd_ua pd_iref_ua
+meas tran ckd_pd_v max v(ckd) from=70n to=160n
+print pd_idd_ua pd_iref_ua ckd_pd_v
 
 * wake, last time each current is more than 2 % from its final value
 meas tran ilad_fin avg i(vdlad) from=290n to=300n

@@ -25,7 +25,7 @@ xck2n clk ck1 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.5
 vpd pdsource 0 0
 rpd pdsource pd 1k
 
-xbias clk pd iref ckg ckgb vbp_tha vbn_lad vbn_fold vbn_sfth vbn_pre vdda 0 lodex_bias
+xbias clk pd iref ckg ckgb ckd vbp_tha vbn_lad vbn_fold vbn_sfth vbn_pre vdda 0 lodex_bias
 
 * clock line loads of the rest of the converter
 cckg ckg 0 0.55p
@@ -52,8 +52,8 @@ xrtn2 degn2 0 0 sky130_fd_pr__res_high_po W=2.85 L=3.1
 vtp sp fp {vtrial / 2}
 vtn sn fn {-vtrial / 2}
 
-* one sfth as built, clock pins tied so that it tracks, as the comparator's input
-xsfth sp sn vdda 0 vbn_sfth hp hn vdda 0 lodex_sfth
+* one sfth as built, clock pin tied so that it tracks, as the comparator's input
+xsfth sp sn vdda vbn_sfth hp hn vdda 0 lodex_sfth
 
 xdut hp hn ckg vbn_pre q qb vdda 0 lodex_cmp
 

@@ -17,7 +17,7 @@ vclk clksource 0 0
 rclk clksource clk 1k
 vpd pdsource 0 0
 rpd pdsource pd 1k
-xbias clk pd iref ckg ckgb vbp_tha vbn_lad vbn_fold vbn_sfth vbn_pre vdda 0 lodex_bias
+xbias clk pd iref ckg ckgb ckd vbp_tha vbn_lad vbn_fold vbn_sfth vbn_pre vdda 0 lodex_bias
 
 * differential input vin at 0.40 V common mode through 50 ohm a side, ramped at 0.1 V/us
 vin vin 0 dc -0.46 ac 1 pwl(0 -0.46 0.2u -0.46 9.2u 0.44)
@@ -28,7 +28,7 @@ rsp srcp inp 50
 rsn srcn inn 50
 
 * front end as built
-xtha inp inn ckg ckgb vbp_tha op on vdda 0 lodex_tha
+xtha inp inn ckg ckd vbp_tha op on vdda 0 lodex_tha
 xlad op on vbn_lad p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 p16 p17 p18 p19
 + p20 p21 p22 p23 p24 p25 p26 p27 p28 p29 p30 p31 p32 p33 p34 p35 p36 p37 p38 p39
 + n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19
@@ -43,24 +43,24 @@ xfold p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 p16 p17 p18 p19
 + fp8 fn8 fp9 fn9 fp10 fn10 fp11 fn11 fp12 fn12 fp13 fn13 fp14 fn14 fp15 fn15 vdda 0 lodex_folder
 
 * loads: one sfth per folding signal, each driving a preamp
-* the sfth clock pins are tied to the rails, which holds them in track while CKG stays low for the front end
+* the sfth clock pins are tied to VDDA, which holds them in track while CKG and CKD stay low for the front end
 * each comparator is held in reset with its clock low, which leaves its preamp loading the sfth as in operation
-xs0 fp0 fn0 vdda 0 vbn_sfth hp0 hn0 vdda 0 lodex_sfth
-xs1 fp1 fn1 vdda 0 vbn_sfth hp1 hn1 vdda 0 lodex_sfth
-xs2 fp2 fn2 vdda 0 vbn_sfth hp2 hn2 vdda 0 lodex_sfth
-xs3 fp3 fn3 vdda 0 vbn_sfth hp3 hn3 vdda 0 lodex_sfth
-xs4 fp4 fn4 vdda 0 vbn_sfth hp4 hn4 vdda 0 lodex_sfth
-xs5 fp5 fn5 vdda 0 vbn_sfth hp5 hn5 vdda 0 lodex_sfth
-xs6 fp6 fn6 vdda 0 vbn_sfth hp6 hn6 vdda 0 lodex_sfth
-xs7 fp7 fn7 vdda 0 vbn_sfth hp7 hn7 vdda 0 lodex_sfth
-xs8 fp8 fn8 vdda 0 vbn_sfth hp8 hn8 vdda 0 lodex_sfth
-xs9 fp9 fn9 vdda 0 vbn_sfth hp9 hn9 vdda 0 lodex_sfth
-xs10 fp10 fn10 vdda 0 vbn_sfth hp10 hn10 vdda 0 lodex_sfth
-xs11 fp11 fn11 vdda 0 vbn_sfth hp11 hn11 vdda 0 lodex_sfth
-xs12 fp12 fn12 vdda 0 vbn_sfth hp12 hn12 vdda 0 lodex_sfth
-xs13 fp13 fn13 vdda 0 vbn_sfth hp13 hn13 vdda 0 lodex_sfth
-xs14 fp14 fn14 vdda 0 vbn_sfth hp14 hn14 vdda 0 lodex_sfth
-xs15 fp15 fn15 vdda 0 vbn_sfth hp15 hn15 vdda 0 lodex_sfth
+xs0 fp0 fn0 vdda vbn_sfth hp0 hn0 vdda 0 lodex_sfth
+xs1 fp1 fn1 vdda vbn_sfth hp1 hn1 vdda 0 lodex_sfth
+xs2 fp2 fn2 vdda vbn_sfth hp2 hn2 vdda 0 lodex_sfth
+xs3 fp3 fn3 vdda vbn_sfth hp3 hn3 vdda 0 lodex_sfth
+xs4 fp4 fn4 vdda vbn_sfth hp4 hn4 vdda 0 lodex_sfth
+xs5 fp5 fn5 vdda vbn_sfth hp5 hn5 vdda 0 lodex_sfth
+xs6 fp6 fn6 vdda vbn_sfth hp6 hn6 vdda 0 lodex_sfth
+xs7 fp7 fn7 vdda vbn_sfth hp7 hn7 vdda 0 lodex_sfth
+xs8 fp8 fn8 vdda vbn_sfth hp8 hn8 vdda 0 lodex_sfth
+xs9 fp9 fn9 vdda vbn_sfth hp9 hn9 vdda 0 lodex_sfth
+xs10 fp10 fn10 vdda vbn_sfth hp10 hn10 vdda 0 lodex_sfth
+xs11 fp11 fn11 vdda vbn_sfth hp11 hn11 vdda 0 lodex_sfth
+xs12 fp12 fn12 vdda vbn_sfth hp12 hn12 vdda 0 lodex_sfth
+xs13 fp13 fn13 vdda vbn_sfth hp13 hn13 vdda 0 lodex_sfth
+xs14 fp14 fn14 vdda vbn_sfth hp14 hn14 vdda 0 lodex_sfth
+xs15 fp15 fn15 vdda vbn_sfth hp15 hn15 vdda 0 lodex_sfth
 xc0 hp0 hn0 0 vbn_pre q0 qb0 vdda 0 lodex_cmp
 xc1 hp1 hn1 0 vbn_pre q1 qb1 vdda 0 lodex_cmp
 xc2 hp2 hn2 0 vbn_pre q2 qb2 vdda 0 lodex_cmp

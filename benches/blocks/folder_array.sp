@@ -21,7 +21,7 @@ xrefp2 iref refdrain vref vref sky130_fd_pr__pfet_01v8 W=40 L=1 nf=4 ad=5.8 as=8
 * CLK held low keeps CKG low, so the front track-and-hold tracks throughout
 vclk clk 0 0
 vpd pd 0 0
-xbias clk pd iref ckg ckgb vbp vbnlad vbnfold vbnsfth vbnpre vdda 0 lodex_bias
+xbias clk pd iref ckg ckgb ckd vbp vbnlad vbnfold vbnsfth vbnpre vdda 0 lodex_bias
 cckg ckg 0 0.55p
 cckgb ckgb 0 0.3p
 cpre vbnpre 0 1p
@@ -33,7 +33,7 @@ bsrcn srcn 0 v={vcm}-v(vin)/2
 rinp srcp inp 50
 rinn srcn inn 50
 
-xtha inp inn ckg ckgb vbp op on vdda 0 lodex_tha
+xtha inp inn ckg ckd vbp op on vdda 0 lodex_tha
 xlad op on vbnlad p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 p16 p17 p18 p19 p20 p21 p22 p23 p24 p25 p26 p27 p28 p29 p30 p31 p32 p33 p34 p35 p36 p37 p38 p39
 + n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19 n20 n21 n22 n23 n24 n25 n26 n27 n28 n29 n30 n31 n32 n33 n34 n35 n36 n37 n38 n39 0 lodex_ladder
 * the model raises the gate of pair 20 by nudge to read how the interpolation ring spreads one pair's offset
@@ -45,23 +45,22 @@ xfold p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 p16 p17 p18 p19 p20f
 
 * each folding signal loaded by its sfth, held in track
 vtrack track 0 {vdd}
-vhold hold 0 0
-xs00 f00p f00n track hold vbnsfth h00p h00n vdda 0 lodex_sfth
-xs01 f01p f01n track hold vbnsfth h01p h01n vdda 0 lodex_sfth
-xs02 f02p f02n track hold vbnsfth h02p h02n vdda 0 lodex_sfth
-xs03 f03p f03n track hold vbnsfth h03p h03n vdda 0 lodex_sfth
-xs04 f04p f04n track hold vbnsfth h04p h04n vdda 0 lodex_sfth
-xs05 f05p f05n track hold vbnsfth h05p h05n vdda 0 lodex_sfth
-xs06 f06p f06n track hold vbnsfth h06p h06n vdda 0 lodex_sfth
-xs07 f07p f07n track hold vbnsfth h07p h07n vdda 0 lodex_sfth
-xs08 f08p f08n track hold vbnsfth h08p h08n vdda 0 lodex_sfth
-xs09 f09p f09n track hold vbnsfth h09p h09n vdda 0 lodex_sfth
-xs10 f10p f10n track hold vbnsfth h10p h10n vdda 0 lodex_sfth
-xs11 f11p f11n track hold vbnsfth h11p h11n vdda 0 lodex_sfth
-xs12 f12p f12n track hold vbnsfth h12p h12n vdda 0 lodex_sfth
-xs13 f13p f13n track hold vbnsfth h13p h13n vdda 0 lodex_sfth
-xs14 f14p f14n track hold vbnsfth h14p h14n vdda 0 lodex_sfth
-xs15 f15p f15n track hold vbnsfth h15p h15n vdda 0 lodex_sfth
+xs00 f00p f00n track vbnsfth h00p h00n vdda 0 lodex_sfth
+xs01 f01p f01n track vbnsfth h01p h01n vdda 0 lodex_sfth
+xs02 f02p f02n track vbnsfth h02p h02n vdda 0 lodex_sfth
+xs03 f03p f03n track vbnsfth h03p h03n vdda 0 lodex_sfth
+xs04 f04p f04n track vbnsfth h04p h04n vdda 0 lodex_sfth
+xs05 f05p f05n track vbnsfth h05p h05n vdda 0 lodex_sfth
+xs06 f06p f06n track vbnsfth h06p h06n vdda 0 lodex_sfth
+xs07 f07p f07n track vbnsfth h07p h07n vdda 0 lodex_sfth
+xs08 f08p f08n track vbnsfth h08p h08n vdda 0 lodex_sfth
+xs09 f09p f09n track vbnsfth h09p h09n vdda 0 lodex_sfth
+xs10 f10p f10n track vbnsfth h10p h10n vdda 0 lodex_sfth
+xs11 f11p f11n track vbnsfth h11p h11n vdda 0 lodex_sfth
+xs12 f12p f12n track vbnsfth h12p h12n vdda 0 lodex_sfth
+xs13 f13p f13n track vbnsfth h13p h13n vdda 0 lodex_sfth
+xs14 f14p f14n track vbnsfth h14p h14n vdda 0 lodex_sfth
+xs15 f15p f15n track vbnsfth h15p h15n vdda 0 lodex_sfth
 
 .save v(vin) v(f00p) v(f00n) v(f01p) v(f01n) v(f02p) v(f02n) v(f03p) v(f03n) v(f04p) v(f04n) v(f05p) v(f05n)
 + v(f06p) v(f06n) v(f07p) v(f07n) v(f08p) v(f08n) v(f09p) v(f09n) v(f10p) v(f10n) v(f11p) v(f11n)

@@ -116,22 +116,22 @@ xfold p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 p16 p17 p18 p19 p20 
 + vdda 0 lodex_folder
 
 * one sfth per folding signal
-xs0 fp0 fn0 ckg ckgb vbn_sfth hp0 hn0 vdda 0 lodex_sfth
-xs1 fp1 fn1 ckg ckgb vbn_sfth hp1 hn1 vdda 0 lodex_sfth
-xs2 fp2 fn2 ckg ckgb vbn_sfth hp2 hn2 vdda 0 lodex_sfth
-xs3 fp3 fn3 ckg ckgb vbn_sfth hp3 hn3 vdda 0 lodex_sfth
-xs4 fp4 fn4 ckg ckgb vbn_sfth hp4 hn4 vdda 0 lodex_sfth
-xs5 fp5 fn5 ckg ckgb vbn_sfth hp5 hn5 vdda 0 lodex_sfth
-xs6 fp6 fn6 ckg ckgb vbn_sfth hp6 hn6 vdda 0 lodex_sfth
-xs7 fp7 fn7 ckg ckgb vbn_sfth hp7 hn7 vdda 0 lodex_sfth
-xs8 fp8 fn8 ckg ckgb vbn_sfth hp8 hn8 vdda 0 lodex_sfth
-xs9 fp9 fn9 ckg ckgb vbn_sfth hp9 hn9 vdda 0 lodex_sfth
-xs10 fp10 fn10 ckg ckgb vbn_sfth hp10 hn10 vdda 0 lodex_sfth
-xs11 fp11 fn11 ckg ckgb vbn_sfth hp11 hn11 vdda 0 lodex_sfth
-xs12 fp12 fn12 ckg ckgb vbn_sfth hp12 hn12 vdda 0 lodex_sfth
-xs13 fp13 fn13 ckg ckgb vbn_sfth hp13 hn13 vdda 0 lodex_sfth
-xs14 fp14 fn14 ckg ckgb vbn_sfth hp14 hn14 vdda 0 lodex_sfth
-xs15 fp15 fn15 ckg ckgb vbn_sfth hp15 hn15 vdda 0 lodex_sfth
+xs0 fp0 fn0 ckd vbn_sfth hp0 hn0 vdda 0 lodex_sfth
+xs1 fp1 fn1 ckd vbn_sfth hp1 hn1 vdda 0 lodex_sfth
+xs2 fp2 fn2 ckd vbn_sfth hp2 hn2 vdda 0 lodex_sfth
+xs3 fp3 fn3 ckd vbn_sfth hp3 hn3 vdda 0 lodex_sfth
+xs4 fp4 fn4 ckd vbn_sfth hp4 hn4 vdda 0 lodex_sfth
+xs5 fp5 fn5 ckd vbn_sfth hp5 hn5 vdda 0 lodex_sfth
+xs6 fp6 fn6 ckd vbn_sfth hp6 hn6 vdda 0 lodex_sfth
+xs7 fp7 fn7 ckd vbn_sfth hp7 hn7 vdda 0 lodex_sfth
+xs8 fp8 fn8 ckd vbn_sfth hp8 hn8 vdda 0 lodex_sfth
+xs9 fp9 fn9 ckd vbn_sfth hp9 hn9 vdda 0 lodex_sfth
+xs10 fp10 fn10 ckd vbn_sfth hp10 hn10 vdda 0 lodex_sfth
+xs11 fp11 fn11 ckd vbn_sfth hp11 hn11 vdda 0 lodex_sfth
+xs12 fp12 fn12 ckd vbn_sfth hp12 hn12 vdda 0 lodex_sfth
+xs13 fp13 fn13 ckd vbn_sfth hp13 hn13 vdda 0 lodex_sfth
+xs14 fp14 fn14 ckd vbn_sfth hp14 hn14 vdda 0 lodex_sfth
+xs15 fp15 fn15 ckd vbn_sfth hp15 hn15 vdda 0 lodex_sfth
 
 * fine comparators, C(i) reads F((i+8) mod 16), C08 to C15 crossed
 xc0 hp8 hn8 ckg vbn_pre q0 qb0 vdda 0 lodex_cmp

@@ -37,7 +37,7 @@ xck2n clk ck1 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.5
 vpd pdsource 0 0
 rpd pdsource pd 1k
 
-xbias clk pd iref ckg ckgb vbp_tha vbn_lad vbn_fold vbn_sfth vbn_pre vdda 0 lodex_bias
+xbias clk pd iref ckg ckgb ckd vbp_tha vbn_lad vbn_fold vbn_sfth vbn_pre vdda 0 lodex_bias
 
 * clock line loads of the rest of the converter, less the sixteen comparators here (about 10 fF each)
 cckg ckg 0 0.4p
@@ -71,8 +71,8 @@ bstair stair 0 v = {trial_fine} * v(count) + {coarse_extra}
 btp sp 0 v = (v(fp) + v(fn) + v(stair)) / 2
 btn sn 0 v = (v(fp) + v(fn) - v(stair)) / 2
 
-* sixteen sfth and comparators, each sfth with its clock pins tied so that it tracks
-xsfth00 sp sn vdda 0 vbn_sfth hp00 hn00 vdda 0 lodex_sfth
+* sixteen sfth and comparators, each sfth with its clock pin tied so that it tracks
+xsfth00 sp sn vdda vbn_sfth hp00 hn00 vdda 0 lodex_sfth
 xcmp00 hp00 hn00 ckg vbn_pre q00 qb00 vdda 0 lodex_cmp
 xlqn00 zq00 q00 0 0 sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
 xlqp00 zq00 q00 vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -81,7 +81,7 @@ xlbp00 zb00 qb00 vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.
 cq00 q00 0 5f
 cqb00 qb00 0 5f
 
-xsfth01 sp sn vdda 0 vbn_sfth hp01 hn01 vdda 0 lodex_sfth
+xsfth01 sp sn vdda vbn_sfth hp01 hn01 vdda 0 lodex_sfth
 xcmp01 hp01 hn01 ckg vbn_pre q01 qb01 vdda 0 lodex_cmp
 xlqn01 zq01 q01 0 0 sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
 xlqp01 zq01 q01 vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -90,7 +90,7 @@ xlbp01 zb01 qb01 vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.
 cq01 q01 0 5f
 cqb01 qb01 0 5f
 
-xsfth02 sp sn vdda 0 vbn_sfth hp02 hn02 vdda 0 lodex_sfth
+xsfth02 sp sn vdda vbn_sfth hp02 hn02 vdda 0 lodex_sfth
 xcmp02 hp02 hn02 ckg vbn_pre q02 qb02 vdda 0 lodex_cmp
 xlqn02 zq02 q02 0 0 sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
 xlqp02 zq02 q02 vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -99,7 +99,7 @@ xlbp02 zb02 qb02 vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.
 cq02 q02 0 5f
 cqb02 qb02 0 5f
 
-xsfth03 sp sn vdda 0 vbn_sfth hp03 hn03 vdda 0 lodex_sfth
+xsfth03 sp sn vdda vbn_sfth hp03 hn03 vdda 0 lodex_sfth
 xcmp03 hp03 hn03 ckg vbn_pre q03 qb03 vdda 0 lodex_cmp
 xlqn03 zq03 q03 0 0 sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
 xlqp03 zq03 q03 vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -108,7 +108,7 @@ xlbp03 zb03 qb03 vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.
 cq03 q03 0 5f
 cqb03 qb03 0 5f
 
-xsfth04 sp sn vdda 0 vbn_sfth hp04 hn04 vdda 0 lodex_sfth
+xsfth04 sp sn vdda vbn_sfth hp04 hn04 vdda 0 lodex_sfth
 xcmp04 hp04 hn04 ckg vbn_pre q04 qb04 vdda 0 lodex_cmp
 xlqn04 zq04 q04 0 0 sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
 xlqp04 zq04 q04 vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -117,7 +117,7 @@ xlbp04 zb04 qb04 vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.
 cq04 q04 0 5f
 cqb04 qb04 0 5f
 
-xsfth05 sp sn vdda 0 vbn_sfth hp05 hn05 vdda 0 lodex_sfth
+xsfth05 sp sn vdda vbn_sfth hp05 hn05 vdda 0 lodex_sfth
 xcmp05 hp05 hn05 ckg vbn_pre q05 qb05 vdda 0 lodex_cmp
 xlqn05 zq05 q05 0 0 sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
 xlqp05 zq05 q05 vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -126,7 +126,7 @@ xlbp05 zb05 qb05 vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.
 cq05 q05 0 5f
 cqb05 qb05 0 5f
 
-xsfth06 sp sn vdda 0 vbn_sfth hp06 hn06 vdda 0 lodex_sfth
+xsfth06 sp sn vdda vbn_sfth hp06 hn06 vdda 0 lodex_sfth
 xcmp06 hp06 hn06 ckg vbn_pre q06 qb06 vdda 0 lodex_cmp
 xlqn06 zq06 q06 0 0 sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
 xlqp06 zq06 q06 vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -135,7 +135,7 @@ xlbp06 zb06 qb06 vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.
 cq06 q06 0 5f
 cqb06 qb06 0 5f
 
-xsfth07 sp sn vdda 0 vbn_sfth hp07 hn07 vdda 0 lodex_sfth
+xsfth07 sp sn vdda vbn_sfth hp07 hn07 vdda 0 lodex_sfth
 xcmp07 hp07 hn07 ckg vbn_pre q07 qb07 vdda 0 lodex_cmp
 xlqn07 zq07 q07 0 0 sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
 xlqp07 zq07 q07 vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -144,7 +144,7 @@ xlbp07 zb07 qb07 vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.
 cq07 q07 0 5f
 cqb07 qb07 0 5f
 
-xsfth08 sp sn vdda 0 vbn_sfth hp08 hn08 vdda 0 lodex_sfth
+xsfth08 sp sn vdda vbn_sfth hp08 hn08 vdda 0 lodex_sfth
 xcmp08 hp08 hn08 ckg vbn_pre q08 qb08 vdda 0 lodex_cmp
 xlqn08 zq08 q08 0 0 sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
 xlqp08 zq08 q08 vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -153,7 +153,7 @@ xlbp08 zb08 qb08 vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.
 cq08 q08 0 5f
 cqb08 qb08 0 5f
 
-xsfth09 sp sn vdda 0 vbn_sfth hp09 hn09 vdda 0 lodex_sfth
+xsfth09 sp sn vdda vbn_sfth hp09 hn09 vdda 0 lodex_sfth
 xcmp09 hp09 hn09 ckg vbn_pre q09 qb09 vdda 0 lodex_cmp
 xlqn09 zq09 q09 0 0 sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
 xlqp09 zq09 q09 vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -162,7 +162,7 @@ xlbp09 zb09 qb09 vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.
 cq09 q09 0 5f
 cqb09 qb09 0 5f
 
-xsfth10 sp sn vdda 0 vbn_sfth hp10 hn10 vdda 0 lodex_sfth
+xsfth10 sp sn vdda vbn_sfth hp10 hn10 vdda 0 lodex_sfth
 xcmp10 hp10 hn10 ckg vbn_pre q10 qb10 vdda 0 lodex_cmp
 xlqn10 zq10 q10 0 0 sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
 xlqp10 zq10 q10 vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -171,7 +171,7 @@ xlbp10 zb10 qb10 vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.
 cq10 q10 0 5f
 cqb10 qb10 0 5f
 
-xsfth11 sp sn vdda 0 vbn_sfth hp11 hn11 vdda 0 lodex_sfth
+xsfth11 sp sn vdda vbn_sfth hp11 hn11 vdda 0 lodex_sfth
 xcmp11 hp11 hn11 ckg vbn_pre q11 qb11 vdda 0 lodex_cmp
 xlqn11 zq11 q11 0 0 sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
 xlqp11 zq11 q11 vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -180,7 +180,7 @@ xlbp11 zb11 qb11 vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.
 cq11 q11 0 5f
 cqb11 qb11 0 5f
 
-xsfth12 sp sn vdda 0 vbn_sfth hp12 hn12 vdda 0 lodex_sfth
+xsfth12 sp sn vdda vbn_sfth hp12 hn12 vdda 0 lodex_sfth
 xcmp12 hp12 hn12 ckg vbn_pre q12 qb12 vdda 0 lodex_cmp
 xlqn12 zq12 q12 0 0 sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
 xlqp12 zq12 q12 vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -189,7 +189,7 @@ xlbp12 zb12 qb12 vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.
 cq12 q12 0 5f
 cqb12 qb12 0 5f
 
-xsfth13 sp sn vdda 0 vbn_sfth hp13 hn13 vdda 0 lodex_sfth
+xsfth13 sp sn vdda vbn_sfth hp13 hn13 vdda 0 lodex_sfth
 xcmp13 hp13 hn13 ckg vbn_pre q13 qb13 vdda 0 lodex_cmp
 xlqn13 zq13 q13 0 0 sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
 xlqp13 zq13 q13 vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -198,7 +198,7 @@ xlbp13 zb13 qb13 vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.
 cq13 q13 0 5f
 cqb13 qb13 0 5f
 
-xsfth14 sp sn vdda 0 vbn_sfth hp14 hn14 vdda 0 lodex_sfth
+xsfth14 sp sn vdda vbn_sfth hp14 hn14 vdda 0 lodex_sfth
 xcmp14 hp14 hn14 ckg vbn_pre q14 qb14 vdda 0 lodex_cmp
 xlqn14 zq14 q14 0 0 sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
 xlqp14 zq14 q14 vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -207,7 +207,7 @@ xlbp14 zb14 qb14 vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.
 cq14 q14 0 5f
 cqb14 qb14 0 5f
 
-xsfth15 sp sn vdda 0 vbn_sfth hp15 hn15 vdda 0 lodex_sfth
+xsfth15 sp sn vdda vbn_sfth hp15 hn15 vdda 0 lodex_sfth
 xcmp15 hp15 hn15 ckg vbn_pre q15 qb15 vdda 0 lodex_cmp
 xlqn15 zq15 q15 0 0 sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 nf=1 ad=0.19 as=0.19 pd=1.88 ps=1.88
 xlqp15 zq15 q15 vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -23,7 +23,7 @@ vclk clksource 0 0
 rclk clksource clk 1k
 vpd pdsource 0 0
 rpd pdsource pd 1k
-xbias clk pd iref ckg ckgb vbp_tha vbn_lad vbn_fold vbn_sfth vbn_pre vdda 0 lodex_bias
+xbias clk pd iref ckg ckgb ckd vbp_tha vbn_lad vbn_fold vbn_sfth vbn_pre vdda 0 lodex_bias
 
 * converter input at 0.40 V common mode through 50 ohm a side
 vd vd 0 dc 0 ac 1
@@ -34,7 +34,7 @@ rsp sp inp 50
 rsn sn inn 50
 
 * front end as built, in track
-xtha inp inn ckg ckgb vbp_tha op on vdda 0 lodex_tha
+xtha inp inn ckg ckd vbp_tha op on vdda 0 lodex_tha
 xlad op on vbn_lad p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 p16 p17 p18 p19
 + p20 p21 p22 p23 p24 p25 p26 p27 p28 p29 p30 p31 p32 p33 p34 p35 p36 p37 p38 p39
 + n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19
@@ -66,8 +66,8 @@ xrt28 deg28 0 0 sky130_fd_pr__res_high_po W=2.85 L=3.1
 cf08p f08p 0 115f
 cf08n f08n 0 115f
 
-* sfth with its clock pins tied so that it tracks, and a fine comparator with its clock low
-xsfth f08p f08n vdda 0 vbn_sfth h08p h08n vdda 0 lodex_sfth
+* sfth with its clock pin tied so that it tracks, and a fine comparator with its clock low
+xsfth f08p f08n vdda vbn_sfth h08p h08n vdda 0 lodex_sfth
 xcmp h08p h08n ckg vbn_pre q qb vdda 0 lodex_cmp
 
 * resistor noise check, away from the rest
