@@ -99,8 +99,8 @@ class Corner:
     pair_sigma_gate, cmp_sigma_fold, cmp_mean_fold: offsets of a pair with its loads and of an sfth and comparator;
     tail_sigma, segment_sigma: sigma I/I of a folder tail and sigma R/R of a ladder segment;
     noise: rms input-referred noise (an estimate from .noise);
-    settle_end, settle_top: error of the end pair and of the tops as a share of a full-scale step at the fine
-    comparator's sampling instant, signed (negative is short of the new level).
+    settle_end, settle_top: error of the end pair and of the tops as a share of a full-scale step at the instant
+    the sfth holds (the fall of CKD), signed (negative is short of the new level).
     """
     static_edges: np.ndarray
     fold_slopes: np.ndarray

@@ -58,9 +58,10 @@ def probes(top_file, block_files, top_instance="xdut"):
     return found
 
 
-def margin(columns, probe_list, clock, threshold, start, end):
+def margin(columns, probe_list, clock, threshold, start, end, hold_clock=None):
     """Least |Vds| - |Vdsat| in volts, and the vector where it occurs. Always-on sources are read just before each clock
-    edge; switched ones only just before the falling edge that ends their active (track) phase."""
+    edge; switched ones only just before the falling edge of hold_clock (the clock itself unless given), which ends
+    their active (track) phase."""
     time = columns["time"]
     falling = waves.falling_edges(time, columns[clock], threshold) - BEFORE_EDGE
     rising = waves.rising_edges(time, columns[clock], threshold) - BEFORE_EDGE
@@ -68,11 +69,19 @@ def margin(columns, probe_list, clock, threshold, start, end):
     both = np.sort(np.concatenate([falling, rising[(rising >= start) & (rising <= end)]]))
     if falling.size == 0:
         raise ValueError("no clock edge lies inside the measured window")
+    holding = falling
+    if hold_clock is not None:
+        if hold_clock not in columns:
+            raise ValueError(f"the record has no column for {hold_clock}")
+        holding = waves.falling_edges(time, columns[hold_clock], threshold) - BEFORE_EDGE
+        holding = holding[(holding >= start) & (holding <= end)]
+        if holding.size == 0:
+            raise ValueError(f"no falling edge of {hold_clock} lies inside the measured window")
     worst, where = np.inf, None
     for vds, vdsat, switched in probe_list:
         if vds not in columns or vdsat not in columns:
             raise ValueError(f"the record has no column for {vds} or {vdsat}")
-        instants = falling if switched else both
+        instants = holding if switched else both
         values = np.abs(waves.sample(time, columns[vds], instants)) - np.abs(waves.sample(time, columns[vdsat], instants))
         if values.min() < worst:
             worst, where = float(values.min()), vds
@@ -87,10 +96,10 @@ def stage(vector, top_instance="xdut"):
     return match[1]
 
 
-def stage_margins(columns, probe_list, clock, threshold, start, end):
+def stage_margins(columns, probe_list, clock, threshold, start, end, hold_clock=None):
     """{stage: (least margin, vector)} for every stage that has a probe."""
     groups = {}
     for probe in probe_list:
         groups.setdefault(stage(probe[0]), []).append(probe)
-    return {name: margin(columns, group, clock, threshold, start, end) for name, group in groups.items()}
+    return {name: margin(columns, group, clock, threshold, start, end, hold_clock) for name, group in groups.items()}
 

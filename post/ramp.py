@@ -19,8 +19,8 @@ import waves  # noqa: E402
 
 
 def with_headroom_probes(body, probe_list):
-    """The deck's body saving every current source's Vds and Vdsat, written to headroom.txt with the clock."""
-    vectors = ["v(xdut.ckg)"] + [name for vds, vdsat, _ in probe_list for name in (vds, vdsat)]
+    """The deck's body saving every current source's Vds and Vdsat, written to headroom.txt with the clocks."""
+    vectors = ["v(xdut.ckg)", "v(xdut.ckd)"] + [name for vds, vdsat, _ in probe_list for name in (vds, vdsat)]
     saves = "\n".join(f".save {name}" for name in vectors)
     if not re.search(r"(?m)^\.endc", body):
         raise ValueError("the ramp deck has no .control section to write the headroom record from")
@@ -79,7 +79,7 @@ def main(arguments=None):
         waves.check_resolved(columns, edges[options.first] - waves.BEFORE_FIRST, 2 * threshold)
         window = (edges[options.first], edges[options.first + parameters["samples"]])
         margins.append(headroom.stage_margins(waves.load(place / "headroom.txt"), probe_list, "xdut.ckg", threshold,
-                                              *window))
+                                              *window, hold_clock="xdut.ckd"))
     codes = np.concatenate(codes)
     step = (options.stop - options.start) / options.count
     for name, value in (linearity.figures(codes) | linearity.transfer(codes, options.start, step)).items():

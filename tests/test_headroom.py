@@ -82,3 +82,20 @@ def test_each_stage_keeps_its_own_least_margin(order):
     found = headroom.stage_margins(record(0.1, 0.3, source_dip=13.5e-9), order, "xdut.ckg", 0.9, 2e-9, 18e-9)
     assert found["folder"][0] == pytest.approx(-0.05, abs=1e-3)
     assert found["sfth"][0] == pytest.approx(0.15, abs=1e-3)
+
+
+def test_a_switched_source_is_read_at_its_own_hold_clock():
+    columns = record(0.4, 0.1, source_dip=14.5e-9)
+    columns["xdut.ckd"] = synthetic.clock(columns["time"], 2e-9)
+    worst, where = headroom.margin(columns, PROBES, "xdut.ckg", 0.9, 2e-9, 18e-9, hold_clock="xdut.ckd")
+    assert worst == pytest.approx(-0.05, abs=1e-3)
+    assert where == f"{SOURCE}[vds]"
+    early = record(0.4, 0.1, source_dip=13.5e-9)
+    early["xdut.ckd"] = columns["xdut.ckd"]
+    worst, _ = headroom.margin(early, PROBES, "xdut.ckg", 0.9, 2e-9, 18e-9, hold_clock="xdut.ckd")
+    assert worst == pytest.approx(0.25, abs=1e-3)
+
+
+def test_a_missing_hold_clock_fails():
+    with pytest.raises(ValueError, match="no column for xdut.ckd"):
+        headroom.margin(record(0.4, 0.5), PROBES, "xdut.ckg", 0.9, 2e-9, 18e-9, hold_clock="xdut.ckd")

@@ -21,7 +21,7 @@ def test_segment_parameters_come_last_and_probes_are_written(tmp_path, monkeypat
     lines = text.splitlines()
     assert lines[-2:] == [".param vstart=0 samples=150", ".end"]
     assert ".save @m.x.a[vds]" in lines
-    assert "wrdata headroom.txt v(xdut.ckg) @m.x.a[vds] @m.x.a[vdsat]" in lines
+    assert "wrdata headroom.txt v(xdut.ckg) v(xdut.ckd) @m.x.a[vds] @m.x.a[vdsat]" in lines
 
 
 def test_a_deck_without_control_or_end_fails(tmp_path, monkeypatch):

@@ -24,6 +24,7 @@ VPD pd 0 0
 XBIAS clk pd iref ckg ckgb ckd vbp vbnlad vbnfold vbnsfth vbnpre vdda 0 lodex_bias
 CCKG ckg 0 0.55p
 CCKGB ckgb 0 0.3p
+CCKD ckd 0 0.3p $ sixteen sfth and the wire
 * sfth and preamp lines loaded by wire only here
 CWSFTH vbnsfth 0 3p
 CWPRE vbnpre 0 1p
@@ -84,15 +85,16 @@ let delay = tckg - traw
 alterparam ckgdelay = $&delay
 set ckgdelay = $&delay
 reset
-save vdda ck0 ckg op on P0 P39 N0 N39 xtha.hp xtha.hn @m.xlad.xmp.msky130_fd_pr__nfet_01v8[vdsat] @m.xlad.xmn.msky130_fd_pr__nfet_01v8[vdsat]
+save vdda ck0 ckg ckd op on P0 P39 N0 N39 xtha.hp xtha.hn @m.xlad.xmp.msky130_fd_pr__nfet_01v8[vdsat] @m.xlad.xmn.msky130_fd_pr__nfet_01v8[vdsat]
 tran 10p 36n
 
-* sampling edge after the step, read 2.5 ns later, reference two periods on
+* sampling edge after the step, read as the sfth holds on the next CKD fall, reference two periods on
 let half = v(vdda)[0] / 2
 meas tran ts when v(ckg)=$&half rise=5
 meas tran traw5 when v(ck0)=0.9 rise=5
+meas tran tread when v(ckd)=$&half fall=1 td=$&ts
 let step_lead_ns = (ts - traw5 - $ckgdelay) * 1e9 + 0.5
-let tread = ts+2.5e-9
+let tread_ns = (tread - ts) * 1e9
 let tref = ts+12.5e-9
 meas tran p39_r find v(P39) at=tread
 meas tran p39_f find v(P39) at=tref
@@ -112,7 +114,7 @@ let err_pair39_mv = (p39_r-n0_r-p39_f+n0_f)*1e3
 let err_pair0_mv = (p0_r-n39_r-p0_f+n39_f)*1e3
 let err_top_mv = (p0_r-n0_r-p0_f+n0_f)*1e3
 let err_hold_mv = (hp_r-hn_r-hp_f+hn_f)*1e3
-print step_lead_ns err_p39_mv err_n39_mv err_pair39_mv err_pair0_mv err_top_mv err_hold_mv
+print step_lead_ns tread_ns err_p39_mv err_n39_mv err_pair39_mv err_pair0_mv err_top_mv err_hold_mv
 
 * ladder bottoms and sink headroom, lowest inputs on each side
 meas tran p39_low find v(P39) at=10n

@@ -15,12 +15,14 @@ xrsfth sdeg 0 0 sky130_fd_pr__res_high_po W=1.41 L=4.2
 ipre vdda vbn_pre 100u
 xmpre vbn_pre vbn_pre 0 0 sky130_fd_pr__nfet_01v8 W=33.4 L=0.5 nf=2 ad=4.84 as=9.69 pd=33.98 ps=67.96
 
-* clocks, 100 ps edges
+* clocks, 100 ps edges, CKD delta behind CKG
+* at another corner pass the delta_fall_ns that bias_block shows there (--at delta=...)
+.param delta = 0.93n
 vckg ckg 0 pulse(0 {vdd} 1.95n 100p 100p 2.4n 5n)
-vckgb ckgb 0 pulse({vdd} 0 1.95n 100p 100p 2.4n 5n)
+vckd ckd 0 pulse(0 {vdd} {1.95n+delta} 100p 100p 2.4n 5n)
 
 * held input of the front end: sample n is settled from the front end's track edge, 0.15 ns after the sfth hold edge
-vin vin 0 pwl(0.000n -0.3063 4.650n -0.3063 4.750n -0.2030 9.650n -0.2030 9.750n -0.1970 14.650n -0.1970 14.750n -0.0970 19.650n -0.0970 19.750n -0.1030 24.650n -0.1030 24.750n 0.0095 29.650n 0.0095 29.750n 0.0155 34.650n 0.0155 34.750n 0.3563 39.650n 0.3563 39.750n 0.3063 44.650n 0.3063 44.750n 0.2030 49.650n 0.2030 49.750n 0.1970 54.650n 0.1970 54.750n 0.2938)
+vin vin 0 pwl(0.000n -0.3063 {4.650n+delta} -0.3063 {4.750n+delta} -0.2030 {9.650n+delta} -0.2030 {9.750n+delta} -0.1970 {14.650n+delta} -0.1970 {14.750n+delta} -0.0970 {19.650n+delta} -0.0970 {19.750n+delta} -0.1030 {24.650n+delta} -0.1030 {24.750n+delta} 0.0095 {29.650n+delta} 0.0095 {29.750n+delta} 0.0155 {34.650n+delta} 0.0155 {34.750n+delta} 0.3563 {39.650n+delta} 0.3563 {39.750n+delta} 0.3063 {44.650n+delta} 0.3063 {44.750n+delta} 0.2030 {49.650n+delta} 0.2030 {49.750n+delta} 0.1970 {54.650n+delta} 0.1970 {54.750n+delta} 0.2938)
 vcm cm 0 {top + 0.08}
 esrcp srcp cm vin 0 0.5
 esrcn srcn cm vin 0 -0.5
@@ -202,17 +204,17 @@ xlq15p z15 q15 vdda vdda sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29
 cq15 q15 0 5f
 
 .control
-save q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 hp0 hn0 hp1 hn1 hp2 hn2 hp3 hn3 hp4 hn4 hp5 hn5 hp6 hn6 hp7 hn7 hp8 hn8 hp9 hn9 hp10 hn10 hp11 hn11 hp12 hn12 hp13 hn13 hp14 hn14 hp15 hn15 xc0.tail xc1.tail xc2.tail xc3.tail xc4.tail xc5.tail xc6.tail xc7.tail xc8.tail xc9.tail xc10.tail xc11.tail xc12.tail xc13.tail xc14.tail xc15.tail vdda ckg vin xs8.hold xc0.ckl
+save q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 hp0 hn0 hp1 hn1 hp2 hn2 hp3 hn3 hp4 hn4 hp5 hn5 hp6 hn6 hp7 hn7 hp8 hn8 hp9 hn9 hp10 hn10 hp11 hn11 hp12 hn12 hp13 hn13 hp14 hn14 hp15 hn15 xc0.tail xc1.tail xc2.tail xc3.tail xc4.tail xc5.tail xc6.tail xc7.tail xc8.tail xc9.tail xc10.tail xc11.tail xc12.tail xc13.tail xc14.tail xc15.tail vdda ckd vin xs8.hold xc0.ckl
 tran 10p 67.0n
 let half = v(vdda)[0] / 2
 
 * clock skews at one edge
 meas tran tckl when v(xc0.ckl)=$&half rise=1 td=16n
 meas tran ttrack when v(xs8.hold)=$&half fall=1 td=16n
-meas tran tckgf when v(ckg)=$&half fall=1 td=16n
+meas tran tckdf when v(ckd)=$&half fall=1 td=16n
 meas tran thold when v(xs8.hold)=$&half rise=1 td=16n
 let track_skew_ns = (ttrack - tckl) * 1e9
-let hold_delay_ns = (thold - tckgf) * 1e9
+let hold_delay_ns = (thold - tckdf) * 1e9
 print track_skew_ns hold_delay_ns
 
 * every bit of every sample against the ideal thresholds, and the held levels as each sample is decided

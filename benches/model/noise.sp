@@ -2,7 +2,7 @@ lodex noise estimate at a fine comparator decision
 
 * ngspice devices are silent in transient, so the converter's noise is estimated here from .noise of
 * its stages in track, each integrated from 10 kHz to 100 GHz. The front track-and-hold samples the noise
-* on its hold nodes (source, switches, kT/C), and the sfth samples that of its own hold nodes half a period
+* on its hold nodes (source, switches, kT/C), and the sfth samples that of its own hold nodes T/2 + delta
 * later (ladder, folder crossing, sfth). The preamp is not sampled, and its own part is taken at its
 * output as the latch sees it. The latch's own noise is left out.
 
