@@ -1,7 +1,7 @@
 .subckt lodex_sfth IP IN CKD VBN_SFTH OP ON VDDA VSS
 
 * track delay
-* long, weak inverters hold the return to track about 0.3 ns (ff) past the CKD rise, which comes delta after the fine latch edge
+* long, weak inverters hold the return to track about 0.3 ns (ff) past the CKD rise
 XMD1N D1 CKD VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMD1P D1 CKD VDDA VDDA sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMD2N D2 D1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
