@@ -37,7 +37,7 @@ XB4N CKGB BD VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=2 ad=3.48 as=3.48 pd
 
 * delayed clock, CKD = CKG about 1 ns late, low in power-down
 * The RC nodes are loaded with gate capacitance rather than MIM: at ss the thicker oxide takes back part of the
-* slower drive and the resistor's rise at -20 C, so the delay spreads about 1.25 : 1 (ss to tt) against 1.5 : 1 with MIM.
+* slower drive and the resistor's rise at -20 C, so the delay spreads about 1.25 : 1 (ss to tt) against 1.4 : 1 with MIM.
 XE1P DL1 CKG VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XE1N DL1 CKG VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XER1 DL1 DR1 VSS sky130_fd_pr__res_high_po W=0.69 L=6 $ about 3 kohm
