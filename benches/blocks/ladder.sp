@@ -21,9 +21,10 @@ XCK2P clk ck1 vaux vaux sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 
 XCK2N clk ck1 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 VPD pd 0 0
 
-XBIAS clk pd iref ckg ckgb vbp vbnlad vbnfold vbnsfth vbnpre vdda 0 lodex_bias
+XBIAS clk pd iref ckg ckgb ckd vbp vbnlad vbnfold vbnsfth vbnpre vdda 0 lodex_bias
 CCKG ckg 0 0.55p
 CCKGB ckgb 0 0.3p
+CCKD ckd 0 0.3p $ sixteen sfth and the wire
 * sfth and preamp lines loaded by wire only here
 CWSFTH vbnsfth 0 3p
 CWPRE vbnpre 0 1p
@@ -31,7 +32,7 @@ CWPRE vbnpre 0 1p
 * input through 50 ohm a side
 RSP sp inp 50
 RSN sn inn 50
-XTHA inp inn ckg ckgb vbp op on vdda 0 lodex_tha
+XTHA inp inn ckg ckd vbp op on vdda 0 lodex_tha
 XLAD op on vbnlad P0 P1 P2 P3 P4 P5 P6 P7 P8 P9 P10 P11 P12 P13 P14 P15 P16 P17 P18 P19 P20 P21 P22 P23 P24 P25 P26 P27 P28 P29 P30 P31 P32 P33 P34 P35 P36 P37 P38 P39 N0 N1 N2 N3 N4 N5 N6 N7 N8 N9 N10 N11 N12 N13 N14 N15 N16 N17 N18 N19 N20 N21 N22 N23 N24 N25 N26 N27 N28 N29 N30 N31 N32 N33 N34 N35 N36 N37 N38 N39 0 lodex_ladder
 
 * full-scale step centred 0.5 ns before the fifth CKG edge, then held; the CKG delay behind the clock source
@@ -84,15 +85,16 @@ let delay = tckg - traw
 alterparam ckgdelay = $&delay
 set ckgdelay = $&delay
 reset
-save vdda ck0 ckg op on P0 P39 N0 N39 xtha.hp xtha.hn @m.xlad.xmp.msky130_fd_pr__nfet_01v8[vdsat] @m.xlad.xmn.msky130_fd_pr__nfet_01v8[vdsat]
+save vdda ck0 ckg ckd op on P0 P39 N0 N39 xtha.hp xtha.hn @m.xlad.xmp.msky130_fd_pr__nfet_01v8[vdsat] @m.xlad.xmn.msky130_fd_pr__nfet_01v8[vdsat]
 tran 10p 36n
 
-* sampling edge after the step, read 2.5 ns later, reference two periods on
+* sampling edge after the step, read as the sfth holds on the next CKD fall, reference two periods on
 let half = v(vdda)[0] / 2
 meas tran ts when v(ckg)=$&half rise=5
 meas tran traw5 when v(ck0)=0.9 rise=5
+meas tran tread when v(ckd)=$&half fall=1 td=$&ts
 let step_lead_ns = (ts - traw5 - $ckgdelay) * 1e9 + 0.5
-let tread = ts+2.5e-9
+let tread_ns = (tread - ts) * 1e9
 let tref = ts+12.5e-9
 meas tran p39_r find v(P39) at=tread
 meas tran p39_f find v(P39) at=tref
@@ -112,7 +114,7 @@ let err_pair39_mv = (p39_r-n0_r-p39_f+n0_f)*1e3
 let err_pair0_mv = (p0_r-n39_r-p0_f+n39_f)*1e3
 let err_top_mv = (p0_r-n0_r-p0_f+n0_f)*1e3
 let err_hold_mv = (hp_r-hn_r-hp_f+hn_f)*1e3
-print step_lead_ns err_p39_mv err_n39_mv err_pair39_mv err_pair0_mv err_top_mv err_hold_mv
+print step_lead_ns tread_ns err_p39_mv err_n39_mv err_pair39_mv err_pair0_mv err_top_mv err_hold_mv
 
 * ladder bottoms and sink headroom, lowest inputs on each side
 meas tran p39_low find v(P39) at=10n
