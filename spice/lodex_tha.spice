@@ -27,32 +27,77 @@ XT3N TRKB TRK VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 nf=1 ad=0.87 as=0.87 pd
 CTRK TRK VSS 20f $ wire, estimated
 CTRKB TRKB VSS 20f $ wire, estimated
 
-* samplers, hold side dummies at half width
-* (50 ohm + Ron) x Chold under 0.1 ns needs Ron below about 200 ohm at ss, top of range
-XSP1 INP TRK HP VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
-XSP2 INP TRKB HP VDDA sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ little use at these levels
-XSP3 HP TRKB HP VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XSP4 HP TRK HP VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSN1 INN TRK HN VSS sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+* samplers
+* (50 ohm + Ron) x C of the hold node is 53 ps at ss, 85 C, top of the range, against 75 ps
+XSP1 INP TRK HP VSS sky130_fd_pr__nfet_01v8_lvt W=44 L=0.15 nf=4 ad=12.76 as=12.76 pd=90.32 ps=90.32 $ Ron about 50 ohm at 0.625 V, ss, 85 C
+XSP2 INP TRKB HP VDDA sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ carries a rail input near VDDA
+XSN1 INN TRK HN VSS sky130_fd_pr__nfet_01v8_lvt W=44 L=0.15 nf=4 ad=12.76 as=12.76 pd=90.32 ps=90.32
 XSN2 INN TRKB HN VDDA sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XSN3 HN TRKB HN VSS sky130_fd_pr__nfet_01v8_lvt W=10 L=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* hold side dummies
+* The nfet dummies are 0.4 of the switch, not half: more of the channel charge leaves through the 50 ohm side,
+* and half-size dummies gave a pedestal of +21 mV at tt.
+XSP3 HP TRKB HP VSS sky130_fd_pr__nfet_01v8_lvt W=18 L=0.15 nf=2 ad=5.22 as=5.22 pd=37.16 ps=37.16
+XSP4 HP TRK HP VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSN3 HN TRKB HN VSS sky130_fd_pr__nfet_01v8_lvt W=18 L=0.15 nf=2 ad=5.22 as=5.22 pd=37.16 ps=37.16
 XSN4 HN TRK HN VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* hold capacitors, 0.3 pF
-XCP HP VSS sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+* hold capacitors
+XCP HP VSS sky130_fd_pr__cap_mim_m3_1 W=12 L=12 $ 0.33 pF; with the rest of the node, kT/C is 0.1 mV rms a side at 85 C
 XCN HN VSS sky130_fd_pr__cap_mim_m3_1 W=12 L=12
 
-* cross-coupled caps cancel the follower gate coupling differentially
-XCXP HP ON sky130_fd_pr__cap_mim_m3_1 W=12 L=12
-XCXN HN OP sky130_fd_pr__cap_mim_m3_1 W=12 L=12
+* gate drag cancellation
+* A top still moving when the sample is taken moves its hold node through the follower gate (about 40 fF) once the
+* loop settles. Coupling each hold node to the opposite top with about the same capacitance cancels the differential part.
+XXP HP ON sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5 $ 50 fF
+XXN HN OP sky130_fd_pr__cap_mim_m3_1 W=4.5 L=4.5
 
 * followers
-XFP VSS HP OP OP sky130_fd_pr__pfet_01v8_lvt W=200 L=0.35 nf=20 ad=58 as=58 pd=411.6 ps=411.6 $ Vsg near 0.7 V at ss cold
-XFN VSS HN ON ON sky130_fd_pr__pfet_01v8_lvt W=200 L=0.35 nf=20 ad=58 as=58 pd=411.6 ps=411.6
+* The loop holds the follower current at Ia - Ib, so Vsg stays put and the gain is set by the follower's own
+* output conductance (0.80 at tt).
+XFP DP HP OP OP sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ 0.3 mA; a small gate keeps the drag low
+XFN DN HN ON ON sky130_fd_pr__pfet_01v8_lvt W=20 L=0.35 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
 
-* follower sources
-XIP OP VBP_THA VDDA VDDA sky130_fd_pr__pfet_01v8 W=792 L=0.35 nf=48 ad=229.68 as=229.68 pd=1611.84 ps=1611.84 $ 3.3 mA, 2.0 mA of it down the ladder
-XIN ON VBP_THA VDDA VDDA sky130_fd_pr__pfet_01v8 W=792 L=0.35 nf=48 ad=229.68 as=229.68 pd=1611.84 ps=1611.84
+* folded cascode into the loop node
+XAP DP NB VSS VSS sky130_fd_pr__nfet_01v8 W=200 L=0.5 nf=20 ad=58.0 as=58.0 pd=411.6 ps=411.6 $ Ia 1.0 mA; wide for its Vdsat at ff, 85 C, where DP sits lowest
+XAN DN NB VSS VSS sky130_fd_pr__nfet_01v8 W=200 L=0.5 nf=20 ad=58.0 as=58.0 pd=411.6 ps=411.6
+XQP XP VCN DP VSS sky130_fd_pr__nfet_01v8_lvt W=44 L=0.15 nf=4 ad=12.76 as=12.76 pd=90.32 ps=90.32 $ wide for its Vdsat at ss, -20 C, where XP sits lowest
+XQN XN VCN DN VSS sky130_fd_pr__nfet_01v8_lvt W=44 L=0.15 nf=4 ad=12.76 as=12.76 pd=90.32 ps=90.32
+XBP XP VBP_THA VDDA VDDA sky130_fd_pr__pfet_01v8 W=168 L=0.35 nf=14 ad=48.72 as=48.72 pd=344.12 ps=344.12 $ Ib 0.75 mA; slews XP up to cut the pull-up when a top must fall
+XBN XN VBP_THA VDDA VDDA sky130_fd_pr__pfet_01v8 W=168 L=0.35 nf=14 ad=48.72 as=48.72 pd=344.12 ps=344.12
+
+* loop node load
+* 1.2 kohm to a replica of the pull-up gate voltage sets the loop gain to 8 to 18 with 64 to 78 degrees of phase
+* margin over the corners, and lets XP fall about 0.3 V, 1.2 kohm x (Ia - Ib), when the follower cuts off.
+* The n-well under them is tied to VDDA: with the body on VSS, KLU failed at the first time point of tha_block.
+XRP XP VR VDDA sky130_fd_pr__res_high_po W=1.41 L=4
+XRN XN VR VDDA sky130_fd_pr__res_high_po W=1.41 L=4
+
+* pull-ups, class AB through the loop
+XIP OP XP VDDA VDDA sky130_fd_pr__pfet_01v8 W=340 L=0.15 nf=20 ad=98.6 as=98.6 pd=691.6 ps=691.6 $ 2.5 mA at rest; wide so that XP leaves the cascode its Vds at ss, -20 C
+XIN ON XN VDDA VDDA sky130_fd_pr__pfet_01v8 W=340 L=0.15 nf=20 ad=98.6 as=98.6 pd=691.6 ps=691.6
+
+* pull-downs, class AB through a coupling capacitor from the loop node
+* GP rests at the VG mirror (0.1 to 0.25 mA) and follows XP up when the top must fall; the 3 kohm restores it in
+* about 0.5 ns.
+XGP OP GP VSS VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.15 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
+XGN ON GN VSS VSS sky130_fd_pr__nfet_01v8_lvt W=40 L=0.15 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
+XKP XP GP sky130_fd_pr__cap_mim_m3_1 W=7 L=7 $ 0.12 pF, about twice the gate it drives
+XKN XN GN sky130_fd_pr__cap_mim_m3_1 W=7 L=7
+XRGP GP VG VDDA sky130_fd_pr__res_high_po W=1.41 L=12
+XRGN GN VG VDDA sky130_fd_pr__res_high_po W=1.41 L=12
+
+* bias, mirrored from VBP_THA (100 uA per 24 um)
+XB1 NB VBP_THA VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=0.35 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 50 uA
+XB2 NB NB VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 1/20 of XAP
+XB3 VCN VBP_THA VDDA VDDA sky130_fd_pr__pfet_01v8 W=6 L=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 25 uA
+XB4 VCN VCN VA VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ a third of the cascode density, so DP sits below VA
+XB9 VSS VSS VA VA sky130_fd_pr__pfet_01v8_lvt W=40 L=0.35 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32 $ follower Vsg less about 0.12 V at 1/20 of its density
+XB5 VR NB VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 50 uA
+XB6 VR VR VDDA VDDA sky130_fd_pr__pfet_01v8 W=7.0 L=0.15 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ XIP current density
+XB7 VG VBP_THA VDDA VDDA sky130_fd_pr__pfet_01v8 W=2.4 L=0.35 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 10 uA
+XB8 VG VG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1/10 of XGP
+XCR VR VDDA sky130_fd_pr__cap_mim_m3_1 W=15 L=15 $ holds VR against the common-mode current of both loop resistors
 
 * wire, estimated
 CWHP HP VSS 5f
