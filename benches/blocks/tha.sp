@@ -30,11 +30,21 @@ CWPRE vbnpre 0 1p
 * input through 50 ohm a side
 RSP sp inp 50
 RSN sn inn 50
-XTHA inp inn ckg ckgb vbp op on vdda 0 lodex_tha
+* T/H supply on its own meter
+VITHA vdda vdda_tha 0
+XTHA inp inn ckg ckgb vbp op on vdda_tha 0 lodex_tha
 XLAD op on vbnlad P0 P1 P2 P3 P4 P5 P6 P7 P8 P9 P10 P11 P12 P13 P14 P15 P16 P17 P18 P19 P20 P21 P22 P23 P24 P25 P26 P27 P28 P29 P30 P31 P32 P33 P34 P35 P36 P37 P38 P39 N0 N1 N2 N3 N4 N5 N6 N7 N8 N9 N10 N11 N12 N13 N14 N15 N16 N17 N18 N19 N20 N21 N22 N23 N24 N25 N26 N27 N28 N29 N30 N31 N32 N33 N34 N35 N36 N37 N38 N39 0 lodex_ladder
 
-VSP sp 0 pwl(0 0.175 19.5n 0.175 19.6n 0.625 29.5n 0.625 29.6n 0.625 39.5n 0.625 39.6n 0.175 49.5n 0.175 49.6n 0.4)
-VSN sn 0 pwl(0 0.625 19.5n 0.625 19.6n 0.175 29.5n 0.175 29.6n 0.225 39.5n 0.225 39.6n 0.575 49.5n 0.575 49.6n 0.4)
+* levels over the range, then mid-scale; a full-scale step 0.5 ns before edge 13, a full-scale step in the
+* hold of edge 14, rails from 77 ns and a step from the rails 0.5 ns before edge 17
+.param ckgdelay=0.4n t13={66n+ckgdelay} t17={86n+ckgdelay}
+VSP sp0 0 pwl(0 0.175 19.5n 0.175 19.6n 0.625 29.5n 0.625 29.6n 0.625 39.5n 0.625 39.6n 0.175 49.5n 0.175 49.6n 0.4
++ 60.4n 0.4 60.5n 0.2 {t13-0.55n} 0.2 {t13-0.45n} 0.6 72.55n 0.6 72.65n 0.2 76.95n 0.2 77.05n 0 {t17-0.55n} 0 {t17-0.45n} 0.6)
+VSN sn0 0 pwl(0 0.625 19.5n 0.625 19.6n 0.175 29.5n 0.175 29.6n 0.225 39.5n 0.225 39.6n 0.575 49.5n 0.575 49.6n 0.4
++ 60.4n 0.4 60.5n 0.6 {t13-0.55n} 0.6 {t13-0.45n} 0.2 72.55n 0.2 72.65n 0.6 76.95n 0.6 77.05n 1.8 {t17-0.55n} 1.8 {t17-0.45n} 0.2)
+* small-signal inputs for the track bandwidth
+VAP sp sp0 dc 0 ac 1
+VAN sn sn0 dc 0 ac 1
 
 * folder gate load, lumped, for the +FS state (P bottom and N top heavy), W 58 L 0.2 pairs
 CLP0 P0 0 16f
@@ -120,8 +130,29 @@ CLN39 N39 0 16f
 CWFOLD vbnfold 0 5p
 
 .control
-save inp inn ckg vdda xtha.hp xtha.hn xtha.trk op on @m.xtha.xip.msky130_fd_pr__pfet_01v8[vdsat]
-tran 10p 60n
+* CKG delay behind the clock source, from a short first run
+save ck0 ckg vdda
+tran 10p 4n
+let half = v(vdda)[0] / 2
+meas tran tckg when v(ckg)=$&half rise=1
+meas tran traw when v(ck0)=0.9 rise=1
+let delay = tckg - traw
+alterparam ckgdelay = $&delay
+reset
+
+* track bandwidth, P side at 0.175 V and N side at 0.625 V
+save sp sn xtha.hp xtha.hn
+ac dec 40 10meg 100g
+let gain_p = abs(v(xtha.hp)/v(sp))
+let gain_n = abs(v(xtha.hn)/v(sn))
+meas ac bw_p when gain_p=0.7071 fall=1
+meas ac bw_n when gain_n=0.7071 fall=1
+let bandwidth_mhz = min(bw_p, bw_n)/1e6
+let acq_tau_ps = 1e6/(2*pi*bandwidth_mhz)
+print bandwidth_mhz acq_tau_ps
+
+save inp inn ckg vdda i(vitha) P0 P39 xtha.hp xtha.hn xtha.trk op on xtha.xp xtha.dp xtha.nb xtha.vcn xtha.vr @m.xtha.xip.msky130_fd_pr__pfet_01v8[vdsat] @m.xtha.xbp.msky130_fd_pr__pfet_01v8[vdsat] @m.xtha.xap.msky130_fd_pr__nfet_01v8[vdsat] @m.xtha.xqp.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xtha.xfp.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xtha.xb1.msky130_fd_pr__pfet_01v8[vdsat] @m.xtha.xb3.msky130_fd_pr__pfet_01v8[vdsat] @m.xtha.xb5.msky130_fd_pr__nfet_01v8[vdsat]
+tran 10p 95n
 
 * edges of sample 11 (55 ns) and the track return before it
 meas tran tck_rise when v(ckg)=0.9 rise=11
@@ -154,22 +185,102 @@ meas tran vdda_c find v(vdda) at=38.4n
 let src_margin_mv = (vdda_c-op_c-abs(vdsat_src))*1e3
 print op_max op_min src_margin_mv
 
-* pedestal and droop at mid-scale
+* follower gain from the input and the input-referred step of one ladder segment
+meas tran p0_c find v(P0) at=38.4n
+meas tran p39_c find v(P39) at=38.4n
+let gain = (op_c-op_d)/0.45
+let segment_in_mv = (p0_c-p39_c)/39/gain*1e3
+print gain segment_in_mv
+
+* pedestal and droop at mid-scale, droop over 1 ns from 1 ns after the edge
 meas tran hp_m find v(xtha.hp) at=58.4n
 meas tran hn_m find v(xtha.hn) at=58.4n
-meas tran hp_m0 find v(xtha.hp) at=56.6n
-meas tran hn_m0 find v(xtha.hn) at=56.6n
+meas tran hp_m0 find v(xtha.hp) at=57.4n
+meas tran hn_m0 find v(xtha.hn) at=57.4n
 let pedestal_mv = (hp_m-0.4)*1e3
 let pedestal_diff_mv = (hp_m-hn_m)*1e3
 let droop_mv = (hp_m-hp_m0)*1e3
 let droop_diff_mv = (hp_m-hn_m-hp_m0+hn_m0)*1e3
 print pedestal_mv pedestal_diff_mv droop_mv droop_diff_mv
 
-* tracking, 10 to 90 % of the 0.225 V step at 49.5 ns
-meas tran t10 when v(xtha.hp)=0.1975 rise=1 from=49.4n
-meas tran t90 when v(xtha.hp)=0.3775 rise=1 from=49.4n
-let track_tau_ps = (t90-t10)/2.197*1e12
-print track_tau_ps
+* mean T/H supply current over two periods at mid-scale
+meas tran idd_tha avg i(vitha) from=50.4n to=60.4n
+let idd_tha_ma = idd_tha*1e3
+print idd_tha_ma
+
+* step 0.5 ns before edge 13 against the settled sample of edge 14, at the sampling instant and late in the hold
+let half = v(vdda)[0] / 2
+meas tran ts13 when v(xtha.trk)=$&half fall=14
+meas tran hp_s13 find v(xtha.hp) when v(xtha.trk)=$&half fall=14
+meas tran hn_s13 find v(xtha.hn) when v(xtha.trk)=$&half fall=14
+let tl13 = ts13 + 2n
+meas tran hp_l13 find v(xtha.hp) at=tl13
+meas tran hn_l13 find v(xtha.hn) at=tl13
+meas tran ts14 when v(xtha.trk)=$&half fall=15
+meas tran hp_s14 find v(xtha.hp) when v(xtha.trk)=$&half fall=15
+meas tran hn_s14 find v(xtha.hn) when v(xtha.trk)=$&half fall=15
+let tl14 = ts14 + 2n
+meas tran hp_l14 find v(xtha.hp) at=tl14
+meas tran hn_l14 find v(xtha.hn) at=tl14
+meas tran ts17 when v(xtha.trk)=$&half fall=18
+meas tran hp_s17 find v(xtha.hp) when v(xtha.trk)=$&half fall=18
+meas tran hn_s17 find v(xtha.hn) when v(xtha.trk)=$&half fall=18
+let tl17 = ts17 + 2n
+meas tran hp_l17 find v(xtha.hp) at=tl17
+meas tran hn_l17 find v(xtha.hn) at=tl17
+meas tran ts18 when v(xtha.trk)=$&half fall=19
+meas tran hp_s18 find v(xtha.hp) when v(xtha.trk)=$&half fall=19
+meas tran hn_s18 find v(xtha.hn) when v(xtha.trk)=$&half fall=19
+let tl18 = ts18 + 2n
+meas tran hp_l18 find v(xtha.hp) at=tl18
+meas tran hn_l18 find v(xtha.hn) at=tl18
+let acq_step_mv = (hp_s13-hn_s13-hp_s14+hn_s14)*1e3
+let held_step_mv = (hp_l13-hn_l13-hp_l14+hn_l14)*1e3
+let acq_rail_mv = (hp_s17-hn_s17-hp_s18+hn_s18)*1e3
+let held_rail_mv = (hp_l17-hn_l17-hp_l18+hn_l18)*1e3
+print acq_step_mv held_step_mv acq_rail_mv held_rail_mv
+
+* full-scale step at 72.6 ns in the hold of edge 14, less the droop of the same interval
+meas tran hp_f0 find v(xtha.hp) at=72.4n
+meas tran hn_f0 find v(xtha.hn) at=72.4n
+meas tran hp_f1 find v(xtha.hp) at=73.7n
+meas tran hn_f1 find v(xtha.hn) at=73.7n
+let feedthrough_mv = (hp_f1-hn_f1-hp_f0+hn_f0)*1e3 - droop_diff_mv*1.3
+print feedthrough_mv
+
+* Vds - Vdsat of the loop's current sources, cascode, follower and bias devices, P side at both ends of the range
+meas tran xp_c find v(xtha.xp) at=38.4n
+meas tran dp_c find v(xtha.dp) at=38.4n
+meas tran nb_c find v(xtha.nb) at=38.4n
+meas tran vcn_c find v(xtha.vcn) at=38.4n
+meas tran vr_c find v(xtha.vr) at=38.4n
+meas tran vdda_d find v(vdda) at=48.4n
+meas tran xp_d find v(xtha.xp) at=48.4n
+meas tran dp_d find v(xtha.dp) at=48.4n
+meas tran nb_d find v(xtha.nb) at=48.4n
+meas tran vcn_d find v(xtha.vcn) at=48.4n
+meas tran vr_d find v(xtha.vr) at=48.4n
+meas tran vdsat_ib_c find @m.xtha.xbp.msky130_fd_pr__pfet_01v8[vdsat] at=38.4n
+meas tran vdsat_ib_d find @m.xtha.xbp.msky130_fd_pr__pfet_01v8[vdsat] at=48.4n
+let ib_margin_mv = min(vdda_c-xp_c-abs(vdsat_ib_c), vdda_d-xp_d-abs(vdsat_ib_d))*1e3
+meas tran vdsat_ia_c find @m.xtha.xap.msky130_fd_pr__nfet_01v8[vdsat] at=38.4n
+meas tran vdsat_ia_d find @m.xtha.xap.msky130_fd_pr__nfet_01v8[vdsat] at=48.4n
+let ia_margin_mv = min(dp_c-abs(vdsat_ia_c), dp_d-abs(vdsat_ia_d))*1e3
+meas tran vdsat_casc_c find @m.xtha.xqp.msky130_fd_pr__nfet_01v8_lvt[vdsat] at=38.4n
+meas tran vdsat_casc_d find @m.xtha.xqp.msky130_fd_pr__nfet_01v8_lvt[vdsat] at=48.4n
+let casc_margin_mv = min(xp_c-dp_c-abs(vdsat_casc_c), xp_d-dp_d-abs(vdsat_casc_d))*1e3
+meas tran vdsat_foll_c find @m.xtha.xfp.msky130_fd_pr__pfet_01v8_lvt[vdsat] at=38.4n
+meas tran vdsat_foll_d find @m.xtha.xfp.msky130_fd_pr__pfet_01v8_lvt[vdsat] at=48.4n
+let foll_margin_mv = min(op_c-dp_c-abs(vdsat_foll_c), op_d-dp_d-abs(vdsat_foll_d))*1e3
+meas tran vdsat_bias1_c find @m.xtha.xb1.msky130_fd_pr__pfet_01v8[vdsat] at=38.4n
+meas tran vdsat_bias1_d find @m.xtha.xb1.msky130_fd_pr__pfet_01v8[vdsat] at=48.4n
+let bias1_margin_mv = min(vdda_c-nb_c-abs(vdsat_bias1_c), vdda_d-nb_d-abs(vdsat_bias1_d))*1e3
+meas tran vdsat_bias3_c find @m.xtha.xb3.msky130_fd_pr__pfet_01v8[vdsat] at=38.4n
+meas tran vdsat_bias3_d find @m.xtha.xb3.msky130_fd_pr__pfet_01v8[vdsat] at=48.4n
+let bias3_margin_mv = min(vdda_c-vcn_c-abs(vdsat_bias3_c), vdda_d-vcn_d-abs(vdsat_bias3_d))*1e3
+meas tran vdsat_bias5_c find @m.xtha.xb5.msky130_fd_pr__nfet_01v8[vdsat] at=38.4n
+meas tran vdsat_bias5_d find @m.xtha.xb5.msky130_fd_pr__nfet_01v8[vdsat] at=48.4n
+let bias5_margin_mv = min(vr_c-abs(vdsat_bias5_c), vr_d-abs(vdsat_bias5_d))*1e3
+print ib_margin_mv ia_margin_mv casc_margin_mv foll_margin_mv bias1_margin_mv bias3_margin_mv bias5_margin_mv
 .endc
 .end
-
