@@ -1,13 +1,13 @@
 * lodex resistor ladder
 
-* one segment, about 5.0 ohm: 22 equal stripes in parallel, because one stripe's contact heads alone are about
-* 59 ohm even at the widest width. The segment drop is 12.5 mV times the T/H gain from the input to the tops
-* (0.80 at tt, set by the follower's output conductance), about 10 mV. The value was set on the T/H bench at tt,
-* so resize it whenever the follower gain or the folder pairs change.
-* The stripes are carried as m = 22, so they share one mismatch draw; the ladder's spread comes from a deck
+* one segment, about 5.1 ohm: 21 equal stripes in parallel, because one stripe's contact heads alone are about
+* 59 ohm even at the widest width. The value follows the T/H gain from the input to the tops (0.80 at tt, set by
+* the follower's output conductance). Static codes of the whole converter at tt put one segment at 13.0 mV of
+* T/H input, so the segment drop is about 10.4 mV. Resize it whenever the follower gain or the folder pairs change.
+* The stripes are carried as m = 21, so they share one mismatch draw; the ladder's spread comes from a deck
 * of separate stripes.
 .subckt lodex_ladder_segment TOP BOTTOM VSS
-XR TOP BOTTOM VSS sky130_fd_pr__res_high_po W=5.73 L=0.6 m=22
+XR TOP BOTTOM VSS sky130_fd_pr__res_high_po W=5.73 L=0.6 m=21
 .ends lodex_ladder_segment
 
 .subckt lodex_ladder OP ON VBN_LAD P0 P1 P2 P3 P4 P5 P6 P7 P8 P9 P10 P11 P12 P13 P14 P15 P16 P17 P18 P19 P20 P21 P22 P23 P24 P25 P26 P27 P28 P29 P30 P31 P32 P33 P34 P35 P36 P37 P38 P39 N0 N1 N2 N3 N4 N5 N6 N7 N8 N9 N10 N11 N12 N13 N14 N15 N16 N17 N18 N19 N20 N21 N22 N23 N24 N25 N26 N27 N28 N29 N30 N31 N32 N33 N34 N35 N36 N37 N38 N39 VSS
