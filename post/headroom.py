@@ -11,6 +11,9 @@ SWITCHED = {"lodex_sfth"}
 # the bias block makes the lines: its diodes are saturated by construction and its boost cells are off once awake
 MAKERS = {"lodex_bias"}
 BEFORE_EDGE = 50e-12
+# a fine preamp works from the sfth hold (fall of the hold clock) to the fine latch edge (rise of the clock), so its
+# tail is read at both ends of that phase and not while its sfth is still tracking
+HELD_STAGES = {"fine"}
 
 
 def _lines(path):
@@ -58,10 +61,11 @@ def probes(top_file, block_files, top_instance="xdut"):
     return found
 
 
-def margin(columns, probe_list, clock, threshold, start, end, hold_clock=None):
+def margin(columns, probe_list, clock, threshold, start, end, hold_clock=None, held=False):
     """Least |Vds| - |Vdsat| in volts, and the vector where it occurs. Always-on sources are read just before each clock
     edge; switched ones only just before the falling edge of hold_clock (the clock itself unless given), which ends
-    their active (track) phase."""
+    their active (track) phase. With held set, always-on sources are read just before each falling edge of hold_clock
+    and each rising edge of the clock instead, the phase in which they work on a held sample."""
     time = columns["time"]
     falling = waves.falling_edges(time, columns[clock], threshold) - BEFORE_EDGE
     rising = waves.rising_edges(time, columns[clock], threshold) - BEFORE_EDGE
@@ -77,6 +81,9 @@ def margin(columns, probe_list, clock, threshold, start, end, hold_clock=None):
         holding = holding[(holding >= start) & (holding <= end)]
         if holding.size == 0:
             raise ValueError(f"no falling edge of {hold_clock} lies inside the measured window")
+    if held:
+        rising = rising[(rising >= start) & (rising <= end)]
+        both = np.sort(np.concatenate([holding, rising]))
     worst, where = np.inf, None
     for vds, vdsat, switched in probe_list:
         if vds not in columns or vdsat not in columns:
@@ -101,5 +108,6 @@ def stage_margins(columns, probe_list, clock, threshold, start, end, hold_clock=
     groups = {}
     for probe in probe_list:
         groups.setdefault(stage(probe[0]), []).append(probe)
-    return {name: margin(columns, group, clock, threshold, start, end, hold_clock) for name, group in groups.items()}
+    return {name: margin(columns, group, clock, threshold, start, end, hold_clock, held=name in HELD_STAGES)
+            for name, group in groups.items()}
 

@@ -99,3 +99,35 @@ def test_a_switched_source_is_read_at_its_own_hold_clock():
 def test_a_missing_hold_clock_fails():
     with pytest.raises(ValueError, match="no column for xdut.ckd"):
         headroom.margin(record(0.4, 0.5), PROBES, "xdut.ckg", 0.9, 2e-9, 18e-9, hold_clock="xdut.ckd")
+
+
+FINE = "@m.xdut.xfine03.xmpt.msky130_fd_pr__nfet_01v8"
+COARSE = "@m.xdut.xcoarse1.xmpt.msky130_fd_pr__nfet_01v8"
+
+
+def preamp_record(dip):
+    """CKG rises at 1, 6, 11 and 16 ns and CKD 1 ns later; both preamp tails dip to 0.1 V just before dip."""
+    time = np.arange(0, 20e-9, synthetic.STEP)
+    columns = {"time": time, "xdut.ckg": synthetic.clock(time, 1e-9), "xdut.ckd": synthetic.clock(time, 2e-9)}
+    for path in (FINE, COARSE):
+        tail = np.full(time.size, 0.4)
+        tail[np.abs(time - (dip - 50e-12)) < 30e-12] = 0.1
+        columns[f"{path}[vds]"] = tail
+        columns[f"{path}[vdsat]"] = np.full(time.size, 0.15)
+    return columns
+
+
+PREAMPS = [(f"{FINE}[vds]", f"{FINE}[vdsat]", False), (f"{COARSE}[vds]", f"{COARSE}[vdsat]", False)]
+
+
+@pytest.mark.parametrize("dip, fine_reads_it", [(8.5e-9, False), (9.5e-9, True), (11e-9, True)])
+def test_a_fine_preamp_is_read_from_the_sfth_hold_to_its_latch_edge(dip, fine_reads_it):
+    found = headroom.stage_margins(preamp_record(dip), PREAMPS, "xdut.ckg", 0.9, 2e-9, 18e-9, hold_clock="xdut.ckd")
+    assert found["fine"][0] == pytest.approx(-0.05 if fine_reads_it else 0.25, abs=1e-3)
+
+
+@pytest.mark.parametrize("dip, coarse_reads_it", [(8.5e-9, True), (9.5e-9, False), (11e-9, True)])
+def test_a_coarse_preamp_is_read_at_both_clock_edges(dip, coarse_reads_it):
+    found = headroom.stage_margins(preamp_record(dip), PREAMPS[::-1], "xdut.ckg", 0.9, 2e-9, 18e-9,
+                                   hold_clock="xdut.ckd")
+    assert found["coarse"][0] == pytest.approx(-0.05 if coarse_reads_it else 0.25, abs=1e-3)
