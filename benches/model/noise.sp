@@ -81,10 +81,11 @@ btemp celsius 0 v=temper
 * The resistor check below fails unless the noise analysis really ran on it.
 option sparse
 
-* Noise slower than 10 kHz acts as an offset over a record. Above 100 GHz the kit's parasitic
-* resistances leave a flat floor through the device capacitances, which a real sampler does not see.
+* Noise slower than 10 kHz acts as an offset over a record. Above 100 GHz the kit's parasitic source and body
+* resistances of the wide front sampler leave the hold node's spectrum falling only as 1/f up to about 1 THz, so
+* the band runs to 10 THz and counts that floor, although a real sampler does not see it.
 set fstart = 10e3
-set fstop = 100e9
+set fstop = 10e12
 
 * secant search for the crossing of pair 20, one operating point a step
 set x0 = 0
