@@ -4,7 +4,7 @@
 xbias CLK PD IREF CKG CKGB CKD VBP_THA VBN_LAD VBN_FOLD VBN_SFTH VBN_PRE VDDA VSS lodex_bias
 
 * front track-and-hold and ladder
-xtha INP INN CKG CKD VBP_THA OP ON VDDA VSS lodex_tha
+xtha INP INN CKG CKD PD VBP_THA OP ON VDDA VSS lodex_tha
 xladder OP ON VBN_LAD P0 P1 P2 P3 P4 P5 P6 P7 P8 P9 P10 P11 P12 P13 P14 P15 P16 P17 P18 P19 P20 P21
 + P22 P23 P24 P25 P26 P27 P28 P29 P30 P31 P32 P33 P34 P35 P36 P37 P38 P39 N0 N1 N2 N3 N4 N5 N6 N7 N8
 + N9 N10 N11 N12 N13 N14 N15 N16 N17 N18 N19 N20 N21 N22 N23 N24 N25 N26 N27 N28 N29 N30 N31 N32 N33

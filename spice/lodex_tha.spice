@@ -1,6 +1,6 @@
 * lodex front track-and-hold
 
-.subckt lodex_tha INP INN CKG CKD VBP_THA OP ON VDDA VSS
+.subckt lodex_tha INP INN CKG CKD PD VBP_THA OP ON VDDA VSS
 
 * track-return delay
 * The return to track waits for CKD to fall, so the sfth has held before the tops move. The chain puts it at least
@@ -95,6 +95,22 @@ XB6 VR VR VDDA VDDA sky130_fd_pr__pfet_01v8 W=7.0 L=0.15 nf=1 ad=2.03 as=2.03 pd
 XB7 VG VBP_THA VDDA VDDA sky130_fd_pr__pfet_01v8 W=2.4 L=0.35 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ 10 uA
 XB8 VG VG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1/10 of XGP
 XCR VR VDDA sky130_fd_pr__cap_mim_m3_1 W=15 L=15 $ holds VR against the common-mode current of both loop resistors
+
+* power-down clamps
+* VBP_THA at VDDA cuts every pull-up of the bias and the loop. The clamps hold the nodes those pull-ups fed,
+* so nothing floats and the operating point in power-down is found. The inverter pull-up is hvt because PDB
+* sits low through power-down.
+XPDP PDB PD VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPDN PDB PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XKNB NB PD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKCN VCN PD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKVA VA PD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKVG VG PD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKVR VR PDB VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XKXP XP PDB VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKXN XN PDB VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKDP DP PDB VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKDN DN PDB VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * wire, estimated
 CWHP HP VSS 5f

@@ -28,7 +28,7 @@ rsp srcp inp 50
 rsn srcn inn 50
 
 * front end as built
-xtha inp inn ckg ckd vbp_tha op on vdda 0 lodex_tha
+xtha inp inn ckg ckd pd vbp_tha op on vdda 0 lodex_tha
 xlad op on vbn_lad p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 p16 p17 p18 p19
 + p20 p21 p22 p23 p24 p25 p26 p27 p28 p29 p30 p31 p32 p33 p34 p35 p36 p37 p38 p39
 + n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19

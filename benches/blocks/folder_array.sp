@@ -33,7 +33,7 @@ bsrcn srcn 0 v={vcm}-v(vin)/2
 rinp srcp inp 50
 rinn srcn inn 50
 
-xtha inp inn ckg ckd vbp op on vdda 0 lodex_tha
+xtha inp inn ckg ckd pd vbp op on vdda 0 lodex_tha
 xlad op on vbnlad p0 p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 p16 p17 p18 p19 p20 p21 p22 p23 p24 p25 p26 p27 p28 p29 p30 p31 p32 p33 p34 p35 p36 p37 p38 p39
 + n0 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19 n20 n21 n22 n23 n24 n25 n26 n27 n28 n29 n30 n31 n32 n33 n34 n35 n36 n37 n38 n39 0 lodex_ladder
 * the model raises the gate of pair 20 by nudge to read how the interpolation ring spreads one pair's offset

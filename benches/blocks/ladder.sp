@@ -32,7 +32,7 @@ CWPRE vbnpre 0 1p
 * input through 50 ohm a side
 RSP sp inp 50
 RSN sn inn 50
-XTHA inp inn ckg ckd vbp op on vdda 0 lodex_tha
+XTHA inp inn ckg ckd pd vbp op on vdda 0 lodex_tha
 XLAD op on vbnlad P0 P1 P2 P3 P4 P5 P6 P7 P8 P9 P10 P11 P12 P13 P14 P15 P16 P17 P18 P19 P20 P21 P22 P23 P24 P25 P26 P27 P28 P29 P30 P31 P32 P33 P34 P35 P36 P37 P38 P39 N0 N1 N2 N3 N4 N5 N6 N7 N8 N9 N10 N11 N12 N13 N14 N15 N16 N17 N18 N19 N20 N21 N22 N23 N24 N25 N26 N27 N28 N29 N30 N31 N32 N33 N34 N35 N36 N37 N38 N39 0 lodex_ladder
 
 * full-scale step centred 0.5 ns before the fifth CKG edge, then held; the CKG delay behind the clock source
