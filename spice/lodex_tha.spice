@@ -96,6 +96,48 @@ XB7 VG VBP_THA VDDA VDDA sky130_fd_pr__pfet_01v8 W=2.4 L=0.35 nf=1 ad=0.696 as=0
 XB8 VG VG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1/10 of XGP
 XCR VR VDDA sky130_fd_pr__cap_mim_m3_1 W=15 L=15 $ holds VR against the common-mode current of both loop resistors
 
+* wake boost timer
+* BOOST is high for about 12 ns after PD falls, long enough to cover the fall of the loop nodes from VDDA.
+* The pull-ups that sit off through power-down are hvt.
+XTP RAMP_FEED PD VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XTR RAMP_FEED RAMP VSS sky130_fd_pr__res_high_po W=0.69 L=50 $ 23 kohm
+XTC VSS RAMP VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 0.8 pF once inverted
+XTN RAMP PD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT4P RAMP_B RAMP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT4N RAMP_B RAMP VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XT5P RAMP_D RAMP_B VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT5N RAMP_D RAMP_B VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* BOOST = not (PD or RAMP_D)
+XW1P WAKE_1 PD VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XW2P BOOST RAMP_D WAKE_1 VDDA sky130_fd_pr__pfet_01v8_hvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XW1N BOOST PD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XW2N BOOST RAMP_D VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XW3P BOOSTB BOOST VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XW3N BOOSTB BOOST VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* wake boost of the bias
+* While BOOST is high every bias branch gets a scaled copy of itself, source and diode at the same current
+* density, so each node charges its load several times faster and already sits at its final level when the
+* copies are switched out. Each switch is on the drain side, where its drop does not move the density.
+XB1B NBP VBP_THA VDDA VDDA sky130_fd_pr__pfet_01v8 W=108 L=0.35 nf=9 ad=31.32 as=31.32 pd=222.2 ps=222.2 $ 9 x XB1
+XS1 NB BOOSTB NBP VDDA sky130_fd_pr__pfet_01v8 W=20 L=0.15 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+XB2B NBN NB VSS VSS sky130_fd_pr__nfet_01v8 W=90 L=0.5 nf=9 ad=26.1 as=26.1 pd=185.2 ps=185.2
+XS2 NB BOOST NBN VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XB3B VCNP VBP_THA VDDA VDDA sky130_fd_pr__pfet_01v8 W=24 L=0.35 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16 $ 4 x XB3
+XS3 VCN BOOSTB VCNP VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XB4B VCNN VCN VAB VSS sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+XS4 VCN BOOST VCNN VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XB9B VSS VSS VAB VAB sky130_fd_pr__pfet_01v8_lvt W=160 L=0.35 nf=16 ad=46.4 as=46.4 pd=329.3 ps=329.3
+XB5B VRN NB VSS VSS sky130_fd_pr__nfet_01v8 W=90 L=0.5 nf=9 ad=26.1 as=26.1 pd=185.2 ps=185.2 $ 9 x XB5
+XS5 VR BOOST VRN VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=2 ad=5.8 as=5.8 pd=41.16 ps=41.16
+XB6B VRP VR VDDA VDDA sky130_fd_pr__pfet_01v8 W=63 L=0.15 nf=9 ad=18.27 as=18.27 pd=128.6 ps=128.6
+XS6 VR BOOSTB VRP VDDA sky130_fd_pr__pfet_01v8 W=40 L=0.15 nf=4 ad=11.6 as=11.6 pd=82.32 ps=82.32
+XB7B VGP VBP_THA VDDA VDDA sky130_fd_pr__pfet_01v8 W=45.6 L=0.35 nf=4 ad=13.22 as=13.22 pd=93.84 ps=93.84 $ 19 x XB7
+XS7 VG BOOSTB VGP VDDA sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XB8B VGN VG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=76 L=0.15 nf=8 ad=22.04 as=22.04 pd=156.6 ps=156.6
+XS8 VG BOOST VGN VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
 * power-down clamps
 * VBP_THA at VDDA cuts every pull-up of the bias and the loop. The clamps hold the nodes those pull-ups fed,
 * so nothing floats and the operating point in power-down is found. The inverter pull-up is hvt because PDB
