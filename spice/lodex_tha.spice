@@ -97,7 +97,8 @@ XB8 VG VG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd
 XCR VR VDDA sky130_fd_pr__cap_mim_m3_1 W=15 L=15 $ holds VR against the common-mode current of both loop resistors
 
 * wake boost timer
-* BOOST is high for about 12 ns after PD falls, long enough to cover the fall of the loop nodes from VDDA.
+* BOOST is high through power-down and for about 12 ns after PD falls, long enough to cover the fall of the
+* loop nodes from VDDA. Keeping it high in power-down holds every boost node on a clamped node.
 * The pull-ups that sit off through power-down are hvt.
 XTP RAMP_FEED PD VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XTR RAMP_FEED RAMP VSS sky130_fd_pr__res_high_po W=0.69 L=50 $ 23 kohm
@@ -107,14 +108,10 @@ XT4P RAMP_B RAMP VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.
 XT4N RAMP_B RAMP VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XT5P RAMP_D RAMP_B VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XT5N RAMP_D RAMP_B VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* BOOST = not (PD or RAMP_D)
-XW1P WAKE_1 PD VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XW2P BOOST RAMP_D WAKE_1 VDDA sky130_fd_pr__pfet_01v8_hvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XW1N BOOST PD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XW2N BOOST RAMP_D VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XW3P BOOSTB BOOST VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XW3N BOOSTB BOOST VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XW3P BOOST RAMP_D VDDA VDDA sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XW3N BOOST RAMP_D VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XW4P BOOSTB BOOST VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XW4N BOOSTB BOOST VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * wake boost of the bias
 * While BOOST is high every bias branch gets a scaled copy of itself, source and diode at the same current
@@ -139,14 +136,15 @@ XB8B VGN VG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=76 L=0.15 nf=8 ad=22.04 as=22.
 XS8 VG BOOST VGN VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * power-down clamps
-* VBP_THA at VDDA cuts every pull-up of the bias and the loop. The clamps hold the nodes those pull-ups fed,
-* so nothing floats and the operating point in power-down is found. The inverter pull-up is hvt because PDB
-* sits low through power-down.
+* VBP_THA at VDDA cuts every pull-up of the bias and the loop, and the clamps hold the nodes those pull-ups fed.
+* DP and DN go to VDDA rather than VSS: the follower then lifts each top to VDDA, so XIP and XIN see no drain
+* voltage. With DP on VSS the tops sat near 0.45 V and XIP and XIN leaked 3.5 uA each at ff, 85 C.
 XPDP PDB PD VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPDN PDB PD VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XKNB NB PD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XKCN VCN PD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XKVA VA PD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKVB VAB PD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XKVG VG PD VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XKVR VR PDB VDDA VDDA sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XKXP XP PDB VDDA VDDA sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
