@@ -97,8 +97,8 @@ XB8 VG VG VSS VSS sky130_fd_pr__nfet_01v8_lvt W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd
 XCR VR VDDA sky130_fd_pr__cap_mim_m3_1 W=15 L=15 $ holds VR against the common-mode current of both loop resistors
 
 * wake boost timer
-* BOOST is high through power-down and for about 12 ns after PD falls, long enough to cover the fall of the
-* loop nodes from VDDA. Keeping it high in power-down holds every boost node on a clamped node.
+* BOOST is high through power-down and for about 11 ns after PD falls (ss, -20 C), long enough to cover the
+* fall of the loop nodes from VDDA. Held high in power-down, it keeps every boost node on a clamped node.
 * The pull-ups that sit off through power-down are hvt.
 XTP RAMP_FEED PD VDDA VDDA sky130_fd_pr__pfet_01v8_hvt W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XTR RAMP_FEED RAMP VSS sky130_fd_pr__res_high_po W=0.69 L=50 $ 23 kohm
