@@ -10,6 +10,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import decks  # noqa: E402
+import worst  # noqa: E402
 import segments  # noqa: E402
 
 TOP = "lodex"
@@ -133,26 +134,7 @@ def measures(ammeters, instance):
 
 def measured(text, names):
     """Value of each named measure in an ngspice log, from lines of the form 'name = number ...'."""
-    wanted = {name.lower() for name in names}
-    found = {}
-    for line in text.splitlines():
-        match = re.match(r"\s*(\w+)\s*=\s*(\S+)", line)
-        if not match or match[1].lower() not in wanted:
-            continue
-        name = match[1].lower()
-        if name in found:
-            raise ValueError(f"{name} is printed more than once")
-        try:
-            value = float(match[2])
-        except ValueError:
-            raise ValueError(f"{name}: unreadable value {match[2]!r}") from None
-        if not math.isfinite(value):
-            raise ValueError(f"{name}: value {match[2]!r} is not finite")
-        found[name] = value
-    missing = sorted(wanted - found.keys())
-    if missing:
-        raise ValueError(f"not measured: {', '.join(missing)}")
-    return found
+    return worst.figures(text, names, pattern=worst.MEASURE)
 
 
 def split(found, ammeters):

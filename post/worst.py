@@ -6,14 +6,16 @@ import re
 from pathlib import Path
 
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+# an ngspice .meas line carries the interval after the value
+MEASURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)")
 
 
-def figures(text, names, nonnegative=False):
+def figures(text, names, nonnegative=False, pattern=FIGURE):
     """Value of each named figure, read from lines of the form 'name = number'."""
     wanted = {name.lower() for name in names}
     found = {}
     for line in text.splitlines():
-        match = FIGURE.match(line)
+        match = pattern.match(line)
         if not match or match.group(1).lower() not in wanted:
             continue
         name = match.group(1).lower()
