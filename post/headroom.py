@@ -10,6 +10,7 @@ BIAS_LINES = {"vbn_fold", "vbn_sfth", "vbn_pre", "vbn_lad", "vbp_tha"}
 SWITCHED = {"lodex_sfth"}
 # the bias block makes the lines: its diodes are saturated by construction and its boost cells are off once awake
 MAKERS = {"lodex_bias"}
+BOOST_GATES = {"boost", "boostb"}
 BEFORE_EDGE = 50e-12
 # a fine preamp works from the sfth hold (fall of the hold clock) to the fine latch edge (rise of the clock), so its
 # tail is read at both ends of that phase and not while its sfth is still tracking
@@ -22,17 +23,31 @@ def _lines(path):
 
 
 def current_sources(block_files):
-    """{block: [(instance, model)]} of the kit MOSFETs whose gate is a bias line."""
+    """{block: [(instance, model)]} of the kit MOSFETs whose gate is a bias line. A wake-boost copy, whose drain
+    meets nothing but a switch gated by BOOST or BOOSTB, is left out: it carries no current once the converter is
+    awake."""
     found = {}
     for path in block_files:
-        block = None
-        for line in _lines(path):
+        block, candidates, boosted, uses = None, [], set(), {}
+        for line in _lines(path) + [".ends"]:
             words = line.split("$")[0].split()
-            if words[0].lower() == ".subckt":
-                block = None if words[1].lower() in MAKERS else words[1].lower()
+            if words[0].lower() in (".subckt", ".ends"):
+                if block:
+                    kept = [(name, model) for name, model, drain in candidates
+                            if drain not in boosted or uses[drain] > 2]
+                    if kept:
+                        found.setdefault(block, []).extend(kept)
+                block, candidates, boosted, uses = None, [], set(), {}
+                if words[0].lower() == ".subckt" and words[1].lower() not in MAKERS:
+                    block = words[1].lower()
             elif block and words[0][0] in "xX" and len(words) > 5 and re.match(r"sky130_fd_pr__[np]fet", words[5]):
-                if words[2].lower() in BIAS_LINES:
-                    found.setdefault(block, []).append((words[0].lower(), words[5].lower()))
+                drain, gate, source = (word.lower() for word in words[1:4])
+                for net in (drain, gate, source):
+                    uses[net] = uses.get(net, 0) + 1
+                if gate in BOOST_GATES:
+                    boosted.update({drain, source} - BIAS_LINES)
+                elif gate in BIAS_LINES:
+                    candidates.append((words[0].lower(), words[5].lower(), drain))
     if not found:
         raise ValueError("no current source found in the block netlists")
     return found

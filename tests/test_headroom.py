@@ -131,3 +131,15 @@ def test_a_coarse_preamp_is_read_at_both_clock_edges(dip, coarse_reads_it):
     found = headroom.stage_margins(preamp_record(dip), PREAMPS[::-1], "xdut.ckg", 0.9, 2e-9, 18e-9,
                                    hold_clock="xdut.ckd")
     assert found["coarse"][0] == pytest.approx(-0.05 if coarse_reads_it else 0.25, abs=1e-3)
+
+
+def test_a_wake_boost_copy_is_not_a_current_source(tmp_path):
+    (tmp_path / "boosted.spice").write_text(
+        ".subckt lodex_tha VBP_THA NB BOOSTB VDDA VSS\n"
+        "XB1 NB VBP_THA VDDA VDDA sky130_fd_pr__pfet_01v8 W=12 L=0.35\n"
+        "XB2 NB NB VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=0.5\n"
+        "XB1B NBP VBP_THA VDDA VDDA sky130_fd_pr__pfet_01v8 W=108 L=0.35\n"
+        "XS1 NB BOOSTB NBP VDDA sky130_fd_pr__pfet_01v8 W=20 L=0.15\n"
+        ".ends\n")
+    found = headroom.current_sources([tmp_path / "boosted.spice"])
+    assert found == {"lodex_tha": [("xb1", "sky130_fd_pr__pfet_01v8")]}
