@@ -32,11 +32,13 @@ XSN1 INN TRK HN VSS sky130_fd_pr__nfet_01v8_lvt W=44 L=0.15 nf=4 ad=12.76 as=12.
 XSN2 INN TRKB HN VDDA sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * hold side dummies
-* The nfet dummies are 0.4 of the switch, not half: more of the channel charge leaves through the 50 ohm side,
-* and half-size dummies gave a pedestal of +21 mV at tt.
-XSP3 HP TRKB HP VSS sky130_fd_pr__nfet_01v8_lvt W=18 L=0.15 nf=2 ad=5.22 as=5.22 pd=37.16 ps=37.16
+* The nfet dummies are sized for the signal-dependent part of the switch charge, which sets the held gain, not
+* for the pedestal. At 0.4 of the switch the pedestal was near zero but the held gain fell 1.6 % (tt) to 3 % (ff, 85 C)
+* below the tracking gain. At 8 um the held gain matches within about 1 % at every corner and the common-mode
+* pedestal is about -60 mV, which only moves the ladder's common mode.
+XSP3 HP TRKB HP VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XSP4 HP TRK HP VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSN3 HN TRKB HN VSS sky130_fd_pr__nfet_01v8_lvt W=18 L=0.15 nf=2 ad=5.22 as=5.22 pd=37.16 ps=37.16
+XSN3 HN TRKB HN VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 XSN4 HN TRK HN VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * hold capacitors
