@@ -341,7 +341,10 @@ Lodex carries the distributed interstage track-and-hold of "A Single-Channel 10b
      - an sfth (switched nfet_01v8_lvt follower in deep n-well) on each folding signal
    * - Front track-and-hold
      - switched emitter follower with feedforward linearisation
-     - transmission-gate sampler with half-size dummies and pfet_01v8_lvt followers
+     - nfet_01v8_lvt sampler and, on each ladder top, a folded flipped-voltage follower with a pull-up and a pull-down inside its loop
+   * - Stage clocks
+     - the clock generator shifts each stage's sampling phase until its input has settled
+     - the sfth holds Δ (0.93 ns at tt) after CKG falls, on a delayed clock CKD, while the fine latches stay on CKG and the coarse latches on CKGB
    * - Comparators
      - bipolar first stage and CMOS second stage
      - nfet_01v8_lvt preamplifier with resistor loads and a StrongARM latch

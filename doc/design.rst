@@ -43,7 +43,7 @@ Pins
 Timing
 ------
 
-The period T is 5 ns, and edge n is the rising edge of CKG at nT. CKG and CKGB are made from CLK by lodex_bias, which also holds both at the level that resets every StrongARM latch while PD is high.
+The period T is 5 ns, and edge n is the rising edge of CKG at nT. lodex_bias makes CKG, CKGB and CKD from CLK. CKD is CKG delayed by Δ (0.93 ns at tt, 1.17 ns at ss_hot and ss_cold, 0.80 ns at ff_hot, bias_block, schematic), and lodex_bias holds all three at the level that resets every StrongARM latch while PD is high.
 
 .. list-table::
    :header-rows: 1
@@ -54,39 +54,79 @@ The period T is 5 ns, and edge n is the rising edge of CKG at nT. CKG and CKGB a
      - Folders
      - sfth
      - Comparators
-   * - nT to nT+T/2 (CKG high)
+   * - nT to nT+Δ+0.3 ns
+     - holds sample n
+     - settle on sample n
+     - hold sample n−1
+     - fine latches decide sample n−1 at nT
+   * - nT+Δ+0.3 ns to nT+T/2+Δ
      - holds sample n
      - settle on sample n
      - track
-     - fine latches decide sample n−1 at nT
-   * - nT+T/2 to (n+1)T (CKG low)
-     - tracks, from a delayed edge
+     -
+   * - nT+T/2 (CKG falls)
+     - holds sample n
+     - settled
+     - track
+     - coarse latches decide sample n
+   * - nT+T/2+Δ to (n+1)T
+     - tracks, from about 0.2 ns after the sfth holds
      - follow the input
      - hold sample n
-     - preamps settle; coarse latches decide sample n at nT+T/2
+     - preamps settle on the held sample
 
-Every edge that returns a stage to track lags the edge at which the next stage samples it. The front track-and-hold returns to track through four inverters after CKG falls, and each sfth returns to track through two slow inverters after CKG rises, so that its comparator has latched. The encoder registers the coarse bits at edge n+1, decodes the fine latch outputs combinationally, and registers D and OVR at edge n+2.
+Every edge that returns a stage to track lags the edge at which the next stage samples it. The front track-and-hold samples on CKG rising through one gate, and returns to track through an inverter, a short RC and a second inverter after CKD falls, 0.20 ns (ff_hot) to 0.31 ns (ss_cold) after the sfth's HOLD. Each sfth holds one gate after CKD falls and returns to track through two slow inverters after CKD rises, so its tracking time is that of the first converter and its comparator has long latched. The encoder registers the coarse bits at edge n+1, decodes the fine latch outputs combinationally, and registers D and OVR at edge n+2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Timing figure (bias_block, schematic)
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - Δ, fall of CKD behind CKG
+     - 0.93 ns
+     - 1.15 ns
+     - 1.17 ns
+     - 0.80 ns
+   * - sfth hold to the fine latch edge, 45, 50 and 55 % duty
+     - 1.70, 1.45, 1.20 ns
+     - 1.46, 1.21, 0.96 ns
+     - 1.44, 1.19, 0.94 ns
+     - 1.86, 1.61, 1.36 ns
+   * - Front track-and-hold's return to track after the sfth's HOLD
+     - 0.24 ns
+     - 0.31 ns
+     - 0.30 ns
+     - 0.20 ns
+   * - Front track-and-hold's track window, 45, 50 and 55 % duty
+     - 1.47, 1.22, 0.97 ns
+     - 1.15, 0.90, 0.65 ns
+     - 1.14, 0.89, 0.64 ns
+     - 1.66, 1.41, 1.16 ns
 
 Blocks
 ------
 
 Front track-and-hold (lodex_tha)
-   Transmission-gate samplers with half-size dummies on 0.3 pF MIM hold capacitors, and pfet_01v8_lvt source followers with body tied to source, each fed by a 3.3 mA PMOS source. The hold node sees the follower's gate capacitance, whose coupling to the moving output is cancelled in part by cross-coupled MIM capacitors to the opposite output. The tracking bandwidth is set by (50 Ω + Ron)·C, and the follower passes G = gm/(gm + go) ≈ 0.855 of the input to the ladder tops at tt, because the output conductance of the source, the follower and the ladder sink is not small against its gm.
+   nfet_01v8_lvt samplers (W = 44 µm) with dummies on 0.3 pF MIM hold capacitors, and on each side a folded flipped-voltage follower that drives its ladder top. A small pfet_01v8_lvt follower (W = 20 µm, L = 0.35 µm, 0.3 mA) feeds a folded cascode whose output is the gate of the top's pull-up, so the pull-up is inside the loop, and a pull-down is driven from the same node through 0.12 pF. The follower's Vsg no longer moves with the signal, so its gate drags the hold node little and the cross-coupled capacitors are 50 fF. The hold node carries 0.53 pF, and (50 Ω + Ron)·C is 35 to 53 ps over the corners. The follower passes 0.80 of the input to the tops at tt (0.72 to 0.84 over the corners), set by the small follower's gm·ro. Every bias current is mirrored from VBP_THA, and PD clamps the bias and loop nodes and arms a timed boost for the wake.
 
 Ladder (lodex_ladder)
-   Two res_high_po strings of 39 segments hang from the follower outputs, each sunk by a 2 mA NMOS source. A segment (lodex_ladder_segment) is 20 equal stripes of W = 5.73 µm, L = 0.63 µm in parallel, about 5.2 Ω, so the ladder current and the segment are set in one place. Pair k of the folders reads P(k) against N(39−k), whose difference crosses zero at an input of (2k−39)·ΔV/(2G), with ΔV the segment drop. The spread of the taps gives the INL of equation (1) of the cascaded-folding paper, and the far tap settles with a time constant that the follower's 1/gm and the string's distributed resistance set against the gate load of the folder pairs.
+   Two res_high_po strings of 39 segments hang from the follower outputs, each sunk by a 2 mA NMOS source. A segment (lodex_ladder_segment) is 21 equal stripes of W = 5.73 µm, L = 0.6 µm in parallel, calibrated to the follower's gain at tt, so the ladder current and the segment are set in one place. Pair k of the folders reads P(k) against N(39−k), whose difference crosses zero at an input of (2k−39)·ΔV/(2G), with ΔV the segment drop. The spread of the taps gives the INL of equation (1) of the cascaded-folding paper, and the far tap settles with a time constant that the follower's 1/gm and the string's distributed resistance set against the gate load of the folder pairs.
 
 Folders (lodex_folder)
    Eight folders of five nfet_01v8_lvt pairs (W = 58 µm, L = 0.2 µm) with cross-connected outputs on res_high_po loads, 75 µA degenerated tails, and a ring of res_high_po interpolation resistors that makes the odd folding signals. The threshold of each pair device spreads by σ = A_VT/√(WL), 1.6 mV at the kit's 5.46 mV·µm, so the two devices of a pair differ by 2.27 mV. The loads and the four steered tails beside the pair add to that (their parts are listed in the design notes under Offset budget taken per pair), and a tail error adds 2·(σI/I)·Vov, the tail-mismatch INL of equation (2) of the cascaded-folding paper with the MOS overdrive in place of the thermal voltage.
 
 Interstage track-and-holds (lodex_sfth)
-   nfet_01v8_lvt source followers (L = 0.5 µm) in deep n-well with body tied to source, on 52 fF MIM hold capacitors. In hold the follower's gate is cut from the folding signal and pulled to its source, and its 60 µA source is switched off. The isolated p-well of each follower adds its junction to the deep n-well, about 27 fF, on each hold node.
+   nfet_01v8_lvt source followers (L = 0.5 µm) in deep n-well with body tied to source, on 52 fF MIM hold capacitors. Each sfth holds on the fall of CKD and returns to track after CKD rises. In hold the follower's gate is cut from the folding signal and pulled to its source, and its 60 µA source is switched off. The isolated p-well of each follower adds its junction to the deep n-well, about 27 fF, on each hold node.
 
 Comparators (lodex_cmp)
    nfet_01v8_lvt preamp (L = 0.5 µm, 100 µA) with 7 kΩ res_high_po loads, a StrongARM latch, buffer inverters and a NAND set-reset latch. Sixteen fine comparators read the held folding signals at CKG, and four coarse comparators read the ladder at CKGB.
 
 Bias and clocks (lodex_bias)
-   IREF enters a master diode through a power-down switch and is mirrored to one diode per bias line. A timed boost after PD falls joins a scaled, resistor-fed copy of each line's diode to its line for about 7 ns, so every line settles within 2% in under 20 ns. In power-down every line is pulled to its off rail and the clock gates hold CKG and CKGB at the reset level of the latches.
+   IREF enters a master diode through a power-down switch and is mirrored to one diode per bias line. A timed boost after PD falls joins a scaled, resistor-fed copy of each line's diode to its line for about 7 ns, so every line settles within 2% in under 20 ns. CKD is CKG through two RC stages of res_high_po into gate capacitors and three buffers, and its last gate is a NOR with PD. Gate capacitors partly offset the slower drive at ss with their thicker oxide, so Δ spreads 1.25 : 1 from tt to ss. In power-down every line is pulled to its off rail and the clock gates hold CKG, CKGB and CKD at the reset level of the latches.
 
 Encoder (lodex_encoder)
    SystemVerilog on sky130_fd_sc_hd. C00..C15 form a 16-bit Johnson code; a three-input majority removes single bubbles, C15 gives the fine MSB, and the coarse bits choose the period and detect over-range.
@@ -196,7 +236,7 @@ Bias lines
    * - VBP_THA
      - pfet_01v8 W = 24 µm, L = 0.35 µm, 100 µA
      - 4.2 µA/µm
-     - Two follower sources of lodex_tha (W = 792 µm), 3.3 mA each
+     - lodex_tha: the two folded-loop sources (W = 168 µm), 0.75 mA each, and the follower's bias branches, 85 µA in all, with their wake-boost copies
    * - VBN_LAD
      - nfet_01v8 W = 30 µm, L = 0.5 µm, 150 µA
      - 5 µA/µm

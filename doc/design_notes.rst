@@ -49,7 +49,234 @@ Late full-scale step
 
    At ss_hot with 45% and 55% CLK duty, the ends of the pin table's range, the latency bench misses 20 of 26 levels at both, and reads one static miss at 45% and none at 55% (latency, schematic with the extracted folder array). The ladder testbench reads its end pairs 2.5 ns after the edge whatever the duty (54.1 mV at both), although at 45% duty the sfth holds 0.25 ns sooner, where the error is larger.
 
-   Reaching 3.75 mV at ss_hot needs the error cut about fifteen times. That needs the time constant of the tops and the string roughly halved and the sample taken with the tops at rest, which points to a front end whose follower has twice the gm on a lighter string, a hold edge at least 1 ns later, or both. With 28.2 mW of the 30 mW budget spent at tt and 18 mV of tail headroom at ss_cold, neither fits the present design, so the latency row and late_step_ladder stay open with their figures.
+   Reaching 3.75 mV at ss_hot needed the error cut about fifteen times, with the time constant of the tops and the string roughly halved, the sample taken with the tops at rest and a later hold edge. The first front end had no room for that (28.2 mW of the 30 mW budget spent at tt, 18 mV of tail headroom at ss_cold), so the front end was revised (Front end, second revision).
+
+Front end, second revision
+   The first front end missed the latency row at every corner because a full-scale step 0.5 ns before the sampling edge was still settling when the sfth held (Late full-scale step). The revision adds the acquisition of the hold node as a budget term of its own, holds the sfth a delay Δ after CKG falls, drives each ladder top from a follower with local feedback and lightens the hold nodes. The tables below give its budget, the parts of each node and the attempts. Figures are from block testbenches on the schematic with the extracted folder array, at ss_hot unless another corner is named.
+
+   Settling budget for the full-scale step 0.5 ns before the edge, at ss_hot. The plan's column is the revised plan's estimate. The sfth holds at the fall of CKD, 3.69 ns after the edge at 50 % duty (ladder_block, tread_ns).
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 34 16 16 17 17
+
+      * - Term
+        - Plan
+        - 45 % duty
+        - 50 % duty
+        - 55 % duty
+      * - Acquisition time constant of the hold node (tha_block, acq_tau_ps)
+        - at most 75 ps
+        - 52.5 ps
+        - 52.5 ps
+        - 52.5 ps
+      * - Hold node at the sfth hold (ladder_block, err_hold_mv)
+        - at most 2 mV (1 mV acquisition, 1 mV drag)
+        - −2.20 mV
+        - −2.08 mV
+        - −2.27 mV
+      * - Tops at the sfth hold (err_top_mv)
+        - 0.1 mV
+        - −1.45 mV
+        - −1.53 mV
+        - −1.73 mV
+      * - Worse end pair at the sfth hold (late_step_ladder)
+        - about 2.1 mV
+        - 1.68 mV
+        - 1.98 mV
+        - 2.11 mV
+      * - Folder time constant, extracted array (folder_block, small signal)
+        - 0.54 ns
+        - 0.56 ns
+        - 0.56 ns
+        - 0.56 ns
+      * - Preamplifier time constant at the latch input (cmp_block, from the sfth's 1 kΩ stand-in; 0.34 ns driven directly)
+        - 0.51 ns
+        - 0.51 ns
+        - 0.51 ns
+        - 0.51 ns
+      * - sfth hold to the fine latch edge (bias_block)
+        - at least 0.8 ns
+        - 1.44 ns
+        - 1.19 ns
+        - 0.94 ns
+
+   The hold node and the ladder tops settle within the plan at every duty. The hold node's own error (acquisition and drag together, −2.1 to −2.3 mV) is now the largest term at ss_hot and sets the end-pair figure, because the tops follow it. At tt the end pairs read 1.18 mV, at ss_cold 1.24 mV and at ff_hot 1.68 mV.
+
+   Capacitance on each node by part, from an operating point at ss_hot with the input at +FS, in fF. The string itself is the largest part of each top and cannot be cut at a fixed segment resistance, because a segment's stripe area follows 1/R. The front end's own part of each top fell from about 1.2 pF to 0.38 pF instead.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 50 25 25
+
+      * - Part
+        - First front end
+        - Revision
+      * - Top: string poly, 39 segments
+        - 3950
+        - 4270 (22 stripes a segment)
+      * - Top: folder pair gates (extracted)
+        - 1580
+        - 1500
+      * - Top: ladder sink drain, tap wires, top wire
+        - 520
+        - 520
+      * - Top: follower source or pull-up drain
+        - 434
+        - 206
+      * - Top: follower junction and gate
+        - 414
+        - 47
+      * - Top: pull-down drain
+        - none
+        - 26
+      * - Top: cross-coupled capacitor
+        - 334
+        - 50
+      * - Top: coarse preamp gates (estimate)
+        - about 150
+        - about 150
+      * - Hold node: hold capacitor
+        - 334
+        - 334
+      * - Hold node: cross-coupled capacitor
+        - 334
+        - 50
+      * - Hold node: follower gate
+        - 334
+        - 39
+      * - Hold node: samplers, dummies and wire
+        - 60
+        - 103
+      * - Hold node, total
+        - 1060
+        - 530
+
+   Each top is driven by a folded flipped-voltage follower. A small pfet_01v8_lvt follower (W = 20 µm, 0.3 mA) drives a folded cascode whose output XP is the gate of the top's pull-up (XIP), so the pull-up sits inside the loop and the rising top no longer slews on a fixed current. A pull-down (XGP) is driven from XP through 0.12 pF, so the falling top has a strong path too. XP is tied through 1.2 kΩ to a replica of the pull-up's gate voltage. There is no coupling between the two sides. Every current is mirrored from VBP_THA. The loop has 64 to 78 degrees of phase margin (broken-loop .ac on a copy of the netlist, cut at the pull-up gate and the coupling capacitor) and 5.1 to 7.6 % overshoot on a 10 mV step (follower_loop), which is the row follower_overshoot. Attempts on the follower, ladder_block at ss_hot, worse end pair in mV:
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 44 14 14 28
+
+      * - Attempt
+        - at 2.5 ns
+        - at 3.5 ns
+        - Outcome
+      * - First front end
+        - 54.2
+        -
+        -
+      * - NMOS shunt follower with a mirror node
+        - 11.1
+        - 26.9
+        - gain 0.65, hold node dragged 81 mV
+      * - Folded loop beside a plain follower, 257 Ω to 1.2 kΩ at XP
+        - 1.7 to 31
+        -
+        - slow or ringing tops, shared replica node moving
+      * - Wider follower, 0.45 pF hold capacitor
+        - 5.8
+        - 4.2
+        - acquisition 81 ps
+      * - 60 µm sampler
+        -
+        -
+        - rail step held 106 mV off through the follower gates
+      * - 20 µm follower, pull-down driven through a capacitor
+        - 0.07
+        - 1.65
+        - 1.68 mV at tt, rail step 7 mV
+      * - Follower at L = 0.5 µm
+        -
+        -
+        - 2.26 mV at tt at 2.5 ns, gain 0.85, not taken
+      * - Pull-up W = 400 µm
+        - 1.35
+        - 2.01
+        - overshoot 8.7 %
+      * - As built (50 fF cross-coupled, 44 µm sampler, 21 stripes)
+        - 1.37
+        - 1.82
+        - every margin positive
+
+   Δ is made by two RC stages (res_high_po into gate capacitors) and three buffers after CKG, and the NOR with PD that drives CKD. Gate capacitors take back part of the slow drive at ss with their thicker oxide, so the delay spreads 1.25 : 1 from tt to ss against 1.5 : 1 for inverters with MIM trims. The front track-and-hold returns to track through an inverter, a short RC and a second inverter after CKD falls. The binding limit is the front track-and-hold's track window at ss_hot and 55 % duty, which leaves Δ at 0.93 ns at tt rather than 1.0 ns. The table gives the merged design (bias_block, schematic).
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 16 18 22 22 22
+
+      * - Corner
+        - Δ (rise, fall)
+        - sfth hold to latch edge at 45, 50, 55 % duty
+        - T/H track after HOLD
+        - T/H track window at 45, 50, 55 % duty
+      * - tt
+        - 0.918, 0.930 ns
+        - 1.70, 1.45, 1.20 ns
+        - 0.24 ns
+        - 1.47, 1.22, 0.97 ns
+      * - ss_cold
+        - 1.157, 1.151 ns
+        - 1.46, 1.21, 0.96 ns
+        - 0.31 ns
+        - 1.15, 0.90, 0.65 ns
+      * - ss_hot
+        - 1.158, 1.165 ns
+        - 1.44, 1.19, 0.94 ns
+        - 0.30 ns
+        - 1.14, 0.89, 0.64 ns
+      * - ff_hot
+        - 0.777, 0.802 ns
+        - 1.86, 1.61, 1.36 ns
+        - 0.20 ns
+        - 1.66, 1.41, 1.16 ns
+
+   The figures at 45 and 55 % duty at ss_hot were run (bias_block with duty 0.45 and 0.55), the others follow from the 50 % run by the shift of the CKG fall. The delay was first set with the first front end's samplers, where the window at ss_hot and 55 % duty read 0.68 ns. The 44 µm samplers load TRK more and delay the return to track by about 0.04 ns, so the window now reads 0.64 ns at ss_hot and 0.65 ns at ss_cold, at the plan's 0.65 ns and 0.01 ns under it at ss_hot. That is still 12 acquisition time constants at ss_hot.
+
+   Attempts on the delay (bias_block, schematic): six inverters with MIM gave 1.76 ns at tt and 2.66 ns at ss_hot; an RC with MIM 1.35 and 1.83 ns; RC stages with gate capacitors were trimmed from 1.31 and 1.62 ns down to 0.93 and 1.16 ns. A T/H return through two plain inverters came 0.134 ns after the sfth's HOLD at tt, under the 0.15 ns needed, and MIM trims on it left the track window at ss_hot and 55 % duty at 0.54 to 0.64 ns, so the return uses a short RC with gate capacitors.
+
+Latency on the revised front end
+   With the revised front end the latency testbench misses 5 of 26 levels at tt, none at ss_cold, 2 at ss_hot and none at ff_hot, each by one code (latency, schematic with the extracted folder array), against 17 to 20 before. At tt the misses are the full-scale steps to ±0.394 V and the steps to ±0.206 V. A run that saved the folding signals showed that the end pairs have settled to 1.3 mV when the sfth holds, while F06 is still 1.4 mV short of its settled value, which lies only 1.3 to 1.5 mV from its crossing at ±0.394 V. The folding signal crosses at about 0.24 V/V there, so the folder's own lag after a full-scale swing, referred to the input, exceeds the 6.25 mV between the level and its edge. At ss_hot the two misses are the steps to ±0.306 V, whose settled codes lie one code outward (follower gain moves with corner). Three attempts were made on copies of the revised front end (schematic, extracted folder array):
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 34 22 44
+
+      * - Attempt
+        - latency misses, tt and ss_hot
+        - Other figures
+      * - As built (Δ 0.93 ns at tt, follower W = 20 µm, L = 0.35 µm, 21 stripes)
+        - 5 and 2
+        - late_step_ladder 1.18 (tt) to 1.98 mV (ss_hot), overshoot 5.1 to 7.6 %
+      * - Δ about 0.16 ns longer (XER1 and XER2 at L = 10.5 µm)
+        - 6 and 2
+        - The same levels miss at tt. The T/H track window at ss_hot and 55 % duty falls from 0.64 to 0.45 ns and the preamps' time after the sfth holds from 0.94 to 0.74 ns, both under the plan's 0.65 and 0.8 ns.
+      * - Follower W = 42 µm, L = 0.5 µm, segment of 20 stripes at L = 0.63 µm
+        - 3 and 6
+        - Gain 0.86 (tt), 0.79 to 0.89 over the corners. The larger gate drags the hold node, late_step_ladder 9.51 mV at ss_hot, overshoot 9.97 % at ss_hot.
+      * - The same with 100 fF cross-coupled capacitors
+        - 0 and 0 (6 static misses at ss_hot)
+        - follower_overshoot 11.1 % at ss_cold and late_step_ladder 3.96 mV (ss_cold) and 6.47 mV (ff_hot), both rows missed, acq_tau_ps 65.5 at ss_hot
+      
+   The last attempt shows that a follower with more gain and a cancelled gate drag can clear the latency row, but its loop needs compensation for the larger gate before it can be taken, and late_step_ladder must be met at ff_hot with it. The folder's time constant (0.56 ns at ss_hot on the extracted array) is the other lever that the plan names. The row stays open with the figures of the design as built.
+
+Power-down of the feedback follower
+   The pd testbench stopped finding its operating point at tt, and ran for minutes on a transient one, once the tops were driven by the feedback follower. Its bias and loop nodes (NB, VCN, VA, VR, VG and the loop nodes XP and XN) had no path to a rail with VBP_THA at VDDA. lodex_tha now takes PD and clamps each of them to the rail that turns its devices off. The folded nodes DP and DN go to VDDA rather than VSS, because with them at VSS the tops sat near 0.45 V and the two 340 um pull-ups leaked 3.5 uA each at ff_hot. From the clamped state NB, about 2 pF of gate on 50 uA, took wake to 52.3 ns at ss_cold, so a local RC timer (23 kohm into 0.8 pF of gate, as in lodex_bias) joins a scaled copy of each bias branch for about 11 ns after PD falls. Wake is 27.3 ns at ss_cold and pd reads 0.98 uA at tt and 3.68 uA at ff_hot (wake and pd, schematic with the extracted folder array).
+
+Follower gain moves with corner
+   The feedback follower passes 0.803 of the input to the tops at tt, 0.841 at ss_cold, 0.832 at ss_hot and 0.724 at ff_hot (tha_block, schematic). The small follower's own gm·ro sets it, because its drain sits on the fixed folded-cascode node while its source moves with the signal, and the loop does not correct that. The ladder segment (21 stripes) is calibrated to the tt gain, so the thresholds scale with corner by up to −10 % and +5 %. At ss_hot the latency testbench reads OVR at ±0.394 V, inside full scale, and it shows 5 static misses at tt and 8 at ss_hot, each one code. The first front end moved less with corner. A longer follower was tried as an attempt on the latency row (below); the cure is open.
+
+Fine preamp tail read while its sfth tracked
+   The ramp at ss_cold read −14.1 mV of margin on the fine preamp tails. The reading came just before CKG falls, which with the revised timing is 1.3 ns after each sfth returns to track and 0.93 to 1.17 ns before it holds, when the sfth output is still low after its return to track. The same tails read 63.0 mV at the fall of CKD, where the sfth holds, and 161 mV before CKG rises, where the fine latch decides (ramp, ss_cold). A fine preamp works on a held sample only between those two edges, so its tail is now read at both and not while its sfth tracks. The other always-on sources are still read before both CKG edges. The disturbance behind the low reading is the one described under Return to track of the sfth.
+
+Noise band of the lighter hold node
+   The noise deck of the model stopped at tt with the band check: 6.8 % of the front hold node's noise lay above 100 GHz, against 5 %. The lighter hold node halves the total while the floor above 100 GHz, which the kit's parasitic source and body resistances of the 44 um sampler leave through its capacitances, stays. That floor falls only as 1/f up to about 1 THz. The band now runs to 10 THz, where 3.6 % lies above it, and the estimate counts the floor (0.146 mV rms on the front hold node at tt against 0.127 mV to 100 GHz).
+
+Wake reading on a code boundary
+   At ss_hot and PD phase 0.25 the wake testbench reads 36.0 ns, because the settled input lies on the boundary between codes 55 and 56, D alternates between them each period, and each change passes through code 48 for about 0.1 ns while the register bits switch. The figure counts those passes as departures. Within the valid window of each sample D stays within 1 LSB from about 24.8 ns after PD falls (wake, schematic with the extracted folder array). The testbench still reads D continuously, as the wake row defines it.
+
+KLU at the loop resistors
+   With the n-well of the two 1.2 kohm loop resistors tied to VSS, KLU stopped at the first time point of tha_block. The n-well is tied to VDDA.
 
 Clock inverter active in power-down
    The bias block drew 3.8 uA in power-down because its CLK input inverter kept toggling on VDDA. CLK is now gated with not-PD in its first gate, and the block draws 0.06 uA at tt.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it at the worst corner, recomputed its budgets and reported only faults that they could show. A second reading of the plan added the cases S1 and S2, a review of the first whole converter added T1 to T10, and the model of errors and noise added M1 and M2. Each fault is listed with its failing case, its severity, the fix taken and the test or run that would fail if it came back. Where that test or run is not built yet, the row says which part is missing.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it at the worst corner, recomputed its budgets and reported only faults that they could show. A second reading of the plan added the cases S1 and S2, a review of the first whole converter added T1 to T10, the model of errors and noise added M1 and M2, and a review of the revised front end added F1 to F5. Each fault is listed with its failing case, its severity, the fix taken and the test or run that would fail if it came back. Where that test or run is not built yet, the row says which part is missing.
 
 .. list-table::
    :header-rows: 1
@@ -142,3 +142,28 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - Medium
      - The model reads the spread at each corner from the folder array testbench with the gate of pair 20 raised by 10 mV.
      - model (spread_own, spread_rms); the model tests, with a known kernel.
+   * - F1
+     - The hold node (0.3 pF hold, 0.3 pF cross-coupled, about 0.44 pF of follower gate) behind 50 ohm and about 60 ohm of switch has a time constant near 0.11 ns at ss_cold, so a full-scale step 0.5 ns before the edge is acquired only to about 10 mV, and a step from a rail to about 27 mV.
+     - High
+     - Acquisition is a budget term of its own. The hold node carries 0.53 pF (a 39 fF follower gate, 50 fF cross-coupled capacitors) behind a 44 um sampler, which gives 35 to 53 ps. Hold-mode feedthrough reads 0.04 to 0.23 mV without cancelling devices, so none were added. A step from a rail is still acquired to about 7 mV at tt and ss_hot, against the plan's 3 mV.
+     - tha_block at every corner (acq_tau_ps on the project's row tha_acquisition, at most 75 ps; acq_step_mv, acq_rail_mv, feedthrough_mv, bandwidth_mhz); latency at every corner.
+   * - F2
+     - A cross-coupled source boost between the two followers is positive feedback for the differential signal (loop gain about 0.36 at tt), which lengthens the linear tail and, after a rail input, takes the other source below the ladder sink.
+     - High
+     - Each top is driven by a folded flipped-voltage follower of its own, with a pull-up inside the loop and a capacitively driven pull-down, and no coupling between the sides. Its loop has 64 to 78 degrees of phase margin and 5.1 to 7.6 % overshoot.
+     - follower_loop at every corner (overshoot_pct on the project's row follower_overshoot, at most 10 %); ladder_block (late_step_ladder) and latency at every corner, whose levels include both rails.
+   * - F3
+     - Moving the coarse latches to the delayed edge would leave K0 to K3 0.1 to 0.36 ns before edge n+1 at the slow corner, under the register's setup time, while the flow's input delay still said 3.5 ns.
+     - High
+     - The coarse latches stay on CKGB and the fine latches on CKG, so no clock that the encoder's inputs follow has moved and the flow's input delays stand. Only the sfth and the front track-and-hold's return to track follow CKD.
+     - encoder_flow (setup and hold slack); latency and ramp at every corner.
+   * - F4
+     - With the sfth holding 1.0 ns later and returning to track where it did, each of the 32 sfth sources would track 1.0 ns longer, 0.69 mW more at tt.
+     - Medium
+     - The sfth takes CKD for both edges, so it returns to track delta later as well and its tracking time and current are unchanged.
+     - power at tt, which prints the power of each block (sfth_mw) beside active_mw.
+   * - F5
+     - A clock that rises delta after CKG falls stays high while CKG is held low in power-down, so whatever it clocks could sit in evaluate, and a current-starved node floats once IREF opens.
+     - High
+     - CKD is the NOR of the delayed clock and PD at its last gate, so it sits low in power-down. The delay is static CMOS with no current-starved node. lodex_tha takes PD and clamps every bias and loop node of its follower, and a timed boost wakes them.
+     - pd at tt and ff_hot; wake at its four phases at every corner; bias_block (CKD in power-down, wake of the lines).

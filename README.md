@@ -7,7 +7,7 @@ A front track-and-hold drives a differential res_high_po ladder that carries the
 ```
             CLK  PD  IREF
              |   |    |
-        +----v---v----v----+  CKG, CKGB, bias lines
+        +----v---v----v----+  CKG, CKGB, CKD, bias lines
         |    lodex_bias    |--------------------------------------------------------+
         +------------------+                                                        |
 INP -50R-+  +----------+ OP,ON +--------------+ P0..39 +--------------+ F00..F15 +----------+ H00..H15 +-----------+ C00..C15
@@ -38,7 +38,7 @@ lodex_bias mirrors IREF into one diode per line. Each line's current is set in l
 
 | Line | Diode current | Density | Users |
 |---|---|---|---|
-| VBP_THA | 100 µA (pfet_01v8, W = 24 µm, L = 0.35 µm) | 4.2 µA/µm | two follower sources of lodex_tha, 3.3 mA each |
+| VBP_THA | 100 µA (pfet_01v8, W = 24 µm, L = 0.35 µm) | 4.2 µA/µm | lodex_tha: two folded-loop sources, 0.75 mA each, and the follower's bias branches, 85 µA in all |
 | VBN_LAD | 150 µA (nfet_01v8, W = 30 µm, L = 0.5 µm) | 5 µA/µm | two ladder sinks, 2.0 mA each |
 | VBN_FOLD | 225 µA (three nfet_01v8 of W = 50 µm, L = 1 µm on 0.5 kΩ) | 1.5 µA/µm | forty folder tails, 75 µA each |
 | VBN_SFTH | 180 µA (three nfet_01v8 of W = 20 µm, L = 1 µm on 1.25 kΩ) | 3 µA/µm | thirty-two sfth sources, 60 µA each while tracking |
