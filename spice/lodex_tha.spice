@@ -33,12 +33,12 @@ XSN2 INN TRKB HN VDDA sky130_fd_pr__pfet_01v8_lvt W=8 L=0.35 nf=1 ad=2.32 as=2.3
 
 * hold side dummies
 * The nfet dummies are sized for the signal-dependent part of the switch charge, which sets the held gain, not
-* for the pedestal. At 0.4 of the switch the pedestal was near zero but the held gain fell 1.6 % (tt) to 3 % (ff, 85 C)
-* below the tracking gain. At 8 um the held gain matches within about 1 % at every corner and the common-mode
-* pedestal is about -60 mV, which only moves the ladder's common mode.
-XSP3 HP TRKB HP VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+* for the pedestal. At 18 um the pedestal was near zero but the held gain lay 0.8 % (ss, -20 C) to 3 % (ff, 85 C)
+* below the tracking gain, and at 8 um 0.5 to 2 % above it. 12 um splits the spread over the corners, and the
+* common-mode pedestal of about -40 mV only moves the ladder's common mode.
+XSP3 HP TRKB HP VSS sky130_fd_pr__nfet_01v8_lvt W=12 L=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
 XSP4 HP TRK HP VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSN3 HN TRKB HN VSS sky130_fd_pr__nfet_01v8_lvt W=8 L=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+XSN3 HN TRKB HN VSS sky130_fd_pr__nfet_01v8_lvt W=12 L=0.15 nf=2 ad=3.48 as=3.48 pd=25.16 ps=25.16
 XSN4 HN TRK HN VDDA sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * hold capacitors
