@@ -114,7 +114,7 @@ The front track-and-hold samples at the rising edge of CKG, which lodex_bias mak
      - asynchronous
      - PD high holds CKG and CKGB at the latches' reset level and opens IREF
 
-The latency row is not met. A full-scale step 0.5 ns before the sampling edge is still read short by one to four codes at edge n+2 at every corner (the README under Results, and the design notes under late full-scale step), so a code that follows a large input step can belong partly to the previous sample. Steps that arrive earlier in the period, and slowly changing inputs, are converted with the latency above.
+The latency row is not met at ss_cold and ss_hot. Two and four of its 26 levels read one code off at edge n+2 there, each on a level whose settled code the front end's gain at that corner moves, and none at tt and ff_hot (latency, schematic with the extracted folder array). The sfth holds on CKD, 0.93 ns (tt) to 1.17 ns (ss_hot) after CKG falls (bias_block, schematic).
 
 Electrical characteristics
 --------------------------
@@ -153,12 +153,12 @@ Minimum and maximum are taken over the four corners. Typical is tt.
    * - DNL
      -
      - 0.26 LSB
-     - 0.29 LSB
+     - 0.52 LSB
      - ramp, 4 samples per LSB, schematic
    * - INL (end point)
      -
      - 0.47 LSB
-     - 1.25 LSB
+     - 1.23 LSB
      - ramp, schematic
    * - DNL and INL at 16 samples per LSB
      -
@@ -166,9 +166,9 @@ Minimum and maximum are taken over the four corners. Typical is tt.
      -
      - make linearity-fine, tt, schematic
    * - Gain error
-     - -2.16%
-     - -0.85%
-     - +0.78%
+     - -6.81%
+     - -0.50%
+     - +3.49%
      - ramp, schematic
    * - Offset
      -
@@ -176,54 +176,54 @@ Minimum and maximum are taken over the four corners. Typical is tt.
      - 0.03 LSB
      - ramp, schematic
    * - SNDR, fin = 13/128 fs, -0.5 dBFS, nominal matching
-     - 30.98 dB
-     - 35.42 dB
-     - 35.98 dB
+     - 31.25 dB
+     - 35.69 dB
+     - 37.43 dB
      - sine, schematic
    * - SFDR, same input
      -
-     - 39.1 dB
+     - 41.3 dB
      -
      - sine, schematic
    * - SNDR with bench mismatch, fs/10, worst of 100 converters
-     - 26.64 dB
-     - 30.16 dB
-     - 33.62 dB
-     - model, lowest of three samples a corner, schematic
+     - 25.62 dB
+     - 30.46 dB
+     - 32.96 dB
+     - model, lowest of three samples a corner (two at ss_cold, whose third run failed), schematic
    * - SNDR with bench mismatch, near Nyquist, worst of 100 converters
-     - 27.18 dB
-     - 30.14 dB
-     - 32.21 dB
-     - model, lowest of three samples a corner, schematic
+     - 25.60 dB
+     - 30.54 dB
+     - 32.40 dB
+     - model, lowest of three samples a corner (two at ss_cold), schematic
    * - Input-referred noise, estimate from .noise
-     - 444 µV rms
-     - 572 µV rms
-     - 780 µV rms
+     - 641 µV rms
+     - 838 µV rms
+     - 1111 µV rms
      - model's noise deck, an estimate from .noise, schematic
    * - Folder pair offset, sigma, input-referred
      -
-     - 4.68 mV
-     - 5.14 mV
+     - 3.14 mV
+     - 3.83 mV
      - pair_offset, 30 samples, tt and ff_hot, schematic
    * - Comparator offset, sigma, at its input
      -
-     - 1.66 mV
-     - 1.70 mV
+     - 1.26 mV
+     - 1.36 mV
      - cmp_offset, 30 samples, tt and ff_hot, schematic
    * - Wake-up time
      -
      - 24.5 ns
-     - 29.8 ns
+     - 32.3 ns
      - wake, worst of four PD phases, schematic
    * - Active power, analog and digital, 200 MS/s
      -
-     - 29.14 mW
+     - 29.07 mW
      -
      - power, tt, schematic
    * - Power-down supply current, 200 ns after PD
      -
-     - 1.09 µA
-     - 3.55 µA
+     - 0.98 µA
+     - 3.68 µA
      - pd, tt and ff_hot, schematic
    * - IREF pin current in power-down
      -
@@ -231,10 +231,25 @@ Minimum and maximum are taken over the four corners. Typical is tt.
      -
      - pd, tt, schematic
    * - Samples read late after a full-scale step (latency misses)
-     - 17
-     - 20
-     - 20
+     - 0
+     - 0
+     - 4
      - latency, 26 levels, schematic
+   * - Track bandwidth, 50 ohm source to hold node
+     - 3.08 GHz
+     - 4.19 GHz
+     - 4.66 GHz
+     - tha_block, schematic
+   * - Hold-mode feedthrough of a full-scale step
+     - 0.02 mV
+     - 0.03 mV
+     - 0.16 mV
+     - tha_block, differential at the hold node, schematic
+   * - Acquisition time constant, (50 ohm + Ron) C
+     - 34 ps
+     - 38 ps
+     - 52 ps
+     - tha_block, schematic
 
 Tail margin
 -----------
@@ -249,45 +264,45 @@ Every tail and current source must stay in saturation over the whole input range
      - ss_cold (1.71 V, -20 C)
      - ss_hot
      - ff_hot
-   * - Front follower sources (lodex_tha)
-     - 400.8 mV
-     - 199.8 mV
-     - 303.7 mV
-     - 599.6 mV
+   * - Front end sources (lodex_tha)
+     - 518.9 mV
+     - 201.8 mV
+     - 418.6 mV
+     - 407.2 mV
    * - Ladder sinks (lodex_ladder)
-     - 282.9 mV
-     - 417.1 mV
-     - 260.8 mV
-     - 148.8 mV
+     - 406.4 mV
+     - 525.7 mV
+     - 371.6 mV
+     - 276.6 mV
    * - Folder tails (lodex_folder, extracted)
-     - 95.5 mV
-     - 159.3 mV
-     - 90.8 mV
-     - 34.4 mV
-   * - sfth sources while tracking (lodex_sfth)
-     - 440.9 mV
-     - 335.5 mV
-     - 305.4 mV
-     - 536.9 mV
-   * - Fine comparator preamp tails (lodex_cmp)
-     - 207.9 mV
-     - 67.6 mV
-     - 117.9 mV
-     - 344.6 mV
-   * - Coarse comparator preamp tails (lodex_cmp)
+     - 184.6 mV
+     - 241.5 mV
+     - 175.4 mV
      - 118.3 mV
-     - 198.2 mV
-     - 111.0 mV
-     - 36.5 mV
+   * - sfth sources while tracking (lodex_sfth)
+     - 439.0 mV
+     - 331.5 mV
+     - 299.7 mV
+     - 538.6 mV
+   * - Fine comparator preamp tails (lodex_cmp), from the sfth hold to the latch edge
+     - 203.4 mV
+     - 63.7 mV
+     - 111.8 mV
+     - 337.8 mV
+   * - Coarse comparator preamp tails (lodex_cmp)
+     - 215.4 mV
+     - 299.4 mV
+     - 212.5 mV
+     - 122.7 mV
 
-At the slow corner with 1.71 V and -20 C every stage keeps at least 67.6 mV, a fine comparator's preamp tail, which reads the lowest held levels of the sfth. At ff_hot a folder tail keeps 34.4 mV, and the input common mode of 0.375 V takes it to 17.8 mV (make sweep-cm, design manual).
+At the slow corner with 1.71 V and -20 C every stage keeps at least 63.7 mV, a fine comparator's preamp tail, which reads the lowest held levels of the sfth (ramp in the whole signoff run, schematic with the extracted folder array). The figures of the input common-mode sweep in the design manual were read on the first front end.
 
 Offsets and noise
 -----------------
 
 The two mismatch testbenches give the offsets that the specification's rows ask for, with 30 fixed-seed samples at tt and ff_hot. The folder pair offset is referred to the converter input through the front end as built and includes the pair's loads and the steered tails beside it. The comparator offset is referred to the comparator's own input and includes the preamplifier, the StrongARM latch and the set-reset latch. The model's comparator deck refers the offset to the sfth input instead, so its sigma (2.4 to 3.9 mV a sample) also holds the sfth followers' mismatch.
 
-The noise figure is an estimate. ngspice devices are silent in transient, so benches/model/noise.sp runs .noise on the front end, one folder crossing, an sfth and a preamplifier in track, integrates each node from 10 kHz to 100 GHz, refers each part to the input through its small-signal gain and adds the parts. Most of it is what the sfth samples.
+The noise figure is an estimate. ngspice devices are silent in transient, so benches/model/noise.sp runs .noise on the front end, one folder crossing, an sfth and a preamplifier in track, integrates each node from 10 kHz to 10 THz, refers each part to the input through its small-signal gain and adds the parts. Most of it is what the sfth samples.
 
 Dynamic performance
 -------------------
@@ -298,7 +313,7 @@ Dynamic performance
 
 .. figure:: linearity.png
 
-   DNL and INL from the ramp at 16 samples per LSB (make linearity-fine, tt, schematic).
+   DNL and INL from the ramp at 16 samples per LSB (make linearity-fine, tt, schematic, run on the first front end).
 
 .. figure:: model_sndr.png
 
@@ -306,7 +321,7 @@ Dynamic performance
 
 .. figure:: wake.png
 
-   Output code after PD falls, input at +3/4 of full scale, at the worst corner and phase (wake, ss_cold, pd_phase 0.5, schematic).
+   Output code after PD falls, input at +3/4 of full scale, at the worst corner and phase (wake, ss_cold, pd_phase 0, schematic).
 
 .. figure:: folder_layout.png
 

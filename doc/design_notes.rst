@@ -236,7 +236,7 @@ Front end, second revision
    Attempts on the delay (bias_block, schematic): six inverters with MIM gave 1.76 ns at tt and 2.66 ns at ss_hot; an RC with MIM 1.35 and 1.83 ns; RC stages with gate capacitors were trimmed from 1.31 and 1.62 ns down to 0.93 and 1.16 ns. A T/H return through two plain inverters came 0.134 ns after the sfth's HOLD at tt, under the 0.15 ns needed, and MIM trims on it left the track window at ss_hot and 55 % duty at 0.54 to 0.64 ns, so the return uses a short RC with gate capacitors.
 
 Latency on the revised front end
-   With the revised front end the latency testbench misses 5 of 26 levels at tt, none at ss_cold, 2 at ss_hot and none at ff_hot, each by one code (latency, schematic with the extracted folder array), against 17 to 20 before. At tt the misses are the full-scale steps to ±0.394 V and the steps to ±0.206 V. A run that saved the folding signals showed that the end pairs have settled to 1.3 mV when the sfth holds, while F06 is still 1.4 mV short of its settled value, which lies only 1.3 to 1.5 mV from its crossing at ±0.394 V. The folding signal crosses at about 0.24 V/V there, so the folder's own lag after a full-scale swing, referred to the input, exceeds the 6.25 mV between the level and its edge. At ss_hot the two misses are the steps to ±0.306 V, whose settled codes lie one code outward (follower gain moves with corner). Three attempts were made on copies of the revised front end (schematic, extracted folder array):
+   With the revised front end and 18 um sampler dummies the latency testbench missed 5 of 26 levels at tt, none at ss_cold, 2 at ss_hot and none at ff_hot, each by one code (latency, schematic with the extracted folder array), against 17 to 20 before. At tt the misses are the full-scale steps to ±0.394 V and the steps to ±0.206 V. A run that saved the folding signals showed that the end pairs have settled to 1.3 mV when the sfth holds, while F06 is still 1.4 mV short of its settled value, which lies only 1.3 to 1.5 mV from its crossing at ±0.394 V. The folding signal crosses at about 0.24 V/V there, so the folder's own lag after a full-scale swing, referred to the input, exceeds the 6.25 mV between the level and its edge. At ss_hot the two misses are the steps to ±0.306 V, whose settled codes lie one code outward (follower gain moves with corner). Three attempts were made on copies of the revised front end (schematic, extracted folder array):
 
    .. list-table::
       :header-rows: 1
@@ -258,6 +258,8 @@ Latency on the revised front end
         - 0 and 0 (6 static misses at ss_hot)
         - follower_overshoot 11.1 % at ss_cold and late_step_ladder 3.96 mV (ss_cold) and 6.47 mV (ff_hot), both rows missed, acq_tau_ps 65.5 at ss_hot
       
+   With the final 12 um dummies (held gain below the tracking gain) the whole signoff run reads 0, 2, 4 and 0 misses at tt, ss_cold, ss_hot and ff_hot. Each remaining miss lies on a level whose settled code is one code outward of its ideal code or reads over-range, because the front end's gain is 1.6 % (ss_cold) and 3.5 % (ss_hot) above the tt calibration, while the late reading gives the ideal code.
+
    The last attempt shows that a follower with more gain and a cancelled gate drag can clear the latency row, but its loop needs compensation for the larger gate before it can be taken, and late_step_ladder must be met at ff_hot with it. The folder's time constant (0.56 ns at ss_hot on the extracted array) is the other lever that the plan names. The row stays open with the figures of the design as built.
 
 Power-down of the feedback follower
@@ -265,6 +267,34 @@ Power-down of the feedback follower
 
 Follower gain moves with corner
    The feedback follower passes 0.803 of the input to the tops at tt, 0.841 at ss_cold, 0.832 at ss_hot and 0.724 at ff_hot (tha_block, schematic). The small follower's own gm·ro sets it, because its drain sits on the fixed folded-cascode node while its source moves with the signal, and the loop does not correct that. The ladder segment (21 stripes) is calibrated to the tt gain, so the thresholds scale with corner by up to −10 % and +5 %. At ss_hot the latency testbench reads OVR at ±0.394 V, inside full scale, and it shows 5 static misses at tt and 8 at ss_hot, each one code. The first front end moved less with corner. A longer follower was tried as an attempt on the latency row (below); the cure is open.
+
+Held gain below the tracking gain
+   A whole signoff run on the revised front end read model_agreement_share at 20.8 % (tt) and 45.8 % (ff_hot), against 8.7 % and 3.8 % with the first front end (ramp, schematic with the extracted folder array). The transistors' code edges lay further out than the model's, which takes its static edges from the folder array testbench with the front track-and-hold tracking. The held gain was lower than the tracking gain, because the sampler's dummies, sized at 18 um for a pedestal near zero, took back more than the signal-dependent part of the switch's channel charge. The table gives the ratio of the transistors' edges to the model's, fitted over edges 2 to 62 of the ramp, for two dummy widths (ramp in a whole signoff run, schematic with the extracted folder array), with the share of differing samples.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 20 20 20 20 20
+
+      * - Dummy width
+        - tt
+        - ss_cold
+        - ss_hot
+        - ff_hot
+      * - 18 um
+        - 1.016, 20.8 %
+        - 1.008, 17.4 %
+        - 1.013, 17.0 %
+        - 1.030, 45.8 %
+      * - 8 um
+        - 0.989, 20.1 %
+        - 0.980, 29.2 %
+        - 0.986, 20.8 %
+        - 0.995, 9.4 %
+
+   The ratio moves by about 0.27 % a micrometre at every corner, so no width zeroes it at all four. The dummies are now 12 um, which leaves about 1 % at ss_cold and ff_hot by interpolation. tha_block at tt read a held gain of 0.803, 0.809, 0.815 and 0.818 for 18, 14, 10 and 8 um, and the common-mode pedestal moved from about −3 to −58 mV, which only lowers the ladder's common mode. late_step_ladder read 2.37 mV at ss_hot and 2.62 mV at ff_hot with 8 um dummies (ladder_block, schematic).
+
+Wake-boost copies in the headroom reading
+   The ramp read about -200 mV of margin at every corner on the front end's wake-boost copies (XB1B, XB3B, XB7B), whose gates sit on VBP_THA. Once awake their drain switches are open, so they carry no current and sit at Vds = 0. The headroom reading leaves out a device whose drain meets nothing but a switch gated by BOOST or BOOSTB, as it leaves out the bias block's own boost cells.
 
 Fine preamp tail read while its sfth tracked
    The ramp at ss_cold read −14.1 mV of margin on the fine preamp tails. The reading came just before CKG falls, which with the revised timing is 1.3 ns after each sfth returns to track and 0.93 to 1.17 ns before it holds, when the sfth output is still low after its return to track. The same tails read 63.0 mV at the fall of CKD, where the sfth holds, and 161 mV before CKG rises, where the fine latch decides (ramp, ss_cold). A fine preamp works on a held sample only between those two edges, so its tail is now read at both and not while its sfth tracks. The other always-on sources are still read before both CKG edges. The disturbance behind the low reading is the one described under Return to track of the sfth.

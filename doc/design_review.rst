@@ -75,7 +75,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - S1
      - An input that steps across full scale 0.5 ns before the sampling edge leaves the far tap 3 ns to settle at ss and 85 C, 3.2 LSB short with a 1.0 ns time constant, and a latency bench whose levels change just after the edge hides it.
      - High
-     - The latency levels change 0.5 ns before each sampling edge. The ladder now runs at 2 mA a string with smaller folder pairs. The front end does not settle yet, so the case is open.
+     - The latency levels change 0.5 ns before each sampling edge. The ladder runs at 2 mA a string with smaller folder pairs, and the revised front end (F1 to F5) brings the end pairs to within 1.2 to 2.6 mV when the sfth holds, so late_step_ladder is met at every corner. The latency row is still missed by one code on a few levels (T1).
      - latency at every corner; the project's row late_step_ladder (ladder_block, worse end-pair error at most 3.75 mV).
    * - S2
      - Four PD phases can miss the worst phase by up to 1.25 ns, more than the 0.5 ns margin of the wake budget.
@@ -85,7 +85,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - T1
      - A full-scale step 0.5 ns before the sampling edge leaves the end pairs of the ladder 18.7 mV (tt) to 54.8 mV (ss_hot) off when the sfth holds, so the latency row misses at every corner.
      - High
-     - Open. Three attempts are recorded in the design notes (late full-scale step). The settling budget in the design notes splits the error into its terms at ss_hot.
+     - The front end was revised (F1 to F5): acquisition as a budget term of its own, the sfth held Δ after CKG falls, a feedback follower on each top and a lighter hold node. late_step_ladder is met at every corner. The latency row is still open, with 0, 2, 4 and 0 of 26 levels one code off at tt, ss_cold, ss_hot and ff_hot, each on a level whose settled code the front end's gain moves, and with three attempts on the revised front end in the design notes (latency on the revised front end).
      - latency at every corner; the project's row late_step_ladder (ladder_block).
    * - T2
      - The latency bench compared each reading with the ideal code, so a static error at a corner would count as a late code.

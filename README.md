@@ -48,54 +48,38 @@ The clock period and the clock timing of every testbench are set once, in benche
 
 ## Results
 
-Figures come from one run of `.ci/run` on a clean clone of this tree (8 cores, 2373 s of wall time and 260 CPU minutes, with no other simulation on the machine; SIGNOFF OPEN for signoff/lodex.toml, 14 of 20 rows met and every failure pending, and SIGNOFF PASS for signoff/lodex_folder.toml, the four planted faults caught). Every block is simulated as its schematic except the folder array, which every whole-converter testbench simulates as its extracted layout, and the encoder, which runs as kit cells (latency, wake, power, pd) or as its gate-level netlist in cosimulation (ramp, sine). The model figures come from the model of errors and noise with its parameters from block decks at the same corner, which simulate the same netlists. The rows are the specification's, and the project's own rows follow them. Open rows and their reasons are listed in signoff/pending.
+Figures come from one run of `.ci/run` on a clean clone of this tree (8 cores, WALLTIME s of wall time, with no other simulation on the machine; SIGNOFF OPEN for signoff/lodex.toml, 17 of 22 rows met, every failure pending and the three planted faults caught, and SIGNOFF PASS for signoff/lodex_folder.toml). Every block is simulated as its schematic except the folder array, which every whole-converter testbench simulates as its extracted layout, and the encoder, which runs as kit cells (latency, wake, power, pd) or as its gate-level netlist in cosimulation (ramp, sine). The model figures come from the model of errors and noise with its parameters from block decks at the same corner, which simulate the same netlists. The rows are the specification's, and the project's own rows follow them. Open rows and their reasons are listed in signoff/pending.
 
 | Row | Limit | Figure | Bench | State |
 |---|---|---|---|---|
 | no_missing_codes | 0 codes | 0 at every corner, extracted folder array | ramp | met |
-| latency | 0 samples | 20 (tt), 20 (ss_cold), 20 (ss_hot), 17 (ff_hot) of 26 levels late | latency | missed, pending |
-| wake | at most 40 ns | 24.5 (tt), 29.8 (ss_cold), 27.3 (ss_hot), 28.1 ns (ff_hot), worst of four PD phases | wake | met |
-| active_power | at most 30 mW | 29.14 mW (tt), 28.98 analog and 0.16 digital | power | met |
-| pd_current | at most 5 uA | 1.09 uA (tt, 200 ns after PD; 2.29 uA from 100 ns) | pd | met |
-| sndr | at least 34 dB | worst of 100 model converters a sample, three samples a corner: 30.16 to 32.32 (tt), 31.68 to 33.62 (ss_cold), 27.84 to 30.28 (ss_hot), 26.64 to 28.80 dB (ff_hot) | model | missed, pending |
-| model_agreement_share | at most 25% | 8.7 (tt), 7.3 (ss_cold), 7.6 (ss_hot), 3.8% (ff_hot) of 288 ramp samples | ramp | met |
+| latency | 0 samples | 0 (tt), 2 (ss_cold), 4 (ss_hot), 0 (ff_hot) of 26 levels late, one code each | latency | missed, pending |
+| wake | at most 40 ns | 24.5 (tt), 32.3 (ss_cold), 28.5 (ss_hot), 21.9 ns (ff_hot), worst of four PD phases | wake | met |
+| active_power | at most 30 mW | 29.07 mW (tt): front end 5.30, ladder 7.16, folders 5.61, sfth 2.64, comparators 6.04, bias and clocks 2.16, encoder 0.16 | power | met |
+| pd_current | at most 5 uA | 0.98 uA (tt, 200 ns after PD; 2.95 uA from 100 ns) | pd | met |
+| sndr | at least 34 dB | worst of 100 model converters a sample: 30.46 to 31.51 (tt), 32.95 to 32.96 (ss_cold, the third sample's run failed), 28.90 to 30.00 (ss_hot), 25.62 to 27.28 dB (ff_hot) | model | missed, pending |
+| model_agreement_share | at most 25% | 8.7 (tt), 14.6 (ss_cold), 5.9 (ss_hot), 16.7% (ff_hot) of 288 ramp samples | ramp | met |
 | model_agreement_size | at most 1 LSB | 1 LSB at every corner | ramp | met |
-| tail_headroom | at least 0 mV | 95.5 (tt), 67.6 (ss_cold, a fine preamp tail), 90.8 (ss_hot), 34.4 mV (ff_hot, a folder tail) | ramp | met |
-| convert_typical | at least 34 dB | 35.42 dB (tt), SFDR 39.1 dB | sine | met |
-| convert | at least 34 dB | 35.42 (tt), 35.98 (ss_cold), 33.02 (ss_hot), 30.98 dB (ff_hot) | sine | missed at ss_hot and ff_hot, pending |
+| tail_headroom | at least 0 mV | 184.6 (tt), 63.7 (ss_cold, a fine preamp tail), 111.8 (ss_hot), 118.3 mV (ff_hot, a folder tail) | ramp | met |
+| convert_typical | at least 34 dB | 35.69 dB (tt), SFDR 41.3 dB | sine | met |
+| convert | at least 34 dB | 35.69 (tt), 37.43 (ss_cold), 33.70 (ss_hot), 31.25 dB (ff_hot) | sine | missed at ss_hot and ff_hot, pending |
 | encoder_bench, encoder_reset | 0 | 0 failures, 0 unknown bits | encoder_tb | met |
-| encoder_setup, encoder_hold | at least 0 ns | 0.061 ns, 0.262 ns (slow and fast Liberty, 5% derate) | encoder_flow | met |
-| encoder_route | 0 violations | 0 | encoder_flow | met |
-| sndr_nyquist (stretch) | at least 33 dB | 30.14 to 31.93 (tt), 30.57 to 32.21 (ss_cold), 27.56 to 29.53 (ss_hot), 27.18 to 29.05 dB (ff_hot) | model | missed |
-| pd_current_hot (stretch) | at most 10 uA | 3.55 uA (ff_hot, 200 ns after PD; 4.98 uA from 100 ns) | pd | met |
+| encoder_setup, encoder_hold, encoder_route | at least 0 ns, 0 violations | met | encoder_flow | met |
+| sndr_nyquist (stretch) | at least 33 dB | 25.60 to 32.71 dB over the corners, one run failed | model | missed |
+| pd_current_hot (stretch) | at most 10 uA | 3.68 uA (ff_hot, 200 ns after PD; 4.92 uA from 100 ns) | pd | met |
 | array_missing_codes | 0 codes | 0 at every corner | folder_array | met, extracted folder array alone |
-| bias_wake_lines (own, case S2) | at most 20 ns | 15.4 (tt), 18.2 (ss_cold), 19.7 (ss_hot), 16.1 ns (ff_hot) | bias_block | met, 0.3 ns to spare at ss_hot |
-| late_step_ladder (own, case S1) | at most 3.75 mV | 18.2 (tt), 43.0 (ss_cold), 54.2 (ss_hot), 15.2 mV (ff_hot) | ladder_block | missed, pending |
-| folder_pair_offset (own) | sigma at most 1.6 mV | 4.68 (tt), 5.14 mV (ff_hot), 30 samples, input-referred | pair_offset | missed, pending |
-| comparator_offset (own) | sigma at most 1.2 mV | 1.66 (tt), 1.70 mV (ff_hot), 30 samples | cmp_offset | missed, pending |
+| bias_wake_lines (own, case S2) | at most 20 ns | 16.5 (tt), 16.9 (ss_cold), 17.5 (ss_hot), 15.9 ns (ff_hot) | bias_block | met |
+| late_step_ladder (own, case S1) | at most 3.75 mV | 1.65 (tt), 1.74 (ss_cold), 2.29 (ss_hot), 2.24 mV (ff_hot), read at the fall of CKD | ladder_block | met |
+| tha_acquisition (own, F1) | at most 75 ps | 38.0 (tt), 44.2 (ss_cold), 51.6 (ss_hot), 34.2 ps (ff_hot) | tha_block | met |
+| follower_overshoot (own, F2) | at most 10% | 6.70 (tt), 7.57 (ss_cold), 6.94 (ss_hot), 4.90% (ff_hot) | follower_loop | met |
+| folder_pair_offset (own) | sigma at most 1.6 mV | 3.14 (tt), 3.83 mV (ff_hot), 30 samples, input-referred | pair_offset | missed, pending |
+| comparator_offset (own) | sigma at most 1.2 mV | 1.26 (tt), 1.36 mV (ff_hot), 30 samples | cmp_offset | missed, pending |
 
-The ramp shows every code at every corner. DNL and INL are 0.26 and 0.47 LSB at tt, 0.26 and 0.42 at ss_cold, 0.27 and 0.67 at ss_hot, and 0.29 and 1.25 LSB at ff_hot, with gain errors of -0.85%, -2.16%, -0.46% and +0.78% and offsets under 0.03 LSB. The ramp also prints the least margin of each stage, which the datasheet lists. The folder testbench at ff_hot still gives 5.5 mV rms of systematic crossing error, 8.6 mV at the full-scale edges. It comes from the end pairs of each folder, whose neighbour on one side only leaves its off current and the change of its tail current uncancelled, and it accounts for nearly all of the sine's loss at ff_hot (design notes, crossing error at the ends of the folders).
+The ramp shows every code at every corner. DNL and INL are 0.26 and 0.47 LSB at tt, 0.28 and 0.35 at ss_cold, 0.47 and 0.92 at ss_hot, and 0.52 and 1.23 LSB at ff_hot, with gain errors of -0.50%, +1.60%, +3.49% and -6.81%. The front end passes 0.81 of the input to the ladder tops at tt and 0.73 to 0.85 over the corners (tha_block), so the gain moves with corner more than the first front end's did, and the ladder is calibrated at tt (design notes, follower gain moves with corner). Its track bandwidth from the 50 ohm source to the hold node is 3.08 to 4.66 GHz, and a full-scale step during hold feeds through by 0.02 to 0.16 mV (tha_block). Each sfth now holds 0.93 ns (tt) to 1.17 ns (ss_hot) after CKG falls, on the delayed clock CKD, and the latency row's remaining misses are each one code on a level whose settled code is off by the front end's gain at ss_cold and ss_hot.
 
-The model reproduces the transistors' ramp within 1 LSB, on at most 8.7% of the samples. With bench mismatch its SNDR falls short of 34 dB at every corner. Its largest edge error at every corner is the comparator term, 2.4 to 7.8 mV rms at the input, most of it from the sfth followers' mismatch at a folding signal that crosses at 0.47 to 0.75 V/V. The static end-pair error (0.9 to 5.3 mV rms) and the folder pairs (1.6 to 3.4 mV rms after the interpolation ring's averaging) follow, and the tails and the ladder add 1.3 and 0.5 mV rms at most. The noise estimate from .noise is 0.44 to 0.78 mV rms. The design notes give the budget and the attempts (model SNDR budget, offset at the comparator includes the sfth pair).
+The model reproduces the transistors' ramp within 1 LSB, on at most 16.7% of the samples. With bench mismatch its SNDR falls short of 34 dB at every corner, and its largest edge error is the comparator term, most of it from the sfth followers' mismatch. The design notes give the budget and the attempts (model SNDR budget, latency on the revised front end).
 
-The long runs that CI does not make ran once each, and the design manual records them: `make linearity-fine` (no missing code, DNL 0.12 and INL 0.37 LSB at tt at 16 samples per LSB), `make sweep-cm` (every code and every tail saturated at an input common mode of 0.375 V and 0.425 V at ss_cold and ff_hot, the model within the agreement limits, the sine at ff_hot at 30.69 and 31.36 dB) and `make model-seeds` (worst SNDR from 23.85 dB at ff_hot to 33.89 dB at ss_cold over 30 samples a corner, none at 34 dB). The model prints SNDR against input frequency at every run, and the datasheet (doc/datasheet.rst) plots it.
-
-Wall minutes of each testbench in that run, its ngspice runs added up. Every run has one thread, the ramp and the sine run two segments each and the model up to three decks side by side, so these overstate CPU minutes (358 wall minutes in all against 260 CPU minutes). A run on an earlier commit, whose simulations differed only in where the model placed the ladder settling, took 1565 s and 183 CPU minutes on the same machine and gave the same figures but for the model's, so the machine's speed varied by about 40% between the two runs. A last run after a change to the comparator deck's reader alone gave the same figures in 2754 s and 317 CPU minutes.
-
-| Bench | tt | ss_cold | ss_hot | ff_hot |
-|---|---|---|---|---|
-| ramp, with the model's two decks | 30.0 | 30.1 | 30.3 | 29.1 |
-| sine | 19.7 | 20.6 | 20.7 | 18.0 |
-| latency | 11.0 | 10.9 | 9.8 | 10.5 |
-| wake, four phases | 11.3 | 8.1 | 7.1 | 7.7 |
-| model, three samples | 10.3 | 9.3 | 9.2 | 14.4 |
-| power | 4.0 | | | |
-| pd | 2.9 | | | 3.9 |
-| bias_block | 1.8 | 1.3 | 1.1 | 1.3 |
-| ladder_block | 0.3 | 0.4 | 0.4 | 0.5 |
-| pair_offset, 30 samples | 1.5 | | | 1.2 |
-| cmp_offset, 30 samples | 9.3 | | | 6.3 |
-| encoder_tb, encoder_flow | 0.1, 3.1 | | | |
+The long runs that CI does not make (`make linearity-fine`, `make sweep-cm`, `make model-seeds`, `make crossed`) were recorded on the first front end and have not been run again on the revised one, and the design manual gives their figures with the front end they ran on. `make latency-duty` ran one of its twelve runs, on the first front end (ss_hot at 55 % duty, 20 misses); the latency bench at 45 and 55 % duty on the revised front end has not been run.
 
 ## Folder array layout
 
@@ -114,6 +98,7 @@ make crossed # block testbenches at the crossed corners of supply, temperature a
 make sweep-cm        # ramp and sine at an input common mode of 0.375 V and 0.425 V, ss_cold and ff_hot, outside CI
 make linearity-fine  # ramp at 16 samples per LSB at tt, outside CI
 make model-seeds     # the model with 30 mismatch samples at every corner, outside CI
+make latency-duty    # the latency bench at 45 and 55 % CLK duty at ss_hot and the crossed corners, outside CI
 make plots           # the datasheet's plots from the last whole signoff run and linearity-fine
 ```
 
