@@ -125,8 +125,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - T9
      - The worst-of expressions in the bias and ladder block testbenches were measurement code with no known-answer test in either order.
      - Low
-     - Both worst-of figures come from a tested post script. Test records were added in which only OVR is wrong and in which a switched source dips at its own reading instant.
-     - bias_block and ladder_block; the latency and headroom tests.
+     - Both worst-of figures, and those of tha_block (acq_tau_ps) and follower_loop (overshoot_pct), come from a tested post script. Test records were added in which only OVR is wrong and in which a switched source dips at its own reading instant.
+     - bias_block, ladder_block, tha_block and follower_loop; the latency and headroom tests.
    * - T10
      - The pd figure was read 50 ns after PD, before the supply current had settled, so it held the decay of the bias and hold nodes.
      - Medium

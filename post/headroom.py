@@ -82,28 +82,26 @@ def margin(columns, probe_list, clock, threshold, start, end, hold_clock=None, h
     their active (track) phase. With held set, always-on sources are read just before each falling edge of hold_clock
     and each rising edge of the clock instead, the phase in which they work on a held sample."""
     time = columns["time"]
-    falling = waves.falling_edges(time, columns[clock], threshold) - BEFORE_EDGE
-    rising = waves.rising_edges(time, columns[clock], threshold) - BEFORE_EDGE
-    falling = falling[(falling >= start) & (falling <= end)]
-    both = np.sort(np.concatenate([falling, rising[(rising >= start) & (rising <= end)]]))
+
+    def edges(name, find):
+        if name not in columns:
+            raise ValueError(f"the record has no column for {name}")
+        found = find(time, columns[name], threshold) - BEFORE_EDGE
+        return found[(found >= start) & (found <= end)]
+
+    falling = edges(clock, waves.falling_edges)
     if falling.size == 0:
         raise ValueError("no clock edge lies inside the measured window")
-    holding = falling
-    if hold_clock is not None:
-        if hold_clock not in columns:
-            raise ValueError(f"the record has no column for {hold_clock}")
-        holding = waves.falling_edges(time, columns[hold_clock], threshold) - BEFORE_EDGE
-        holding = holding[(holding >= start) & (holding <= end)]
-        if holding.size == 0:
-            raise ValueError(f"no falling edge of {hold_clock} lies inside the measured window")
-    if held:
-        rising = rising[(rising >= start) & (rising <= end)]
-        both = np.sort(np.concatenate([holding, rising]))
+    rising = edges(clock, waves.rising_edges)
+    holding = falling if hold_clock is None else edges(hold_clock, waves.falling_edges)
+    if holding.size == 0:
+        raise ValueError(f"no falling edge of {hold_clock} lies inside the measured window")
+    always = np.sort(np.concatenate([holding if held else falling, rising]))
     worst, where = np.inf, None
     for vds, vdsat, switched in probe_list:
         if vds not in columns or vdsat not in columns:
             raise ValueError(f"the record has no column for {vds} or {vdsat}")
-        instants = holding if switched else both
+        instants = holding if switched else always
         values = np.abs(waves.sample(time, columns[vds], instants)) - np.abs(waves.sample(time, columns[vdsat], instants))
         if values.min() < worst:
             worst, where = float(values.min()), vds

@@ -139,11 +139,10 @@ meas tran pk_c max diff from=34n to=38n
 let over_a = (pk_a-d1_a)/(d1_a-d0_a)*100
 let over_b = (pk_b-d1_b)/(d1_b-d0_b)*100
 let over_c = (pk_c-d1_c)/(d1_c-d0_c)*100
-let overshoot_pct = max(max(over_a, over_b), over_c)
 let gain_a = (d1_a-d0_a)/0.01
 let gain_b = (d1_b-d0_b)/0.01
 let gain_c = (d1_c-d0_c)/0.01
-print over_a over_b over_c overshoot_pct gain_a gain_b gain_c
+print over_a over_b over_c gain_a gain_b gain_c
 
 * time constant of the top difference and the far-tap lag behind it, from 63 % of the middle step
 let target = d0_b + 0.632*(d1_b-d0_b)

@@ -149,8 +149,9 @@ let gain_n = abs(v(xtha.hn)/v(sn))
 meas ac bw_p when gain_p=0.7071 fall=1
 meas ac bw_n when gain_n=0.7071 fall=1
 let bandwidth_mhz = min(bw_p, bw_n)/1e6
-let acq_tau_ps = 1e6/(2*pi*bandwidth_mhz)
-print bandwidth_mhz acq_tau_ps
+let acq_tau_p_ps = 1e12/(2*pi*bw_p)
+let acq_tau_n_ps = 1e12/(2*pi*bw_n)
+print bandwidth_mhz acq_tau_p_ps acq_tau_n_ps
 
 save inp inn ckg ckd vdda i(vitha) P0 P39 xtha.hp xtha.hn xtha.trk op on xtha.xp xtha.dp xtha.nb xtha.vcn xtha.vr @m.xtha.xip.msky130_fd_pr__pfet_01v8[vdsat] @m.xtha.xbp.msky130_fd_pr__pfet_01v8[vdsat] @m.xtha.xap.msky130_fd_pr__nfet_01v8[vdsat] @m.xtha.xqp.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xtha.xfp.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xtha.xb1.msky130_fd_pr__pfet_01v8[vdsat] @m.xtha.xb3.msky130_fd_pr__pfet_01v8[vdsat] @m.xtha.xb5.msky130_fd_pr__nfet_01v8[vdsat]
 tran 10p 95n
