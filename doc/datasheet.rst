@@ -75,7 +75,7 @@ Pins
      - Power-down, active high, asynchronous. CLK may keep running.
    * - IREF
      - input
-     - 20 µA reference current sunk by the IP, made as V/R on a res_high_po resistor. A series switch opens it in power-down.
+     - 20 µA reference current sunk by the IP. The figures hold for the testbenches' source, 0.5 V across a res_high_po of W = 0.69 µm, L = 52 µm, mirrored into the pin by a pfet_01v8 of W = 40 µm, L = 1 µm placed beside the IP. No capacitance may be added on the pin. A series switch opens IREF in power-down and the source then charges the pin to its rail, so a long wire, a pad or a filter capacitor on IREF makes wake-up fail.
    * - D5..D0
      - output
      - Offset-binary code, 0 at −FS/2 and 63 at +FS/2
@@ -109,7 +109,7 @@ The front track-and-hold samples at the rising edge of CKG, which lodex_bias mak
      - D valid from at most 1.5 ns after edge n+2 until edge n+3
    * - Wake-up from PD falling to a code within ±1 LSB of its settled value
      - at most 40 ns
-     - every corner, worst of four PD phases
+     - every corner, worst of four PD phases, IREF from the source of the pin table
    * - Power-down entry
      - asynchronous
      - PD high holds CKG and CKGB at the latches' reset level and opens IREF
@@ -295,7 +295,7 @@ Every tail and current source must stay in saturation over the whole input range
      - 212.5 mV
      - 122.7 mV
 
-At the slow corner with 1.71 V and -20 C every stage keeps at least 63.7 mV, a fine comparator's preamp tail, which reads the lowest held levels of the sfth (ramp in the whole signoff run, schematic with the extracted folder array). The figures of the input common-mode sweep in the design manual were read on the first front end.
+At the slow corner with 1.71 V and -20 C every stage keeps at least 63.7 mV, a fine comparator's preamp tail, which reads the lowest held levels of the sfth (ramp in the whole signoff run, schematic with the extracted folder array). The margin falls as IREF rises, so this figure holds for the IREF source of the pin table. The figures of the input common-mode sweep in the design manual were read on the first front end.
 
 Offsets and noise
 -----------------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it at the worst corner, recomputed its budgets and reported only faults that they could show. A second reading of the plan added the cases S1 and S2, a review of the first whole converter added T1 to T10, the model of errors and noise added M1 and M2, and a review of the revised front end added F1 to F5. Each fault is listed with its failing case, its severity, the fix taken and the test or run that would fail if it came back. Where that test or run is not built yet, the row says which part is missing.
+The plan was reviewed before design work by reviewers who had no part in it. They worked concrete cases through it at the worst corner, recomputed its budgets and reported only faults that they could show. A second reading of the plan added the cases S1 and S2, a review of the first whole converter added T1 to T10, the model of errors and noise added M1 and M2, a review of the revised front end added F1 to F5, and W1 concerns the source that drives IREF. Each fault is listed with its failing case, its severity, the fix taken and the test or run that would fail if it came back. Where that test or run is not built yet, the row says which part is missing.
 
 .. list-table::
    :header-rows: 1
@@ -167,3 +167,8 @@ The plan was reviewed before design work by reviewers who had no part in it. The
      - High
      - CKD is the NOR of the delayed clock and PD at its last gate, so it sits low in power-down. The delay is static CMOS with no current-starved node. lodex_tha takes PD and clamps every bias and loop node of its follower, and a timed boost wakes them.
      - pd at tt and ff_hot; wake at its four phases at every corner; bias_block (CKD in power-down, wake of the lines).
+   * - W1
+     - Capacitance on IREF, charged to the source's rail in power-down, holds every bias line high after PD falls, so wake-up fails.
+     - High
+     - The pin tables name the source and forbid capacitance on IREF.
+     - No testbench adds capacitance on IREF.

@@ -26,7 +26,7 @@ INN -50R-+->| lodex_tha|------>| lodex_ladder |------->| lodex_folder |---------
 | INP, INN | input | Differential input, 0.8 V peak-to-peak differential full scale, common mode 0.40 V ±25 mV, driven through 50 Ω per side |
 | CLK | input | 200 MHz sampling clock, 1.8 V CMOS, 50% ±5% duty, edges up to 100 ps, sampled on the rising edge |
 | PD | input | Power-down, active high, asynchronous; CLK may keep running |
-| IREF | input | 20 µA reference current sunk by the IP, made as V/R on a res_high_po resistor; opened by a series switch in power-down |
+| IREF | input | 20 µA reference current sunk by the IP. The figures hold for the testbenches' source, 0.5 V across a res_high_po of W = 0.69 µm, L = 52 µm, mirrored into the pin by a pfet_01v8 of W = 40 µm, L = 1 µm placed beside the IP. No capacitance may be added on the pin. A series switch opens IREF in power-down and the source then charges the pin to its rail, so a long wire, a pad or a filter capacitor on IREF makes wake-up fail. |
 | D5..D0 | output | Offset-binary code, 0 at −FS/2 and 63 at +FS/2, launched by rising edge n+2 for the sample of rising edge n |
 | OVR | output | High when the input lies outside full scale; D is then clamped to 0 or 63 |
 | VDDA, VDDD | supply | 1.71 V to 1.89 V, analog and digital |
