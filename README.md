@@ -48,7 +48,7 @@ The clock period and the clock timing of every testbench are set once, in benche
 
 ## Results
 
-Figures come from one run of `.ci/run` on a clean clone of this tree (8 cores, 3184 s of wall time and 338 CPU minutes, with no other simulation on the machine; SIGNOFF OPEN for signoff/lodex.toml, 17 of 22 rows met, every failure pending and the three planted faults caught, and SIGNOFF PASS for signoff/lodex_folder.toml). Every block is simulated as its schematic except the folder array, which every whole-converter testbench simulates as its extracted layout, and the encoder, which runs as kit cells (latency, wake, power, pd) or as its gate-level netlist in cosimulation (ramp, sine). The model figures come from the model of errors and noise with its parameters from block decks at the same corner, which simulate the same netlists. The rows are the specification's, and the project's own rows follow them. Open rows and their reasons are listed in signoff/pending.
+Figures come from one run of `.ci/run` on a clean clone of this tree (8 cores, 3405 s of wall time and 360 CPU minutes, with no other simulation on the machine; SIGNOFF OPEN for signoff/lodex.toml, 17 of 22 rows met, every failure pending and the three planted faults caught, and SIGNOFF PASS for signoff/lodex_folder.toml). Every block is simulated as its schematic except the folder array, which every whole-converter testbench simulates as its extracted layout, and the encoder, which runs as kit cells (latency, wake, power, pd) or as its gate-level netlist in cosimulation (ramp, sine). The model figures come from the model of errors and noise with its parameters from block decks at the same corner, which simulate the same netlists. The rows are the specification's, and the project's own rows follow them. Open rows and their reasons are listed in signoff/pending.
 
 | Row | Limit | Figure | Bench | State |
 |---|---|---|---|---|
