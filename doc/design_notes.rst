@@ -928,6 +928,9 @@ Start-up file of the model's decks
 Comparator deck stopped at ff_hot
    The model's comparator deck stopped with a time step too small in 5 of 30 samples at ff_hot (make model-seeds), each at about 1.5 ns, on the body node of a preamp input device. The deck ran with device bypass, which saves about a fifth of its time. Without bypass the five samples run through (about 70 s each), and the deck no longer sets it.
 
+Comparator deck without an operating point at ss_cold
+   In the last two whole signoff runs on the revised front end, the model's comparator deck of the third mismatch sample at ss_cold failed dynamic gmin stepping, true gmin stepping and source stepping, fell back to a transient operating point and had not finished after 20 minutes, so that sample gave no SNDR. The cause is not found and there is no fix yet, so the row sndr stays open with the sample missing.
+
 Encoder
 -------
 

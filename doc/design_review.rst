@@ -75,7 +75,7 @@ The plan was reviewed before design work by reviewers who had no part in it. The
    * - S1
      - An input that steps across full scale 0.5 ns before the sampling edge leaves the far tap 3 ns to settle at ss and 85 C, 3.2 LSB short with a 1.0 ns time constant, and a latency bench whose levels change just after the edge hides it.
      - High
-     - The latency levels change 0.5 ns before each sampling edge. The ladder runs at 2 mA a string with smaller folder pairs, and the revised front end (F1 to F5) brings the end pairs to within 1.2 to 2.6 mV when the sfth holds, so late_step_ladder is met at every corner. The latency row is still missed by one code on a few levels (T1).
+     - The latency levels change 0.5 ns before each sampling edge. The ladder runs at 2 mA a string with smaller folder pairs, and the revised front end (F1 to F5) brings the worse end pair to within 1.65 to 2.29 mV when the sfth holds (ladder_block over the four corners, schematic with the extracted folder array), so late_step_ladder is met at every corner. The latency row is still missed by one code on a few levels (T1).
      - latency at every corner; the project's row late_step_ladder (ladder_block, worse end-pair error at most 3.75 mV).
    * - S2
      - Four PD phases can miss the worst phase by up to 1.25 ns, more than the 0.5 ns margin of the wake budget.
